@@ -1,0 +1,3 @@
+.PHONY: seq
+seq:
+	@echo "seq: not written yet"; exit 1
