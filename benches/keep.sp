@@ -1,0 +1,29 @@
+* schwake keeper start-up: cold power-up with the enable low
+.include $ROOT/spice/schwake.spice
+.include $ROOT/benches/fixture.spice
+
+Vsupply source 0 pwl(0 0 1u {vdd})
+Xsupply source vdd supply
+Ven_b en_b 0 0
+Ven_s1 en_s1 0 0
+Ven_s2 en_s2 0 0
+Vreference refsupply 0 {vdd}
+Xref en_b iref refsupply reference
+Xdut rfin rfout iref en_b en_s1 en_s2 vdd 0 schwake
+Rsource rfin 0 50
+Rload rfout 0 50
+
+.control
+set num_threads=1
+save v(xdut.xstage1.g) v(xdut.x) v(vdd)
+tran 5n 20u uic
+let hold = v(xdut.xstage1.g) / v(vdd)
+meas tran hold_frac find hold at=20u
+meas tran hold_x find v(xdut.x) at=20u
+meas tran g_final find v(xdut.xstage1.g) at=20u
+let g_low = g_final - 0.02
+meas tran t_start when v(xdut.xstage1.g)=$&g_low cross=last
+let start_up_us = t_start * 1e6
+print start_up_us
+.endc
+.end

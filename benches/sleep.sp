@@ -1,0 +1,45 @@
+* schwake power-down current, with the sequencer on kit cells and its clock running
+.include $ROOT/spice/schwake.spice
+.include $ROOT/build/syn/wake_seq.spice
+.include $ROOT/benches/fixture.spice
+
+Vsupply source 0 pwl(0 0 1u {vdd})
+Xsupply source vdd supply
+Vsupplyd vddd 0 pwl(0 0 1u {vddd})
+Vreference refsupply 0 {vdd}
+
+* reset released and clock started at 9 us, after the keeper has settled; en stays low
+Vclock clock_source 0 pulse(0 {vddd} 9u 200p 200p 12.3n 25n)
+Rclock clock_source clk 50
+Cclock clk 0 20f
+Vreset reset_source 0 pwl(0 0 9u 0 9.0002u {vddd})
+Rreset reset_source rst_n 50
+Ren en 0 50
+
+Xseq clk rst_n en en_b en_s1 en_s2 ready vddd 0 wake_seq
+Xref en_b iref refsupply reference
+Xdut rfin rfout iref en_b en_s1 en_s2 vdd 0 schwake
+Rsource rfin 0 50
+Rload rfout 0 50
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save i(Vsupply) i(Vsupplyd) i(Vreference) v(xdut.x) v(xdut.xstage1.g) v(xdut.xstage1.vdd1) v(xdut.xstage1.xcore.xkeep.vm)
+tran 10n 12u
+meas tran i_vdd avg i(Vsupply) from=10u to=12u
+meas tran i_vddd avg i(Vsupplyd) from=10u to=12u
+meas tran i_ref avg i(Vreference) from=10u to=12u
+meas tran x_sleep find v(xdut.x) at=12u
+meas tran g_sleep find v(xdut.xstage1.g) at=12u
+meas tran vm_sleep find v(xdut.xstage1.xcore.xkeep.vm) at=12u
+meas tran vdd1_sleep find v(xdut.xstage1.vdd1) at=12u
+* the keeper's output current through its two 20 kohm hold resistors
+let i_hold_ua = ((vm_sleep - g_sleep) + (vm_sleep - x_sleep)) / 20e3 * 1e6
+let i_vdd_ua = -i_vdd * 1e6
+let i_vddd_ua = -i_vddd * 1e6
+let i_iref_ua = -i_ref * 1e6
+let i_sleep_ua = i_vdd_ua + i_vddd_ua + i_iref_ua
+print i_vdd_ua i_iref_ua i_vddd_ua i_sleep_ua i_hold_ua
+.endc
+.end

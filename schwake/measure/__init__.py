@@ -1,0 +1,1 @@
+"""Measurement scripts run after the benches."""

@@ -1,0 +1,120 @@
+"""Settling of a known tone after the enable edge, and the ready flag's timing."""
+
+import math
+import sys
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+from schwake.measure.common import MeasureError, parser, read_table, resolve, run
+
+SAMPLES_PER_PERIOD = 32
+
+
+def rising_crossings(time, values, threshold):
+    index = np.nonzero((values[:-1] < threshold) & (values[1:] >= threshold))[0]
+    fraction = (threshold - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def window_amplitudes(time, output, start, frequency, window, count):
+    """Amplitude of a*cos + b*sin + c fitted to each window, windows placed from start on."""
+    samples = math.ceil(window * frequency * SAMPLES_PER_PERIOD)
+    step = window / samples
+
+    # Resample through a cubic spline: a straight line between ngspice's time points loses
+    # (2 pi f h)^2 / 12 of the amplitude, 0.2 dB at 4 GHz with 20 ps steps
+    offset = (np.arange(samples) + 0.5) * step
+    grid = start + np.arange(count)[:, None] * window + offset[None, :]
+    resampled = CubicSpline(time, output)(grid.ravel()).reshape(count, samples)
+
+    # Every window has the same offsets, so one pseudo-inverse fits them all
+
+    phase = 2 * math.pi * frequency * offset
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones(samples)])
+    coefficients = np.linalg.pinv(basis) @ resampled.T
+    return np.hypot(coefficients[0], coefficients[1])
+
+
+def measure(argv=None):
+    arguments = parser("settling time of a tone after the enable edge")
+    arguments.add_argument("--freq", type=float, default=4e9, help="tone frequency in Hz")
+    arguments.add_argument("--pin-dbm", type=float, default=-40.0, help="available tone power")
+    arguments.add_argument("--rs", type=float, default=50.0, help="source and load resistance")
+    arguments.add_argument("--window", type=float, default=2.5e-9, help="fit window in s")
+    arguments.add_argument("--tail", type=float, default=100e-9,
+                           help="end of the record that sets the settled amplitude, in s")
+    arguments.add_argument("--db", type=float, default=1.0, help="settling band, +- dB")
+    arguments.add_argument("--out", default="v(rfout)", help="output column")
+    arguments.add_argument("--en", default="v(en)", help="enable column")
+    arguments.add_argument("--ready", default="v(ready)", help="ready column")
+    options = arguments.parse_args(argv)
+    for name in ("freq", "rs", "window", "tail", "db"):
+        if not getattr(options, name) > 0:
+            raise MeasureError(f"--{name} must be positive")
+    if options.window * options.freq < 1:
+        raise MeasureError("--window holds less than one period of --freq")
+
+    path = resolve(options.file, options.dir)
+    table = read_table(path, ["time", options.out, options.en, options.ready])
+    time = table["time"]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+
+    # ngspice can repeat a time point at a breakpoint: keep the first
+    keep = np.concatenate([[True], np.diff(time) > 0])
+    time = time[keep]
+    output, enable, ready = (table[name][keep] for name in (options.out, options.en, options.ready))
+
+    # Enable edge
+    enable_high = enable.max()
+    edges = rising_crossings(time, enable, enable_high / 2) if enable_high > 0 else []
+    if len(edges) == 0:
+        raise MeasureError(f"{path}: {options.en} never rises")
+    edge = edges[0]
+
+    record = time[-1] - edge
+    if record < options.tail + options.window:
+        raise MeasureError(f"{path}: {record * 1e9:.4g} ns after the enable edge, shorter than "
+                           f"the tail and one window ({(options.tail + options.window) * 1e9:.4g} ns)")
+
+    # Amplitude per window
+    count = int(math.floor(record / options.window * (1 + 1e-12)))
+    amplitude = window_amplitudes(time, output, edge, options.freq, options.window, count)
+    window_end = (np.arange(count) + 1) * options.window
+    tail = window_end - options.window >= record - options.tail - 1e-6 * options.window
+    settled = amplitude[tail].mean()
+    if not settled > 0:
+        raise MeasureError(f"{path}: no tone at {options.freq:g} Hz in the last "
+                           f"{options.tail * 1e9:g} ns")
+
+    with np.errstate(divide="ignore"):
+        error_db = 20 * np.log10(amplitude / settled)
+    outside = np.nonzero(abs(error_db) > options.db)[0]
+    t_settle = window_end[outside[-1]] if len(outside) else 0.0
+
+    # Ready flag
+    ready_high = ready.max()
+    if ready_high < enable_high / 2:
+        raise MeasureError(f"{path}: {options.ready} never rises (highest {ready_high:g})")
+    rises = rising_crossings(time, ready, ready_high / 2)
+    rises = rises[rises >= edge]
+    if len(rises) == 0:
+        raise MeasureError(f"{path}: {options.ready} does not rise after the enable edge")
+    t_ready = rises[0] - edge
+
+    available = math.sqrt(2 * options.rs * 10 ** ((options.pin_dbm - 30) / 10))
+    return {
+        "t_settle_ns": t_settle * 1e9,
+        "t_ready_ns": t_ready * 1e9,
+        "ready_margin_ns": (t_ready - t_settle) * 1e9,
+        "tone_gain_db": 20 * math.log10(settled / available),
+    }
+
+
+def main(argv=None):
+    return run(measure, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

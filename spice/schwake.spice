@@ -1,0 +1,29 @@
+* schwake: the amplifier with its coils, coupling capacitors and decaps
+.include $ROOT/spice/coil.spice
+.include $ROOT/spice/lna_core.spice
+
+.subckt schwake rfin rfout iref en_b en_s1 en_s2 vdd vss
+Xstage1 rfin x gn vcas en_s1 en_s2 vdd vss lna_stage1
+Xstage2 x g2 vcas rfout vdd vss lna_stage2
+Xbias iref en_b en_s1 gn g2 vdd vss lna_bias
+XCvdd vdd vss cap_cmim w=100u l=100u m=1
+.ends schwake
+
+* input match, inverter, keeper and header; vdd1 and vcas decaps
+.subckt lna_stage1 rfin x gn vcas en_s1 en_s2 vdd vss
+XCin rfin a cap_cmim w=36.5u l=36.5u m=1
+Xlin a g coil l=0.8n
+Xlg g n1 coil l=1.5n
+XCgn n1 gn cap_cmim w=44.7u l=44.7u m=1
+Xcore g gn x vdd1 vcas en_s1 en_s2 vdd vss lna_core
+XCvdd1 vdd1 vss cap_cmim w=100u l=100u m=1
+XCvcas vcas vss cap_cmim w=36.5u l=36.5u m=1
+.ends lna_stage1
+
+* interstage coupling, cascode and output tank
+.subckt lna_stage2 x g2 vcas rfout vdd vss
+XCc2 x g2 cap_cmim w=36.5u l=36.5u m=1
+Xcas g2 vcas o vss lna_cas
+Xll vdd o coil l=2.5n
+XCout o rfout cap_cmim w=36.5u l=36.5u m=1
+.ends lna_stage2

@@ -1,0 +1,15 @@
+6.02 dB T pad with a series 1 pF capacitor at port 2, S-parameters
+V1 in 0 dc 0 ac 1 portnum 1 z0 50
+V2 out 0 dc 0 ac 1 portnum 2 z0 50
+R1 in mid 16.666667
+R2 mid pad 16.666667
+R3 mid 0 66.666667
+C1 pad out 1p
+.control
+set num_threads=1
+sp dec 100 2e6 20e9
+let Rbase = 50
+wrs2p pad_c.s2p
+unlet Rbase
+.endc
+.end

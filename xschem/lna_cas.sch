@@ -1,0 +1,51 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {second stage: cascode M3/M4 with shunt feedback Rf2/Cf2 into the Lload tank} 0 -400 0 0 0.4 0.4 {}
+T {80 fingers of the bias unit, so 4 mA at MB0's density} -160 80 0 0 0.25 0.25 {}
+T {same fingers as M3; its gate is vcas, at vdd when awake and 0 V in sleep} 160 -200 0 0 0.25 0.25 {}
+T {2 kohm sets the stage gain and its match;
+Cf2 blocks the DC between o and g2} 500 80 0 0 0.25 0.25 {}
+T {1 kohm across the tank above 1 GHz lowers its Q for stability} 900 80 0 0 0.25 0.25 {}
+C {iopin.sym} -400 -200 0 0 {name=p1 lab=g2}
+C {iopin.sym} -400 -170 0 0 {name=p2 lab=vcas}
+C {iopin.sym} -400 -140 0 0 {name=p3 lab=o}
+C {iopin.sym} -400 -110 0 0 {name=p4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M3 l=0.13u w=80u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X
+ad=12p pd=104u as=12.3p ps=106.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=m3}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=g2}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=M4 l=0.13u w=80u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X
+ad=12p pd=104u as=12.3p ps=106.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 -180 0 1 {name=l5 lab=o}
+C {lab_pin.sym} -20 -150 0 0 {name=l6 lab=vcas}
+C {lab_pin.sym} 20 -120 0 1 {name=l7 lab=m3}
+C {lab_pin.sym} 20 -150 0 1 {name=l8 lab=vss}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=Rf2 w=1u l=7.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -30 0 0 {name=l9 lab=o}
+C {lab_pin.sym} 600 30 0 0 {name=l10 lab=f2}
+C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=Cf2 w=26u l=26u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 700 -30 0 0 {name=l11 lab=f2}
+C {lab_pin.sym} 700 30 0 0 {name=l12 lab=g2}
+C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=Rd w=1u l=3.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 -30 0 0 {name=l13 lab=o}
+C {lab_pin.sym} 900 30 0 0 {name=l14 lab=d}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=Cd w=18u l=18u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 1000 -30 0 0 {name=l15 lab=d}
+C {lab_pin.sym} 1000 30 0 0 {name=l16 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=Cwg2 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 1200 -30 0 0 {name=l17 lab=g2}
+C {lab_pin.sym} 1200 30 0 0 {name=l18 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 0 0 0 {name=Cwo model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1300 -30 0 0 {name=l19 lab=o}
+C {lab_pin.sym} 1300 30 0 0 {name=l20 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=Cwm3 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 1400 -30 0 0 {name=l21 lab=m3}
+C {lab_pin.sym} 1400 30 0 0 {name=l22 lab=vss}
