@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM := HOME=$(CURDIR)/build/xschem/home xschem --rcfile $(CURDIR)/xschemrc -n -s -q -x \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists clean
+.PHONY: all netlists test clean
 
 all: netlists seq
 
@@ -21,6 +21,13 @@ build/xschem/%.spice: xschem/%.sch xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
 
 include mk/seq.mk
+
+# the tests: measurement scripts first, then the sign-off of every configuration
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: all
+	python3 -m pytest -q
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build

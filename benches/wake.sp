@@ -37,7 +37,7 @@ Rload rfout 0 50
 .control
 set num_threads=1
 save v(vddd) v(rfout) v(en) v(ready) v(en_b) v(en_s1) v(en_s2) v(xdut.gn) v(xdut.g2) v(xdut.xbias.vb) v(xdut.xstage1.g) v(xdut.x) v(xdut.xstage1.vdd1)
-tran 5p 25.402u 24.9u
+tran 10n 25.402u 24.9u
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(rfout) v(en) v(ready)
