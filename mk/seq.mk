@@ -1,3 +1,33 @@
-.PHONY: seq
-seq:
-	@echo "seq: not written yet"; exit 1
+# wake_seq: netlist on kit cells, RTL image for d_cosim, and its own benches
+
+SEQ_KIT = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+SEQ_LIBERTY = $(SEQ_KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+SEQ_SOURCES := rtl/wake_seq.sv syn/wake_seq.tcl syn/wake_seq_cells.v
+
+.PHONY: seq seq-bench seq-reset
+
+seq: build/syn/wake_seq.v build/syn/wake_seq.spice build/seq/wake_seq.vvp
+
+# abc writes its temporary files under TMPDIR
+build/syn/wake_seq.v: $(SEQ_SOURCES)
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@mkdir -p build/syn
+	TMPDIR=/tmp LIBERTY=$(SEQ_LIBERTY) yosys -q -l build/syn/wake_seq.log -c syn/wake_seq.tcl
+
+build/syn/wake_seq.json: build/syn/wake_seq.v
+	@test -f $@
+
+build/syn/wake_seq.spice: build/syn/wake_seq.json syn/netlist_spice.py
+	python3 syn/netlist_spice.py $< $(SEQ_KIT)/spice/sg13g2_stdcell.spice $@
+
+build/seq/wake_seq.vvp: rtl/wake_seq.sv
+	@mkdir -p build/seq
+	iverilog -g2012 -o $@ $<
+
+seq-bench: seq
+	python3 tb/run_seq.py bench
+	python3 tb/run_seq.py bench --netlist
+
+seq-reset: seq
+	python3 tb/run_seq.py reset
+	python3 tb/run_seq.py reset --netlist

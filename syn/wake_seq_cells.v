@@ -1,0 +1,12 @@
+// Clock gate on the kit's latch-based ICG cell
+module wake_seq_clock_gate (
+    input  clk,
+    input  enable,
+    output gated_clk
+);
+  sg13g2_lgcp_1 _TECHMAP_REPLACE_ (
+      .CLK  (clk),
+      .GATE (enable),
+      .GCLK (gated_clk)
+  );
+endmodule

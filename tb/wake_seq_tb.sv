@@ -1,0 +1,210 @@
+`timescale 1ns / 1ps
+
+// Self-checking testbench for wake_seq against a cycle-count model
+
+module wake_seq_tb;
+
+  localparam real Period = 25.0;
+  localparam int Segments = 2500;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic en = 1'b0;
+  wire en_b, en_s1, en_s2, ready;
+
+  int failures = 0;
+  int checks = 0;
+  int seed = 20261223;
+
+  wake_seq dut (
+      .clk   (clk),
+      .rst_n (rst_n),
+      .en    (en),
+      .en_b  (en_b),
+      .en_s1 (en_s1),
+      .en_s2 (en_s2),
+      .ready (ready)
+  );
+
+  always #(Period / 2) clk = ~clk;
+
+  task automatic fail(input string message);
+    failures++;
+    if (failures <= 20) $display("FAIL at %0.1f ns: %s", $realtime, message);
+  endtask
+
+  task automatic check(input bit condition, input string message);
+    checks++;
+    if (!condition) fail(message);
+  endtask
+
+  function automatic int random_range(input int low, input int high);
+    return low + ($unsigned($random(seed)) % (high - low + 1));
+  endfunction
+
+  // Reference model
+  // The model counts the edges at which its own synchronised enable has been high in a row, and
+  // turns each stage off one edge after the stage above it. ready may rise only while the first
+  // stage still holds en high.
+  logic model_first = 1'b0, model_second = 1'b0;
+  int   age = 0;
+  int   edges_since_rise = 0;
+  logic model_b = 1'b0, model_s1 = 1'b0, model_s2 = 1'b0, model_ready = 1'b0;
+
+  always @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      model_first = 1'b0;
+      model_second = 1'b0;
+      age = 0;
+      edges_since_rise = 0;
+      {model_b, model_s1, model_s2, model_ready} = '0;
+    end else begin
+      age = model_second ? age + 1 : 0;
+      model_b = model_first | (age >= 1) | model_s1;
+      model_s1 = (age >= 1) | model_s2;
+      model_s2 = age >= 2;
+      model_ready = age >= 5 && (model_ready || model_first);
+      edges_since_rise = (en && !model_first) ? 1 : edges_since_rise + 1;
+      model_second = model_first;
+      model_first = en;
+    end
+  end
+
+  // Comparison and invariants, half a cycle after every edge
+  logic last_ready = 1'b0;
+
+  always @(negedge clk) begin
+    if (rst_n) begin
+      check(en_b === model_b, $sformatf("en_b %b, model %b", en_b, model_b));
+      check(en_s1 === model_s1, $sformatf("en_s1 %b, model %b", en_s1, model_s1));
+      check(en_s2 === model_s2, $sformatf("en_s2 %b, model %b", en_s2, model_s2));
+      check(ready === model_ready, $sformatf("ready %b, model %b", ready, model_ready));
+      check(!en_s1 || en_b, "en_s1 high while en_b low");
+      check(!en_s2 || en_s1, "en_s2 high while en_s1 low");
+      check(!ready || (en_b && en_s1 && en_s2), "ready high without all three enables");
+      if (ready && !last_ready)
+        check(edges_since_rise >= 7, $sformatf("ready rose %0d edges after en", edges_since_rise));
+      last_ready = ready;
+    end
+  end
+
+  // Clock gate in sleep
+  // With both synchroniser stages and every output low before an edge, the gated clock must stay
+  // quiet through that edge.
+  int   gated_edges = 0;
+  logic asleep = 1'b0;
+  always @(posedge dut.gated_clk) gated_edges++;
+
+  always @(negedge clk) begin
+    if (rst_n && asleep) check(gated_edges == 0, "gated clock toggled in sleep");
+    gated_edges = 0;
+    asleep = rst_n && !model_first && !model_second && !en_b && !en_s1 && !en_s2 && !ready;
+  end
+
+  // Glitches
+  // Outputs may change only at a rising clock edge, once. The clock starts low, so its rising
+  // edges fall at half a period past every multiple of the period.
+  task automatic watch_output(input string name, inout realtime last_change);
+    realtime now, phase;
+    now = $realtime;
+    phase = now - Period * $floor(now / Period);
+    if (rst_n && phase != Period / 2) fail($sformatf("%s moved between clock edges", name));
+    if (rst_n && now == last_change) fail($sformatf("%s moved twice in one step", name));
+    last_change = now;
+  endtask
+
+  realtime change_b = -1.0, change_s1 = -1.0, change_s2 = -1.0, change_ready = -1.0;
+  always @(en_b) watch_output("en_b", change_b);
+  always @(en_s1) watch_output("en_s1", change_s1);
+  always @(en_s2) watch_output("en_s2", change_s2);
+  always @(ready) watch_output("ready", change_ready);
+
+  // Release times at the worst phase
+  realtime rise_b, rise_s1, rise_s2, rise_ready, fall_b, fall_s1, fall_s2, fall_ready;
+  always @(posedge en_b) rise_b = $realtime;
+  always @(posedge en_s1) rise_s1 = $realtime;
+  always @(posedge en_s2) rise_s2 = $realtime;
+  always @(posedge ready) rise_ready = $realtime;
+  always @(negedge en_b) fall_b = $realtime;
+  always @(negedge en_s1) fall_s1 = $realtime;
+  always @(negedge en_s2) fall_s2 = $realtime;
+  always @(negedge ready) fall_ready = $realtime;
+
+  task automatic check_delay(input string name, input realtime event_time, input realtime start,
+                             input real expected);
+    check(event_time - start == expected, $sformatf("%s moved %0.1f ns after en, expected %0.1f",
+                                                    name, event_time - start, expected));
+  endtask
+
+  task automatic directed_sequence;
+    realtime start;
+    @(posedge clk);
+    #2 en = 1'b1;
+    start = $realtime;
+    #200;
+    check_delay("en_b", rise_b, start, 48.0);
+    check_delay("en_s1", rise_s1, start, 73.0);
+    check_delay("en_s2", rise_s2, start, 98.0);
+    check_delay("ready", rise_ready, start, 173.0);
+
+    @(posedge clk);
+    #2 en = 1'b0;
+    start = $realtime;
+    #200;
+    check_delay("ready", fall_ready, start, 73.0);
+    check_delay("en_s2", fall_s2, start, 73.0);
+    check_delay("en_s1", fall_s1, start, 98.0);
+    check_delay("en_b", fall_b, start, 123.0);
+  endtask
+
+  // Random enable
+  // Every enable edge is kept at least 1 ns from a clock edge, so the model and the synchroniser
+  // sample the same value.
+  task automatic hold_enable(input int cycles);
+    realtime phase;
+    @(posedge clk);
+    repeat (cycles) @(posedge clk);
+    phase = random_range(1, 24);
+    #(phase);
+  endtask
+
+  task automatic random_sequence;
+    int kind, cycles;
+    for (int segment = 0; segment < Segments; segment++) begin
+      kind = random_range(0, 99);
+      if (kind < 15) cycles = 0;
+      else if (kind < 45) cycles = random_range(1, 8);
+      else if (kind < 85) cycles = random_range(9, 40);
+      else cycles = random_range(100, 400);
+      hold_enable(cycles);
+      en = ~en;
+    end
+    en = 1'b0;
+    repeat (10) @(posedge clk);
+  endtask
+
+  initial begin
+    repeat (3) @(posedge clk);
+    #5 rst_n = 1'b1;
+    repeat (3) @(posedge clk);
+
+    directed_sequence();
+    random_sequence();
+
+    // Reset while awake
+    #5 en = 1'b1;
+    repeat (12) @(posedge clk);
+    #5 rst_n = 1'b0;
+    #1 check({en_b, en_s1, en_s2, ready} === 4'b0000, "outputs not cleared by reset");
+    repeat (2) @(posedge clk);
+    #5 rst_n = 1'b1;
+    repeat (12) @(posedge clk);
+    #5 en = 1'b0;
+    repeat (8) @(posedge clk);
+
+    $display("failures = %0d", failures);
+    $display("checks = %0d", checks);
+    $finish;
+  end
+
+endmodule
