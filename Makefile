@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM := HOME=$(CURDIR)/build/xschem/home xschem --rcfile $(CURDIR)/xschemrc -n -s -q -x \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists test clean
+.PHONY: all netlists setup typical test clean
 
 all: netlists seq
 
@@ -25,7 +25,22 @@ include mk/seq.mk
 # the tests: measurement scripts first, then the sign-off of every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: all
+BENCHES := sp stages noise power keep sleep wake
+
+setup:
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+
+# every bench once at tt, then the rows they judge
+typical: setup all
+	@for bench in $(BENCHES); do \
+		echo "signoff sim $$bench at tt"; \
+		signoff sim signoff/schwake.toml $$bench --corner tt --samples 0 > build/typical.$$bench.log 2>&1 \
+			|| { cat build/typical.$$bench.log; exit 1; }; \
+	done
+	@head -n 2 build/signoff/schwake.sim.sp/spec/table.md
+	@for bench in $(BENCHES); do tail -n +3 build/signoff/schwake.sim.$$bench/spec/table.md; done
+
+test: setup all
 	python3 -m pytest -q
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 

@@ -8,11 +8,11 @@ Xsupply source vdd supply
 Vsupplyd vddd 0 pwl(0 0 1u {vddd})
 Vreference refsupply 0 {vdd}
 
-* reset released and clock started at 6 us, once the keeper holds; en stays low
-Vclock clock_source 0 pulse(0 {vddd} 6u 200p 200p 12.3n 25n)
+* reset released and clock started at 6.5 us, once the keeper holds; en stays low
+Vclock clock_source 0 pulse(0 {vddd} 6.5u 200p 200p 12.3n 25n)
 Rclock clock_source clk 50
 Cclock clk 0 20f
-Vreset reset_source 0 pwl(0 0 6u 0 6.0002u {vddd})
+Vreset reset_source 0 pwl(0 0 6.5u 0 6.5002u {vddd})
 Rreset reset_source rst_n 50
 Ren en 0 50
 
@@ -26,14 +26,14 @@ Rload rfout 0 50
 .control
 set num_threads=1
 save i(Vsupply) i(Vsupplyd) i(Vreference) v(xdut.x) v(xdut.xstage1.g) v(xdut.xstage1.vdd1) v(xdut.xstage1.xcore.xkeep.vm)
-tran 2n 8u
-meas tran i_vdd avg i(Vsupply) from=7u to=8u
-meas tran i_vddd avg i(Vsupplyd) from=7u to=8u
-meas tran i_ref avg i(Vreference) from=7u to=8u
-meas tran x_sleep find v(xdut.x) at=8u
-meas tran g_sleep find v(xdut.xstage1.g) at=8u
-meas tran vm_sleep find v(xdut.xstage1.xcore.xkeep.vm) at=8u
-meas tran vdd1_sleep find v(xdut.xstage1.vdd1) at=8u
+tran 2n 7.5u
+meas tran i_vdd avg i(Vsupply) from=7u to=7.5u
+meas tran i_vddd avg i(Vsupplyd) from=7u to=7.5u
+meas tran i_ref avg i(Vreference) from=7u to=7.5u
+meas tran x_sleep find v(xdut.x) at=7.5u
+meas tran g_sleep find v(xdut.xstage1.g) at=7.5u
+meas tran vm_sleep find v(xdut.xstage1.xcore.xkeep.vm) at=7.5u
+meas tran vdd1_sleep find v(xdut.xstage1.vdd1) at=7.5u
 * the keeper's output current through its two 20 kohm hold resistors
 let i_hold_ua = ((vm_sleep - g_sleep) + (vm_sleep - x_sleep)) / 20e3 * 1e6
 let i_vdd_ua = -i_vdd * 1e6

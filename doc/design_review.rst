@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan in the schwake architecture was reviewed before design work began, by readers who had only
+the specification and the plan and looked for faults they could show with a concrete case. A second
+review of the plan added two cases about the release order and the sleep entry (S1 and S2 below).
+The table keeps each failing case with its fix and the run that covers it. Figures come from
+``signoff run signoff/schwake.toml`` on the schematic (leaves from xschem, estimated wire loads,
+no extracted layout), unless a row names another run. The review configuration
+``review/schwake_review.toml`` is kept outside signoff/, so CI does not run it, and adds three corner
+crossings: ss_cold_bcs (slow devices, fast passives), ff_hot_wcs (fast devices, slow passives) and
+ff_hot_low (fast and hot at 1.08 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covering run and figure
+   * - R1
+     - S11 near -3 dB at 4.8 GHz: about 1.2 to 1.5 pF at g against 0.77 pF allowed
+     - high
+     - Lin (0.8 nH, Q = 10, outside the core) between Cin and g tunes out M2's gate and Miller
+       capacitance
+     - sp at tt: s11_max_db = -9.33 dB; worst over the corners -8.09 dB at ff_cold
+   * - R2
+     - a self-biased inverter starves at ss_cold (0.3 to 0.9 mA instead of 6 mA)
+     - high
+     - M1's gate AC-coupled behind Lg and Cgn and biased from the mirror through Rb1; M2 self-biased
+       through Rf1
+     - ``signoff sim review/schwake_review.toml inv_op --corner C --schematic``, M1 current and gm
+       (M2 gm): tt 5.44 mA, 40.5 mS (36.1); ss_cold 4.37 mA, 36.8 mS (34.5); ss_hot 4.57 mA,
+       32.9 mS (30.1); ff_cold 6.33 mA, 48.2 mS (44.1); ff_hot 6.52 mA, 43.2 mS (39.0);
+       ss_cold_bcs 4.37 mA, 36.8 mS; ff_hot_wcs 6.52 mA, 43.2 mS; ff_hot_low 5.52 mA, 38.5 mS.
+       sp and noise at ss_cold and ss_hot meet their rows (S21 12.22 and 10.87 dB, NF 2.38 and
+       3.57 dB)
+   * - R3
+     - a keeper at the inverter's current density draws 3.5 to 15 uA at tt
+     - high
+     - replica of stacked minimum devices (8 NMOS, 16 PMOS)
+     - ``signoff sim review/schwake_review.toml keep_op``: 0.23 uA at tt, 0.96 uA at ff_hot, trip
+       point 0.546 and 0.560 V. sleep at ff_hot: i_sleep_ua = 5.18, with the keeper sinking 1.48 uA
+       of stack leakage through its hold resistors
+   * - R4
+     - the sequencer's clock in sleep costs 11.7 to 15.7 uA
+     - high
+     - clock gate on the counter and output flops; vddd counted in i_sleep with the synthesised
+       sequencer on kit cells
+     - sleep at ff_hot: i_vddd_ua = 2.57 (1.72 at tt). The planted fault that removes the clock
+       gate is not built yet and is on the pending list
+   * - R5
+     - a 4 mA cascode loads x, so S21 at 4.8 GHz was about 10 dB at the slow corners
+     - medium
+     - budget redone with loading; Lload (2.5 nH) peaks near the top of the band
+     - sp at ss_cold and ss_hot: s21_min_db = 12.22 and 10.87 dB, both at 4.8 GHz. The limit of 10 dB is met, the 12 dB target of the plan is not at ss_hot. stages at the same
+       corners: mu2_min = 1.00001; mu1_min = 0.579 and 0.599, open (see stage1_mu)
+   * - R6
+     - header and footer resistance in the RF return costs 1.3 to 1.6 dB
+     - medium
+     - no footer; H1 is 1000 um (about 2 ohm at tt); vdd1 has 15 pF to vss outside the core
+     - sp at tt with H1 as a transistor: s21_min_db = 13.43 dB; sleep at ff_hot 5.18 uA
+   * - R7
+     - mid-rail pass gates have no drive at ss_cold, so the g2 time constant grows to 40-260 ns
+     - medium
+     - no series switch at mid-rail: the reference is gated at its source, Vb and gn have low-side
+       clamps, vdd1 floats, and the keeper reaches g and x through resistors
+     - wake at ss_cold: t_settle_ns = 117.5, t_ready_ns = 173.35, tone_gain_db = 12.89. keep at
+       ss_cold: hold_frac = 0.420, start-up 15.2 us
+   * - R8
+     - an always-on reference into an opened switch has nowhere to go
+     - medium
+     - en_b is the bias request; the bench reference is gated by en_b with a 2 ns edge; a clamp in
+       lna_bias holds iref low in sleep
+     - sleep: i_iref_ua = 0 at every corner. The bench source is ideal when off, so this shows
+       that the macro asks nothing of the reference in sleep, not the reference's own leakage
+   * - R9
+     - a g2 hold fighting the bias at ff_hot
+     - medium
+     - no hold on g2: g2 follows Vb, clamped in sleep, and charges through Rb2 from en_b
+     - wake: v(g2) - Vb at en_s2 = -19.6 mV at ff_hot, -33.4 mV at ss_cold, -30.6 mV at tt
+   * - R10
+     - CPU time of the plan's runs
+     - medium
+     - no global step limit; the settling script fits the known tone per window; the keeper has its
+       own bench; each bench's time is measured
+     - bench times at tt in the README; ``signoff run`` whole: RUN_TIME
+   * - R11
+     - decaps inside the drawn core would slow extraction
+     - low
+     - decaps and coupling capacitors at the top level, outside lna_core
+     - no layout yet; on the pending list
+   * - R12
+     - gn and g2 charged by 50 uA alone take about 80 ns
+     - high
+     - the mirror multiplies the reference to 0.5 mA into MB0; Rb1 and Rb2 are 1.5 kohm
+     - wake: v(gn) - Vb at en_s1 is -481 mV (ff_hot), -587 mV (ss_cold) and -526 mV (tt) by design,
+       since gn stays clamped until en_s1 (case S1); one cycle later, at en_s2, it is -22.9, -90.3
+       and -43.3 mV. The tone settles by 100 to 117.5 ns at every corner
+   * - R13
+     - x held at VM with vdd1 clamped leaks 0.6 to 4.5 uA at ff_hot
+     - medium
+     - no vdd1 clamp: vdd1 floats, H1, M2 and M1 leak in series, n-wells of M2 and H1 on vdd
+     - sleep at ff_hot: vdd1 floats at 0.86 V, x at 0.689 V against the trip point 0.674 V,
+       i_vdd_ua = 2.61. keep at ff_hot: hold_frac = 0.526
+   * - S1
+     - M1 turns on a cycle before H1 closes and discharges the held g, x and vdd1
+     - high
+     - lna_bias clamps gn to vss until en_s1, so M1 is released together with H1, and turned off
+       at once when en_s1 falls on sleep entry, a cycle before H1 opens and two before Vb
+     - wake, rows held_vdd1 and held_x: vdd1 moves 0.66 to 3.1 mV between the enable edge and 1 ns
+       before en_s1. x moves +134 to +180 mV, upward, because g2 charges from 0 V through Cc2; a
+       discharge by M1 would pull it down by about 0.5 V
+   * - S2
+     - a clock gate opened by the first synchroniser flop alone freezes en_s1, en_s2 and ready high
+       through sleep, and en_b would fall first
+     - high
+     - the gate stays open until every output is low; en_b is the second synchroniser stage ORed
+       with a hold flop that falls after en_s1
+     - seq_bench on the RTL and the synthesised netlist: 0 failures in 946905 checks, with full
+       sleep entries at 73, 98 and 123 ns after en falls (ready and en_s2, en_s1, en_b)

@@ -1,0 +1,167 @@
+# schwake
+
+schwake is a duty-cycled low-noise amplifier for 3.1 to 4.8 GHz, a hard macro on IHP SG13G2 for the
+first stage of an always-listening ultra-wideband receiver. It gives at least 10 dB of gain across
+the band, draws microamps when powered down, and wakes up within 200 ns of its enable. It runs on
+sg13_lv devices from 1.2 V (1.08 to 1.32 V, -40 to 85 C).
+
+The input stage is a current-reuse CMOS inverter with resistive shunt feedback. Its coil Lg sits at
+the NMOS gate only, so the PMOS and NMOS gate capacitances are tuned apart. A cascode with shunt
+feedback into an LC tank drives the 50 ohm output. While asleep, a microamp replica inverter holds
+the input and interstage coupling nodes at the inverter's trip point, so a wake-up starts near the
+operating point instead of from discharged capacitors. A small sequencer releases the bias, the
+input stage, the cascode and then a ready flag.
+
+```
+                       +---------------------- lna_core ----------------------+
+ rfin -|Cin|- Lin --- g -+- M2 gate          lna_inv: M1, M2, Rf1 (x to g)     |
+                        +- Lg -|Cgn|- gn -- M1 gate                      x ----+-|Cc2|- g2 --+
+                        |  lna_keep: replica at VM -- 20 kohm --> g, x          |            |
+                        |  lna_hdr: header H1 (vdd to vdd1), vcas driver       |   lna_cas: M3 (g2),
+                        +-------------------------------------------------------+   M4 (vcas), Rf2/Cf2
+ iref -> lna_bias: mirror x10 -> MB0 -> Vb -- Rb1 --> gn, Vb -- Rb2 --> g2       o -- Lload -- vdd
+                   clamps: Vb in sleep, gn until en_s1                           o -|Cout|- rfout
+ wake_seq (40 MHz): en -> synchroniser -> en_b, en_s1, en_s2, ready
+```
+
+## Results
+
+Every figure below comes from `signoff run signoff/schwake.toml` on the schematic: the xschem
+leaves and the SPICE levels above them, with estimated wire loads. Nothing is drawn or extracted
+yet, and the Python model is not built, so no figure comes from either. "Worst" is over the five
+corners (tt, ss_cold, ss_hot, ff_cold, ff_hot).
+
+| Row | Limit | tt | Worst | Where |
+|---|---|---|---|---|
+| S21, least in band | at least 10 dB | 13.43 dB | 10.87 dB | ss_hot |
+| Noise figure, most in band | at most 5 dB | 2.83 dB | 3.57 dB | ss_hot |
+| S11, most in band | at most -6 dB | -9.33 dB | -8.09 dB | ff_cold |
+| mu, least from 10 MHz to 20 GHz | at least 1 | 1.00001 | 1.00001 | every corner, at 10 MHz |
+| Active supply power | at most 25 mW | 11.48 mW | | tt only |
+| Power-down current (vdd, iref, vddd) | at most 10 uA | 2.01 uA | 5.18 uA | ff_hot |
+| Tone within 1 dB after the enable edge | at most 200 ns | 107.5 ns | 117.5 ns | ss_cold |
+| ready after the enable edge | at most 200 ns | 173.3 ns | 173.4 ns | ss_cold |
+| ready after the tone has settled | at least 0 ns | 65.8 ns | 55.9 ns | ss_cold |
+| Tone gain after wake-up (function) | at least 10 dB | 14.07 dB | 11.49 dB | ss_hot |
+| S21 under mismatch, 30 samples | at least 10 dB | 13.08 dB | | tt |
+| Active power under mismatch, 30 samples | at most 25 mW | 11.93 mW | | tt |
+| Stage 1 alone, least mu | at least 1 | 0.580 | 0.573 | ff_cold, not met |
+| Stage 2 alone, least mu | at least 1 | 1.00001 | 1.00001 | every corner |
+| Keeper start-up, held g over vdd | 0.3 to 0.7 | 0.455 | 0.420 | ss_cold |
+| Sequencer bench, failed checks | 0 | 0 of 946905 | | logic |
+| Sequencer reset test, unknown outputs | 0 | 0 | | logic |
+
+The open items, with their best figures and reasons, are listed in signoff/pending: stage 1's
+stability alone, the model, the sequencer's flow, the layout and the planted faults.
+
+## Running it
+
+The project needs `signoff`, the sign-off command installed on this machine, and the tools it
+drives (ngspice, xschem, Yosys, Icarus Verilog) with the IHP SG13G2 kit under PDK_ROOT. Only a run
+whose last line reads SIGNOFF PASS is signed off. While items stay open it ends with SIGNOFF OPEN.
+
+To run every bench once at typical and print the table of rows:
+
+```
+make typical
+```
+
+To run the tests (the measurement scripts' pytest cases, then `signoff run` on each configuration in
+signoff/):
+
+```
+make test
+```
+
+Both install the Python packages they need (requirements.txt) and build everything first: the leaf
+netlists from xschem, the sequencer on the kit's cells, and its image for cosimulation.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| rfin | input | RF input, 50 ohm, AC-coupled inside |
+| rfout | output | RF output into 50 ohm, AC-coupled inside |
+| vdd, vss | supply | 1.2 V analog supply, always on, and ground |
+| iref | input | 50 uA from the chip's reference while en_b is high, off otherwise |
+| en_b, en_s1, en_s2 | input | from wake_seq: bias request, input stage, cascode; high is on |
+| clk, rst_n, en | input | wake_seq: 40 MHz clock, asynchronous active-low reset, asynchronous enable |
+| ready | output | wake_seq: high once the amplifier has settled |
+| vddd | supply | wake_seq's supply, equal to vdd |
+
+en_b doubles as the request to the chip's reference. The vdd pin needs the chip's decap at the
+macro: the benches assume 500 pF with 1 ohm in series behind a 1 nH bond wire. Without that damping
+the bond wire resonates with the macro's own 15 pF decap near 1.4 GHz and the amplifier is only
+conditionally stable there.
+
+## Operation
+
+In sleep the keeper, at about 0.2 uA at tt and 1 uA at ff_hot, holds g and x at its trip point VM.
+Vb is clamped to ground, so gn and g2 sit at 0 V and M1 and M3 are off. The header H1 is open and
+vdd1 floats. Only the sequencer's synchroniser and clock gate see the clock.
+
+After en rises, the sequencer raises en_b at the second clock edge. The reference starts, the Vb
+clamp opens, and g2 charges through Rb2. gn stays clamped until en_s1, one edge later, which closes
+H1 and releases gn together, so M1 never pulls on the held nodes while vdd1 is disconnected. en_s2
+raises the cascode gate one edge after that, and ready rises three edges later. At the worst phase
+(en 2 ns after a clock edge) the outputs rise 48, 73, 98 and 173 ns after en. Sleep entry runs the
+other way: ready and en_s2 fall first, then en_s1, then en_b.
+
+## Wake sequencer
+
+wake_seq is two synchroniser flops, a clock gate (sg13g2_lgcp_1) and a three-bit release counter.
+The gate opens from the first synchroniser stage, so no cycle is lost, and stays open until every
+output is low. en_b is the second synchroniser stage ORed with a hold flop that clears only after
+en_s1 has fallen, so the bias is the last to go. If en toggles mid-sequence the count restarts, and
+ready never rises sooner than seven edges after the last rising en that the synchroniser has seen.
+
+| Output | Function | Clock edge after en | At the worst phase |
+|---|---|---|---|
+| en_b | bias request | 2 | 48 ns |
+| en_s1 | input stage | 3 | 73 ns |
+| en_s2 | cascode | 4 | 98 ns |
+| ready | amplifier settled | 7 | 173 ns |
+
+`make seq` synthesises rtl/wake_seq.sv with Yosys to the kit's cells (build/syn/wake_seq.spice,
+for the sleep bench) and compiles it for ngspice's d_cosim (build/seq/wake_seq.vvp, for the wake
+bench). The testbench compares the RTL and the synthesised netlist with a cycle-count model at every
+clock edge over 2500 random en segments with a fixed seed, including full sleep entries.
+
+## Benches
+
+Every bench feeds vdd through a bond wire and the chip's decap, and the RF ports through 50 ohm.
+The reference is a 50 uA source gated by en_b with a 2 ns edge.
+
+| Bench | What it runs | Figures | Time at tt |
+|---|---|---|---|
+| sp | S-parameters, 2 MHz to 20 GHz | s21_min_db, s11_max_db, mu_min | 2.0 s |
+| stages | each stage alone between 50 ohm ports | mu1_min, mu2_min | 2.3 s |
+| noise | .noise, 3.1 to 4.8 GHz | nf_max_db | 1.9 s |
+| power | transient, all stages on | p_active_mw | 1.6 s |
+| keep | cold power-up with en low, 20 us | hold_frac, start-up time | 3.6 s |
+| sleep | sequencer on kit cells, clock running | i_sleep_ua and its parts | 46 s |
+| wake | sequencer in d_cosim, -40 dBm tone at 4 GHz | t_settle_ns, t_ready_ns, tone_gain_db | 145 s |
+
+The times are the wall-clock time of `signoff sim signoff/schwake.toml BENCH --corner tt --samples 0`
+on this 8-core machine, with other simulations running beside it. The plan allowed 20 s for each of
+the first five benches, 60 s for sleep and 180 s for wake.
+
+The measurement scripts (schwake/measure) turn the decks' Touchstone and wrdata files into figures.
+They are tested in tests/ against a matched resistive pad and an RC-shaped tone with known answers.
+The noise bench keeps its source resistor silent and the script adds the 290 K source noise, because
+an instance temperature does not set a resistor's noise temperature in ngspice.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem | leaf schematics: lna_inv, lna_keep, lna_hdr, lna_cas, lna_bias |
+| spice | the levels above (lna_core, schwake), the coil model and the sequencer's cosimulation wrapper |
+| rtl, syn, tb | wake_seq, its synthesis script and its testbenches |
+| benches | ngspice decks of the sign-off benches |
+| schwake/measure | S-parameter, noise-figure and settling scripts |
+| signoff | sign-off configuration, the copy of the locked rows, and the pending list |
+| review | review runs kept out of CI, with corner crossings |
+| doc | design review table and design failure notes |
+
+The Python packages named for this work (numpy, scipy, scikit-rf) all install from PyPI as named.
