@@ -28,7 +28,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp stages noise power keep sleep wake
 
 setup:
-	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+	python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # every bench once at tt, then the rows they judge
 typical: setup all

@@ -86,7 +86,7 @@ ff_hot_low (fast and hot at 1.08 V).
      - medium
      - no global step limit; the settling script fits the known tone per window; the keeper has its
        own bench; each bench's time is measured
-     - bench times at tt in the README; ``signoff run`` whole: RUN_TIME
+     - bench times at tt in the README; the whole of .ci/run in a clean clone took 234 s, 216 s of it in the sign-off's spec check
    * - R11
      - decaps inside the drawn core would slow extraction
      - low
@@ -121,3 +121,34 @@ ff_hot_low (fast and hot at 1.08 V).
        with a hold flop that falls after en_s1
      - seq_bench on the RTL and the synthesised netlist: 0 failures in 946905 checks, with full
        sleep entries at 73, 98 and 123 ns after en falls (ready and en_s2, en_s1, en_b)
+
+Corner crossings
+----------------
+
+The shortest benches were run once at the three crossings with
+``signoff sim review/schwake_review.toml BENCH --corner C``, on the schematic. Every figure is
+inside the specification's limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - S21 least in band
+     - S11 most in band
+     - Noise figure most in band
+     - Keeper hold (g over vdd)
+   * - ss_cold_bcs
+     - 11.89 dB
+     - -9.09 dB
+     - 2.66 dB
+     - 0.431
+   * - ff_hot_wcs
+     - 14.34 dB
+     - -9.25 dB
+     - 2.96 dB
+     - 0.528
+   * - ff_hot_low
+     - 12.20 dB
+     - -8.60 dB
+     - 3.53 dB
+     - 0.595
