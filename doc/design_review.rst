@@ -23,26 +23,26 @@ ff_hot_low (fast and hot at 1.08 V).
    * - R1
      - S11 near -3 dB at 4.8 GHz: about 1.2 to 1.5 pF at g against 0.77 pF allowed
      - high
-     - Lin (0.8 nH, Q = 10, outside the core) between Cin and g tunes out M2's gate and Miller
+     - Lin (1.0 nH, Q = 10, outside the core) between Cin and g tunes out M2's gate and Miller
        capacitance
-     - sp at tt: s11_max_db = -9.33 dB; worst over the corners -8.09 dB at ff_cold
+     - sp at tt: s11_max_db = -11.60 dB; worst over the corners -9.40 dB at ff_cold
    * - R2
      - a self-biased inverter starves at ss_cold (0.3 to 0.9 mA instead of 6 mA)
      - high
      - M1's gate AC-coupled behind Lg and Cgn and biased from the mirror through Rb1; M2 self-biased
        through Rf1
      - ``signoff sim review/schwake_review.toml inv_op --corner C --schematic``, M1 current and gm
-       (M2 gm): tt 5.44 mA, 40.5 mS (36.1); ss_cold 4.37 mA, 36.8 mS (34.5); ss_hot 4.57 mA,
-       32.9 mS (30.1); ff_cold 6.33 mA, 48.2 mS (44.1); ff_hot 6.52 mA, 43.2 mS (39.0);
-       ss_cold_bcs 4.37 mA, 36.8 mS; ff_hot_wcs 6.52 mA, 43.2 mS; ff_hot_low 5.52 mA, 38.5 mS.
-       sp and noise at ss_cold and ss_hot meet their rows (S21 12.22 and 10.87 dB, NF 2.38 and
-       3.57 dB)
+       (M2 gm): tt 5.36 mA, 40.1 mS (32.3); ss_cold 4.30 mA, 36.2 mS (30.8); ss_hot 4.47 mA,
+       32.3 mS (26.8); ff_cold 6.26 mA, 47.8 mS (39.6); ff_hot 6.43 mA, 42.7 mS (35.0);
+       ss_cold_bcs 4.30 mA, 36.2 mS; ff_hot_wcs 6.43 mA, 42.7 mS; ff_hot_low 5.42 mA, 37.9 mS.
+       M1's drain (x) sits at 0.298 V at ss_cold, its least. sp and noise at ss_cold and ss_hot
+       meet their rows (S21 12.11 and 10.78 dB, NF 2.52 and 3.75 dB)
    * - R3
      - a keeper at the inverter's current density draws 3.5 to 15 uA at tt
      - high
      - replica of stacked minimum devices (8 NMOS, 16 PMOS)
      - ``signoff sim review/schwake_review.toml keep_op``: 0.23 uA at tt, 0.96 uA at ff_hot, trip
-       point 0.546 and 0.560 V. sleep at ff_hot: i_sleep_ua = 5.18, with the keeper sinking 1.48 uA
+       point 0.546 and 0.560 V. sleep at ff_hot: i_sleep_ua = 5.17, with the keeper sinking 1.43 uA
        of stack leakage through its hold resistors
    * - R4
      - the sequencer's clock in sleep costs 11.7 to 15.7 uA
@@ -55,19 +55,20 @@ ff_hot_low (fast and hot at 1.08 V).
      - a 4 mA cascode loads x, so S21 at 4.8 GHz was about 10 dB at the slow corners
      - medium
      - budget redone with loading; Lload (2.5 nH) peaks near the top of the band
-     - sp at ss_cold and ss_hot: s21_min_db = 12.22 and 10.87 dB, both at 4.8 GHz. The limit of 10 dB is met, the 12 dB target of the plan is not at ss_hot. stages at the same
-       corners: mu2_min = 1.00001; mu1_min = 0.579 and 0.599, open (see stage1_mu)
+     - sp at ss_cold and ss_hot: s21_min_db = 12.11 and 10.78 dB, both at 4.8 GHz. The limit of
+       10 dB is met; the plan's 12 dB target is not, at ss_hot. stages at the same corners:
+       mu1_min = 1.188 and 1.220, mu2_min = 1.00001
    * - R6
      - header and footer resistance in the RF return costs 1.3 to 1.6 dB
      - medium
      - no footer; H1 is 1000 um (about 2 ohm at tt); vdd1 has 15 pF to vss outside the core
-     - sp at tt with H1 as a transistor: s21_min_db = 13.43 dB; sleep at ff_hot 5.18 uA
+     - sp at tt with H1 as a transistor: s21_min_db = 13.46 dB; sleep at ff_hot 5.17 uA
    * - R7
      - mid-rail pass gates have no drive at ss_cold, so the g2 time constant grows to 40-260 ns
      - medium
      - no series switch at mid-rail: the reference is gated at its source, Vb and gn have low-side
        clamps, vdd1 floats, and the keeper reaches g and x through resistors
-     - wake at ss_cold: t_settle_ns = 117.5, t_ready_ns = 173.35, tone_gain_db = 12.89. keep at
+     - wake at ss_cold: t_settle_ns = 117.5, t_ready_ns = 173.35, tone_gain_db = 12.86. keep at
        ss_cold: hold_frac = 0.420, start-up 15.2 us
    * - R8
      - an always-on reference into an opened switch has nowhere to go
@@ -80,7 +81,7 @@ ff_hot_low (fast and hot at 1.08 V).
      - a g2 hold fighting the bias at ff_hot
      - medium
      - no hold on g2: g2 follows Vb, clamped in sleep, and charges through Rb2 from en_b
-     - wake: v(g2) - Vb at en_s2 = -19.6 mV at ff_hot, -33.4 mV at ss_cold, -30.6 mV at tt
+     - wake: v(g2) - Vb at en_s2 = -23.3 mV at ff_hot, -36.0 mV at ss_cold, -34.6 mV at tt
    * - R10
      - CPU time of the plan's runs
      - medium
@@ -96,22 +97,22 @@ ff_hot_low (fast and hot at 1.08 V).
      - gn and g2 charged by 50 uA alone take about 80 ns
      - high
      - the mirror multiplies the reference to 0.5 mA into MB0; Rb1 and Rb2 are 1.5 kohm
-     - wake: v(gn) - Vb at en_s1 is -481 mV (ff_hot), -587 mV (ss_cold) and -526 mV (tt) by design,
-       since gn stays clamped until en_s1 (case S1); one cycle later, at en_s2, it is -22.9, -90.3
-       and -43.3 mV. The tone settles by 100 to 117.5 ns at every corner
+     - wake: v(gn) - Vb at en_s1 is -480 mV (ff_hot), -588 mV (ss_cold) and -529 mV (tt) by design,
+       since gn stays clamped until en_s1 (case S1); one cycle later, at en_s2, it is -24.9, -94.4
+       and -46.2 mV. The tone settles by 100 to 117.5 ns at every corner
    * - R13
      - x held at VM with vdd1 clamped leaks 0.6 to 4.5 uA at ff_hot
      - medium
      - no vdd1 clamp: vdd1 floats, H1, M2 and M1 leak in series, n-wells of M2 and H1 on vdd
-     - sleep at ff_hot: vdd1 floats at 0.86 V, x at 0.689 V against the trip point 0.674 V,
-       i_vdd_ua = 2.61. keep at ff_hot: hold_frac = 0.526
+     - sleep at ff_hot: vdd1 floats at 0.86 V, x at 0.685 V against the replica's 0.671 V,
+       i_vdd_ua = 2.60. keep at ff_hot: hold_frac = 0.525
    * - S1
      - M1 turns on a cycle before H1 closes and discharges the held g, x and vdd1
      - high
      - lna_bias clamps gn to vss until en_s1, so M1 is released together with H1, and turned off
        at once when en_s1 falls on sleep entry, a cycle before H1 opens and two before Vb
-     - wake, rows held_vdd1 and held_x: vdd1 moves 0.66 to 3.1 mV between the enable edge and 1 ns
-       before en_s1. x moves +134 to +180 mV, upward, because g2 charges from 0 V through Cc2; a
+     - wake, rows held_vdd1 and held_x: vdd1 moves 0.53 to 2.9 mV between the enable edge and 1 ns
+       before en_s1. x moves +138 to +181 mV, upward, because g2 charges from 0 V through Cc2; a
        discharge by M1 would pull it down by about 0.5 V
    * - S2
      - a clock gate opened by the first synchroniser flop alone freezes en_s1, en_s2 and ready high
@@ -125,30 +126,50 @@ ff_hot_low (fast and hot at 1.08 V).
 Corner crossings
 ----------------
 
-The shortest benches were run once at the three crossings with
+Every sign-off bench was run once at the three crossings with
 ``signoff sim review/schwake_review.toml BENCH --corner C``, on the schematic. Every figure is
-inside the specification's limits.
+inside the specification's limits and the project's own rows.
 
 .. list-table::
    :header-rows: 1
 
-   * - Crossing
-     - S21 least in band
-     - S11 most in band
-     - Noise figure most in band
-     - Keeper hold (g over vdd)
-   * - ss_cold_bcs
+   * - Figure
+     - ss_cold_bcs
+     - ff_hot_wcs
+     - ff_hot_low
+   * - S21, least in band
      - 11.89 dB
-     - -9.09 dB
-     - 2.66 dB
-     - 0.431
-   * - ff_hot_wcs
      - 14.34 dB
-     - -9.25 dB
-     - 2.96 dB
+     - 12.28 dB
+   * - S11, most in band
+     - -11.08 dB
+     - -10.52 dB
+     - -10.57 dB
+   * - Noise figure, most in band
+     - 2.78 dB
+     - 3.11 dB
+     - 3.67 dB
+   * - Stage 1 alone, least mu
+     - 1.144
+     - 1.151
+     - 1.144
+   * - Keeper hold (g over vdd)
+     - 0.432
      - 0.528
-   * - ff_hot_low
-     - 12.20 dB
-     - -8.60 dB
-     - 3.53 dB
-     - 0.595
+     - 0.594
+   * - Power-down current
+     - 1.60 uA
+     - 5.24 uA
+     - 3.83 uA
+   * - Tone within 1 dB after en
+     - 105 ns
+     - 110 ns
+     - 102.5 ns
+   * - Tone gain after wake-up
+     - 12.49 dB
+     - 15.15 dB
+     - 12.90 dB
+   * - vdd1 and x moved before en_s1
+     - 0.65 mV, +175.6 mV
+     - 2.37 mV, +142.2 mV
+     - 2.66 mV, +138.2 mV

@@ -14,7 +14,7 @@ input stage, the cascode and then a ready flag.
 
 ```
                        +---------------------- lna_core ----------------------+
- rfin -|Cin|- Lin --- g -+- M2 gate          lna_inv: M1, M2, Rf1 (x to g)     |
+ rfin -|Cin|- Lin --- g -+- M2 gate          lna_inv: M1, M2, Rf1, Rs1 to x   |
                         +- Lg -|Cgn|- gn -- M1 gate                      x ----+-|Cc2|- g2 --+
                         |  lna_keep: replica at VM -- 20 kohm --> g, x          |            |
                         |  lna_hdr: header H1 (vdd to vdd1), vcas driver       |   lna_cas: M3 (g2),
@@ -26,33 +26,38 @@ input stage, the cascode and then a ready flag.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/schwake.toml` on the schematic: the xschem
+Every figure below comes from one `signoff run signoff/schwake.toml` on the schematic: the xschem
 leaves and the SPICE levels above them, with estimated wire loads. Nothing is drawn or extracted
 yet, and the Python model is not built, so no figure comes from either. "Worst" is over the five
 corners (tt, ss_cold, ss_hot, ff_cold, ff_hot).
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| S21, least in band | at least 10 dB | 13.43 dB | 10.87 dB | ss_hot |
-| Noise figure, most in band | at most 5 dB | 2.83 dB | 3.57 dB | ss_hot |
-| S11, most in band | at most -6 dB | -9.33 dB | -8.09 dB | ff_cold |
-| mu, least from 10 MHz to 20 GHz | at least 1 | 1.00001 | 1.00001 | every corner, at 10 MHz |
-| Active supply power | at most 25 mW | 11.48 mW | | tt only |
-| Power-down current (vdd, iref, vddd) | at most 10 uA | 2.01 uA | 5.18 uA | ff_hot |
+| S21, least in band | at least 10 dB | 13.46 dB | 10.78 dB | ss_hot, at 4.8 GHz |
+| Noise figure, most in band | at most 5 dB | 2.96 dB | 3.75 dB | ss_hot |
+| S11, most in band | at most -6 dB | -11.60 dB | -9.40 dB | ff_cold |
+| mu, least from 10 MHz to 20 GHz | at least 1 | 1.00001 | 1.00001 | every corner, at the low end |
+| Active supply power | at most 25 mW | 11.38 mW | | tt only |
+| Power-down current (vdd, iref, vddd) | at most 10 uA | 2.01 uA | 5.17 uA | ff_hot |
 | Tone within 1 dB after the enable edge | at most 200 ns | 107.5 ns | 117.5 ns | ss_cold |
 | ready after the enable edge | at most 200 ns | 173.3 ns | 173.4 ns | ss_cold |
-| ready after the tone has settled | at least 0 ns | 65.8 ns | 55.9 ns | ss_cold |
-| Tone gain after wake-up (function) | at least 10 dB | 14.07 dB | 11.49 dB | ss_hot |
-| S21 under mismatch, 30 samples | at least 10 dB | 13.08 dB | | tt |
-| Active power under mismatch, 30 samples | at most 25 mW | 11.93 mW | | tt |
-| Stage 1 alone, least mu | at least 1 | 0.580 | 0.573 | ff_cold, not met |
-| Stage 2 alone, least mu | at least 1 | 1.00001 | 1.00001 | every corner |
+| ready after the tone has settled | at least 0 ns | 65.8 ns | 55.8 ns | ss_cold |
+| Tone gain after wake-up (function) | at least 10 dB | 14.17 dB | 11.44 dB | ss_hot |
+| S21 under mismatch, 30 samples | at least 10 dB | 12.70 dB | | tt, worst sample |
+| Active power under mismatch, 30 samples | at most 25 mW | 12.23 mW | | tt, worst sample |
+| Stage 1 alone, least mu | at least 1 | 1.130 | 1.070 | ff_cold |
+| Stage 2 alone, least mu | at least 1 | 1.00001 | 1.00001 | every corner, at the low end |
 | Keeper start-up, held g over vdd | 0.3 to 0.7 | 0.455 | 0.420 | ss_cold |
+| vdd1 held until en_s1 (project row) | within 50 mV | 0.72 mV | 2.91 mV | ff_hot |
+| x held until en_s1, no discharge (project row) | at least -100 mV | +162.9 mV | +137.9 mV | ff_hot |
 | Sequencer bench, failed checks | 0 | 0 of 946905 | | logic |
 | Sequencer reset test, unknown outputs | 0 | 0 | | logic |
 
-The open items, with their best figures and reasons, are listed in signoff/pending: stage 1's
-stability alone, the model, the sequencer's flow, the layout and the planted faults.
+The mu of the whole amplifier and of stage 2 reaches its least at the low end of the sweep, where
+the coupling capacitors make both ports reflect almost fully and the two-port is nearly passive.
+
+The open items are listed in signoff/pending with their reasons: the model, the sequencer's flow,
+the layout, the planted faults and the datasheet.
 
 ## Running it
 
@@ -134,16 +139,16 @@ The reference is a 50 uA source gated by en_b with a 2 ns edge.
 
 | Bench | What it runs | Figures | Time at tt |
 |---|---|---|---|
-| sp | S-parameters, 2 MHz to 20 GHz | s21_min_db, s11_max_db, mu_min | 2.0 s |
-| stages | each stage alone between 50 ohm ports | mu1_min, mu2_min | 2.3 s |
-| noise | .noise, 3.1 to 4.8 GHz | nf_max_db | 1.9 s |
-| power | transient, all stages on | p_active_mw | 1.6 s |
-| keep | cold power-up with en low, 20 us | hold_frac, start-up time | 3.6 s |
-| sleep | sequencer on kit cells, clock running | i_sleep_ua and its parts | 46 s |
-| wake | sequencer in d_cosim, -40 dBm tone at 4 GHz | t_settle_ns, t_ready_ns, tone_gain_db | 145 s |
+| sp | S-parameters, 2 MHz to 20 GHz | s21_min_db, s11_max_db, mu_min | 1.6 s |
+| stages | each stage alone between 50 ohm ports | mu1_min, mu2_min | 1.9 s |
+| noise | .noise, 3.1 to 4.8 GHz | nf_max_db | 1.4 s |
+| power | transient, all stages on | p_active_mw | 1.8 s |
+| keep | cold power-up with en low, 20 us | hold_frac, start-up time | 3.3 s |
+| sleep | sequencer on kit cells, clock running | i_sleep_ua and its parts | 53 s |
+| wake | sequencer in d_cosim, -40 dBm tone at 4 GHz | t_settle_ns, t_ready_ns, tone_gain_db | 141 s |
 
 The times are the wall-clock time of `signoff sim signoff/schwake.toml BENCH --corner tt --samples 0`
-on this 8-core machine, with other simulations running beside it. The plan allowed 20 s for each of
+on this 8-core machine, with nothing else running. The plan allowed 20 s for each of
 the first five benches, 60 s for sleep and 180 s for wake.
 
 The measurement scripts (schwake/measure) turn the decks' Touchstone and wrdata files into figures.

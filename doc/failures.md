@@ -13,27 +13,38 @@ dip to 2 GHz (mu = 0.96). The fix is at the chip level: the supply network of ev
 the chip's own decap, 500 pF with 1 ohm in series, at the macro's vdd pin, and the datasheet states
 it as an integration requirement. mu then stays above 1.1 above 1 GHz at tt.
 
-## Stage 1 alone is only conditionally stable
+## Stage 1 alone was only conditionally stable
 
-The stages bench at tt gives mu1_min = 0.58 near 6.7 GHz for the inverter stage between 50 ohm
-ports, although the whole amplifier is stable. The shunt-feedback inverter has |S12 S21| of about
-0.5 across the band, and with a 50 ohm load at x its input match is poor (|S11| about 0.6), so
-mu = (1 - |S11|^2) / (|S22 - Delta S11*| + |S12 S21|) stays below 1. Attempts, all at tt:
+The stages bench gave mu1_min = 0.57 to 0.60 at every corner for the inverter stage between 50 ohm
+ports, although the whole amplifier was stable. The feedback from x to g is mostly capacitive (M2's
+Cgd, and M1's Cgd through Lg): at 4 GHz the reverse admittance was -1.75 - j3.35 mS, against port
+conductances of 2.4 and 5.2 mS. The nearest load at x that makes the stage oscillate was about
+19 + j31 ohm near 6.5 GHz (from the tt Touchstone file). Loss at the input cannot help the load-side
+mu, and a larger Rf1 only removes the resistive part of the feedback. Attempts, on the schematic:
 
-1. Lg from 1.5 nH to 1.0 and 0.5 nH: mu1_min 0.57 and 0.59.
-2. Lin from 0.8 nH to 0.4 nH, and Cgn from 3 pF to 0.6 pF: mu1_min 0.51 and 0.59.
-3. Rf1 from 600 ohm to 1.2 and 2.0 kohm: mu1_min 0.44 and 0.36, because S11 grows faster than S12
-   falls.
+1. Lg from 1.5 nH to 1.0 and 0.5 nH, at tt: mu1_min 0.57 and 0.59.
+2. Lin from 0.8 nH to 0.4 nH, and Cgn from 3 pF to 0.6 pF, at tt: mu1_min 0.51 and 0.59.
+3. Rf1 from 600 ohm to 1.2 and 2.0 kohm, at tt: mu1_min 0.44 and 0.36, because S11 grows faster
+   than S12 falls.
+4. A series resistor of 25 to 30 ohm between the drains and x: mu1_min 1.03 to 1.22, but S21 in band
+   fell to 10.4 dB at ss_hot, and the worst mismatch sample at ss_hot to 9.8 dB.
+5. Resistance in series with Cgn, or across Lg: mu1_min up to 1.44 with 33 ohm at x, but the noise
+   figure rose to 4.0 to 4.4 dB at ss_hot; alone, without the resistor at x, they reached only 0.79.
 
-The row stage1_mu stays open with its best figure. A fix needs loss at x or at g in stage 1 alone,
-which costs gain and noise in the whole amplifier, and has not been tried yet.
+The fix is Rs1, 33 ohm of rppd from the inverter's drains to x inside lna_inv, with M2 cut from 100
+to 80 fingers (less feedback capacitance, and back the gain Rs1 costs) and Lin and Lg raised to
+1.0 and 2.2 nH to peak the top of the band. Stage 2's input at x is capacitive, so Rs1 costs the
+whole amplifier about 0.1 dB. In the sign-off run after the change, mu1_min is 1.07 to 1.22 at the
+five corners, S21 in band 10.78 dB at worst (ss_hot, was 10.87) and the noise figure 3.75 dB at
+worst (ss_hot, was 3.57). The active x at tt drops from 0.499 to 0.469 V, so the step that x takes
+against the keeper's trip point at en_s1 grows from 47 to 77 mV.
 
 ## The keeper's trip point sat above the active x
 
 A replica of equal stacks (2 + 2 minimum devices) trips at 0.575 V at tt, against an active x of
 about 0.50 V, and draws 6.2 uA at ff_hot. Stacking twice as many PMOS as NMOS (8 + 16) brings the
 trip point to 0.546 V and the current to 0.23 uA at tt and 0.96 uA at ff_hot (operating points of
-the replica alone). The remaining 47 mV is the step that x takes when the header closes.
+the replica alone). The remaining difference is the step that x takes when the header closes.
 
 ## Bias resistors too slow behind the gn clamp
 
