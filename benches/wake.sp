@@ -8,7 +8,6 @@
 .param t_reset = 24u
 .param t_en = {25u + 2n}
 .param t_tone = {t_en - 20n}
-.param t_stop = {t_en + 400n}
 
 Vsupply source 0 pwl(0 0 1u {vdd})
 Xsupply source vdd supply
@@ -37,6 +36,7 @@ Rload rfout 0 50
 .control
 set num_threads=1
 save v(vddd) v(rfout) v(en) v(ready) v(en_b) v(en_s1) v(en_s2) v(xdut.gn) v(xdut.g2) v(xdut.xbias.vb) v(xdut.xstage1.g) v(xdut.x) v(xdut.xstage1.vdd1)
+* to 400 ns after en, keeping only the last half microsecond
 tran 10n 25.402u 24.9u
 set wr_singlescale
 set wr_vecnames

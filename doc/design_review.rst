@@ -87,7 +87,7 @@ ff_hot_low (fast and hot at 1.08 V).
      - medium
      - no global step limit; the settling script fits the known tone per window; the keeper has its
        own bench; each bench's time is measured
-     - bench times at tt in the README; the whole of .ci/run in a clean clone took 234 s, 216 s of it in the sign-off's spec check
+     - bench times at tt in the README; the whole of .ci/run in a clean clone took 206 s, 189 s of it in the sign-off's spec check
    * - R11
      - decaps inside the drawn core would slow extraction
      - low
