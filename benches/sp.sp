@@ -20,7 +20,6 @@ sp dec 100 2meg 20g
 let Rbase = 50
 wrs2p sp.s2p
 let s21 = db(S_2_1)
-let s11 = db(S_1_1)
 meas sp s21_at_4g find s21 at=4e9
 .endc
 .end
