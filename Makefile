@@ -20,6 +20,9 @@ build/xschem/%.spice: xschem/%.sch xschemrc
 	$(XSCHEM) -o $(CURDIR)/build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
 
+# The distribution's python3 refuses pip installs, so the packages go into a venv under build/.
+PYTHON := build/venv/bin/python
+
 include mk/seq.mk
 
 # the tests: measurement scripts first, then the sign-off of every configuration
@@ -27,8 +30,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 BENCHES := sp stages noise power keep sleep wake
 
-setup:
-	python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+setup: build/venv/.installed
+
+build/venv/.installed: requirements.txt
+	python3 -m venv build/venv
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # every bench once at tt, then the rows they judge
 typical: setup all
@@ -41,7 +48,7 @@ typical: setup all
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/schwake.sim.$$bench/spec/table.md; done
 
 test: setup all
-	python3 -m pytest -q
+	$(PYTHON) -m pytest -q
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 clean:

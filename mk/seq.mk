@@ -17,17 +17,17 @@ build/syn/wake_seq.v: $(SEQ_SOURCES)
 build/syn/wake_seq.json: build/syn/wake_seq.v
 	@test -f $@
 
-build/syn/wake_seq.spice: build/syn/wake_seq.json syn/netlist_spice.py
-	python3 syn/netlist_spice.py $< $(SEQ_KIT)/spice/sg13g2_stdcell.spice $@
+build/syn/wake_seq.spice: build/syn/wake_seq.json syn/netlist_spice.py | build/venv/.installed
+	$(PYTHON) syn/netlist_spice.py $< $(SEQ_KIT)/spice/sg13g2_stdcell.spice $@
 
 build/seq/wake_seq.vvp: rtl/wake_seq.sv
 	@mkdir -p build/seq
 	iverilog -g2012 -o $@ $<
 
 seq-bench: seq
-	python3 tb/run_seq.py bench
-	python3 tb/run_seq.py bench --netlist
+	$(PYTHON) tb/run_seq.py bench
+	$(PYTHON) tb/run_seq.py bench --netlist
 
 seq-reset: seq
-	python3 tb/run_seq.py reset
-	python3 tb/run_seq.py reset --netlist
+	$(PYTHON) tb/run_seq.py reset
+	$(PYTHON) tb/run_seq.py reset --netlist
