@@ -26,6 +26,7 @@ XCvcas vcas vss cap_cmim w=36.5u l=36.5u m=1
 .subckt lna_stage2 x g2 vcas rfout vdd vss
 XCc2 x g2 cap_cmim w=36.5u l=36.5u m=1
 Xcas g2 vcas o vss lna_cas
-Xll vdd o coil l=2.5n
+* Lload at 2.8 nH raises the load across the band, about 0.15 dB more than 2.5 nH at ss_hot
+Xll vdd o coil l=2.8n
 XCout o rfout cap_cmim w=36.5u l=36.5u m=1
 .ends lna_stage2

@@ -5,7 +5,9 @@ V {}
 S {}
 E {}
 T {second stage: cascode M3/M4 with shunt feedback Rf2/Cf2 into the Lload tank} 0 -400 0 0 0.4 0.4 {}
-T {80 fingers of the bias unit, so 4 mA at MB0's density} -160 80 0 0 0.25 0.25 {}
+T {100 fingers of the bias unit, so 5 mA at MB0's density.
+80 left the slow corners short of gain, and a wider
+stage 1 only adds capacitance at g and x} -160 80 0 0 0.25 0.25 {}
 T {same fingers as M3; its gate is vcas, at vdd when awake and 0 V in sleep} 160 -200 0 0 0.25 0.25 {}
 T {2 kohm sets the stage gain and its match;
 Cf2 blocks the DC between o and g2} 500 80 0 0 0.25 0.25 {}
@@ -14,15 +16,15 @@ C {iopin.sym} -400 -200 0 0 {name=p1 lab=g2}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=vcas}
 C {iopin.sym} -400 -140 0 0 {name=p3 lab=o}
 C {iopin.sym} -400 -110 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M3 l=0.13u w=80u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X
-ad=12p pd=104u as=12.3p ps=106.6u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M3 l=0.13u w=100u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X
+ad=15p pd=130u as=15.3p ps=132.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=m3}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=g2}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=M4 l=0.13u w=80u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X
-ad=12p pd=104u as=12.3p ps=106.6u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=M4 l=0.13u w=100u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X
+ad=15p pd=130u as=15.3p ps=132.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -180 0 1 {name=l5 lab=o}
 C {lab_pin.sym} -20 -150 0 0 {name=l6 lab=vcas}
