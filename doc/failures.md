@@ -67,3 +67,26 @@ With Rb1 and Rb2 at 3 kohm, the gn clamp draws most of MB0's current while en_s1
 - The first wake deck used `tran 5p`, which ngspice also takes as the largest step, over 25 us of
   sleep. A 10 ns step gives the same figures (tone gain 14.075 dB, settling 107.5 ns at tt) as a run
   held to 12.5 ps steps during the tone, in 2 minutes.
+
+## Gain margin at ss_hot was 0.8 dB, and stage 1 was not the place to win it
+
+S21 in band at ss_hot was 10.78 dB on the schematic (at 4.8 GHz), and the worst of 30 mismatch
+samples there 10.29 dB, too little to survive the drawn core's capacitance at g, d and x. M1 carries
+4.3 to 4.5 mA of its mirrored 6 mA at the slow corners because x sits at 0.30 to 0.32 V, so the
+inverter was tried first. Every figure below is from scratch copies of the sp deck at ss_hot with
+the 80-finger cascode unless it says otherwise.
+
+1. A wider M2 lifts x (0.352, 0.375 and 0.408 V with 100, 120 and 160 fingers), but M1 gains only
+   0.10 to 0.26 mA, and S21 fell to 10.40, 9.96 and 9.06 dB, with S11 at ff_cold up to -7.0 dB. M1
+   loses current to its low Vds, not to deep triode, and M2's added gate and Cgd at g cost more.
+2. A wider M1 (140 and 160 fingers) gave 10.57 and 10.21 dB and S11 at ff_cold of -7.47 and
+   -6.23 dB, from the added Cgs at g.
+3. Rf2 at 3 kohm (11.00 dB) and Rd at 2 kohm (10.94 dB) gain little and give up damping.
+4. With a 100-finger cascode, Lin 1.2 nH, Lg 2.5 nH and Lload 2.2 nH each lost or gained under
+   0.1 dB (Lg 2.5 nH also raised S11 at ff_cold to -9.15 dB). Lload 2.8 nH gained 0.16 dB.
+
+The fix is in stage 2: M3 and M4 at 100 fingers (5 mA at the bias density, 4.42 mA at tt because
+M4 leaves M3 little Vds) and Lload at 2.8 nH. `signoff sim signoff/schwake.toml sp --corner ss_hot`
+then gave 12.48 dB, and the worst of 30 samples at ss_hot 12.20 dB; active power at tt is 12.43 mW.
+A 110-finger cascode (13.10 dB at ss_hot, all rows met) is the next step if the drawn core costs
+more than about 0.5 dB.
