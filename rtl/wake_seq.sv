@@ -1,11 +1,12 @@
 `timescale 1ns / 1ps
 
-// wake_seq releases the amplifier after en rises: the bias request en_b at the second clock edge,
-// the input stage en_s1 at the third, the cascode en_s2 at the fourth and ready at the seventh.
-// en passes a two-flop synchroniser. The counter and output flops run on a gated clock that opens
-// from the first synchroniser stage and stays open until every output is low, so in sleep only the
-// synchroniser and the clock gate toggle. Sleep entry runs in reverse, with en_b held by its own
-// flop until en_s1 has fallen.
+// wake_seq releases the amplifier after en rises. The bias request en_b follows en at once, because
+// the bias needs no clock and has until the stages are released to settle. Both stages (en_s1, en_s2)
+// are released at the second clock edge after en, and ready rises at the fourth. en passes one
+// synchroniser flop, and the counter and output flops are the second stage. They run on a gated clock
+// that opens from the synchroniser and stays open until every output is low, so in sleep only the
+// synchroniser and the clock gate toggle. Sleep entry runs in reverse: ready and en_s2, then en_s1,
+// then en_b, one edge apart.
 
 module wake_seq (
     input  logic clk,
@@ -17,27 +18,22 @@ module wake_seq (
     output logic ready
 );
 
-  localparam logic [2:0] ReadyCount = 3'd4;
+  localparam logic [1:0] ReadyCount = 2'd2;
 
-  logic sync_first, sync_second;
+  logic sync_first;
   logic bias_hold;
-  logic [2:0] count;
+  logic [1:0] count;
   logic gate_enable, gated_clk;
 
   // Synchroniser
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      sync_first  <= 1'b0;
-      sync_second <= 1'b0;
-    end else begin
-      sync_first  <= en;
-      sync_second <= sync_first;
-    end
+    if (!rst_n) sync_first <= 1'b0;
+    else sync_first <= en;
   end
 
   // Clock gate
   // The gate stays open while any output is high, or a sleep entry would freeze them high.
-  assign gate_enable = sync_first | en_b | en_s1 | en_s2 | ready;
+  assign gate_enable = sync_first | bias_hold | en_s1 | en_s2 | ready;
 
   wake_seq_clock_gate clock_gate (
       .clk       (clk),
@@ -46,8 +42,8 @@ module wake_seq (
   );
 
   // Release counter and outputs
-  // ready rises only while the first stage still sees en high. Without that, an en low pulse that
-  // has reached only the first stage lets ready rise for two cycles at the start of the new wake.
+  // An en low pulse that has reached only the synchroniser restarts the count, so ready never rises
+  // sooner than four edges after the last rising en that the synchroniser has seen.
   always_ff @(posedge gated_clk or negedge rst_n) begin
     if (!rst_n) begin
       count     <= '0;
@@ -55,24 +51,26 @@ module wake_seq (
       en_s1     <= 1'b0;
       en_s2     <= 1'b0;
       ready     <= 1'b0;
-    end else if (sync_second) begin
-      if (count != ReadyCount) count <= count + 3'd1;
+    end else if (sync_first) begin
+      if (count != ReadyCount) count <= count + 2'd1;
       bias_hold <= 1'b1;
       en_s1     <= 1'b1;
-      en_s2     <= count != 3'd0;
-      ready     <= count == ReadyCount && (ready || sync_first);
+      en_s2     <= 1'b1;
+      ready     <= count == ReadyCount;
     end else begin
       count     <= '0;
-      bias_hold <= sync_first | en_s1;
+      bias_hold <= en_s1;
       en_s1     <= en_s1 & en_s2;
       en_s2     <= 1'b0;
       ready     <= 1'b0;
     end
   end
 
-  // bias_hold rises with sync_second, as both take the first stage's high, and falls only after it.
-  // The two inputs of this OR therefore never move in opposite directions at one edge.
-  assign en_b = sync_second | bias_hold;
+  // Bias request
+  // en_b is asynchronous on its way up. On the way down bias_hold keeps it high until an edge after
+  // en_s1 has fallen. If en falls before the second edge, en_b drops with it and comes back with
+  // bias_hold at that edge for the short sleep entry that follows.
+  assign en_b = (en & rst_n) | bias_hold;
 
 endmodule
 

@@ -43,29 +43,28 @@ module wake_seq_tb;
   endfunction
 
   // Reference model
-  // The model counts the edges at which its own synchronised enable has been high in a row, and
-  // turns each stage off one edge after the stage above it. ready may rise only while the first
-  // stage still holds en high.
-  logic model_first = 1'b0, model_second = 1'b0;
+  // The model counts the edges in a row at which its own synchronised enable was high. Both stages
+  // are on from the first such edge and ready from the third. Each stage turns off one edge after
+  // the stage above it, and the bias request follows en asynchronously on top of its hold.
+  logic model_first = 1'b0;
   int   age = 0;
   int   edges_since_rise = 0;
-  logic model_b = 1'b0, model_s1 = 1'b0, model_s2 = 1'b0, model_ready = 1'b0;
+  logic model_hold = 1'b0, model_s1 = 1'b0, model_s2 = 1'b0, model_ready = 1'b0;
+  wire  model_b = (en && rst_n) || model_hold;
 
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       model_first = 1'b0;
-      model_second = 1'b0;
       age = 0;
       edges_since_rise = 0;
-      {model_b, model_s1, model_s2, model_ready} = '0;
+      {model_hold, model_s1, model_s2, model_ready} = '0;
     end else begin
-      age = model_second ? age + 1 : 0;
-      model_b = model_first | (age >= 1) | model_s1;
+      age = model_first ? age + 1 : 0;
+      model_hold = (age >= 1) | model_s1;
       model_s1 = (age >= 1) | model_s2;
-      model_s2 = age >= 2;
-      model_ready = age >= 5 && (model_ready || model_first);
+      model_s2 = age >= 1;
+      model_ready = age >= 3;
       edges_since_rise = (en && !model_first) ? 1 : edges_since_rise + 1;
-      model_second = model_first;
       model_first = en;
     end
   end
@@ -83,7 +82,7 @@ module wake_seq_tb;
       check(!en_s2 || en_s1, "en_s2 high while en_s1 low");
       check(!ready || (en_b && en_s1 && en_s2), "ready high without all three enables");
       if (ready && !last_ready)
-        check(edges_since_rise >= 7, $sformatf("ready rose %0d edges after en", edges_since_rise));
+        check(edges_since_rise >= 4, $sformatf("ready rose %0d edges after en", edges_since_rise));
       last_ready = ready;
     end
   end
@@ -98,26 +97,30 @@ module wake_seq_tb;
   always @(negedge clk) begin
     if (rst_n && asleep) check(gated_edges == 0, "gated clock toggled in sleep");
     gated_edges = 0;
-    asleep = rst_n && !model_first && !model_second && !en_b && !en_s1 && !en_s2 && !ready;
+    asleep = rst_n && !model_first && !en_b && !en_s1 && !en_s2 && !ready;
   end
 
   // Glitches
-  // Outputs may change only at a rising clock edge, once. The clock starts low, so its rising
-  // edges fall at half a period past every multiple of the period.
-  task automatic watch_output(input string name, inout realtime last_change);
+  // Outputs may change only at a rising clock edge, once, and en_b also with en or rst_n. The clock
+  // starts low, so its rising edges fall at half a period past every multiple of the period.
+  realtime change_en = -1.0;
+  always @(en or rst_n) change_en = $realtime;
+
+  task automatic watch_output(input string name, inout realtime last_change, input bit follows_en);
     realtime now, phase;
     now = $realtime;
     phase = now - Period * $floor(now / Period);
-    if (rst_n && phase != Period / 2) fail($sformatf("%s moved between clock edges", name));
+    if (rst_n && phase != Period / 2 && !(follows_en && now == change_en))
+      fail($sformatf("%s moved between clock edges", name));
     if (rst_n && now == last_change) fail($sformatf("%s moved twice in one step", name));
     last_change = now;
   endtask
 
   realtime change_b = -1.0, change_s1 = -1.0, change_s2 = -1.0, change_ready = -1.0;
-  always @(en_b) watch_output("en_b", change_b);
-  always @(en_s1) watch_output("en_s1", change_s1);
-  always @(en_s2) watch_output("en_s2", change_s2);
-  always @(ready) watch_output("ready", change_ready);
+  always @(en_b) watch_output("en_b", change_b, 1'b1);
+  always @(en_s1) watch_output("en_s1", change_s1, 1'b0);
+  always @(en_s2) watch_output("en_s2", change_s2, 1'b0);
+  always @(ready) watch_output("ready", change_ready, 1'b0);
 
   // Release times at the worst phase
   realtime rise_b, rise_s1, rise_s2, rise_ready, fall_b, fall_s1, fall_s2, fall_ready;
@@ -142,19 +145,19 @@ module wake_seq_tb;
     #2 en = 1'b1;
     start = $realtime;
     #200;
-    check_delay("en_b", rise_b, start, 48.0);
-    check_delay("en_s1", rise_s1, start, 73.0);
-    check_delay("en_s2", rise_s2, start, 98.0);
-    check_delay("ready", rise_ready, start, 173.0);
+    check_delay("en_b", rise_b, start, 0.0);
+    check_delay("en_s1", rise_s1, start, 48.0);
+    check_delay("en_s2", rise_s2, start, 48.0);
+    check_delay("ready", rise_ready, start, 98.0);
 
     @(posedge clk);
     #2 en = 1'b0;
     start = $realtime;
     #200;
-    check_delay("ready", fall_ready, start, 73.0);
-    check_delay("en_s2", fall_s2, start, 73.0);
-    check_delay("en_s1", fall_s1, start, 98.0);
-    check_delay("en_b", fall_b, start, 123.0);
+    check_delay("ready", fall_ready, start, 48.0);
+    check_delay("en_s2", fall_s2, start, 48.0);
+    check_delay("en_s1", fall_s1, start, 73.0);
+    check_delay("en_b", fall_b, start, 98.0);
   endtask
 
   // Random enable
