@@ -15,10 +15,18 @@ def record(simulate):
     return simulate("settle.cir") / "settle.dat"
 
 
-def figures_of(cli, record, *options):
+MAIN = ["t_settle_ns", "t_ready_ns", "ready_margin_ns", "tone_gain_db"]
+
+
+def per_wake(count):
+    return [f"{figure}_wake{number}_{unit}" for number in range(1, count + 1)
+            for figure, unit in (("t_settle", "ns"), ("t_ready", "ns"), ("tone_gain", "db"))]
+
+
+def figures_of(cli, record, *options, wakes=1):
     code, figures, message = cli(settle, "--file", record, *options)
     assert code == 0, message
-    assert set(figures) == {"t_settle_ns", "t_ready_ns", "ready_margin_ns", "tone_gain_db"}
+    assert list(figures) == MAIN + per_wake(wakes)
     return figures
 
 
@@ -68,8 +76,61 @@ def test_input_power_sets_gain(cli, record):
 def test_module_reads_signoff_dir(record):
     result = run_module("settle", "--file", record.name, signoff_dir=record.parent)
     assert result.returncode == 0, result.stderr
-    assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == \
-        ["t_settle_ns", "t_ready_ns", "ready_margin_ns", "tone_gain_db"]
+    assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == MAIN + per_wake(1)
+
+
+# Two wakes: the worse one sets each figure, whichever comes first
+
+@pytest.fixture(scope="module")
+def two_wakes(simulate):
+    return simulate("settle_two.cir") / "settle_two.dat"
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("out, ready, slow, fast", [
+    ("v(first)", "v(ready)", 1, 2),
+    ("v(second)", "v(readyb)", 2, 1),
+])
+def test_worse_wake_sets_each_figure(cli, two_wakes, out, ready, slow, fast):
+    figures = figures_of(cli, two_wakes, "--out", out, "--ready", ready, wakes=2)
+    slow_crossing = 20 * ONE_DB_BELOW
+    fast_crossing = 5 * ONE_DB_BELOW
+    assert slow_crossing <= figures[f"t_settle_wake{slow}_ns"] < slow_crossing + WINDOW_NS
+    # a window's fit averages a fast envelope, so it can close a little before the crossing
+    assert abs(figures[f"t_settle_wake{fast}_ns"] - fast_crossing) < WINDOW_NS
+    assert figures["t_settle_ns"] == figures[f"t_settle_wake{slow}_ns"]
+
+    # ready is late in the slow wake, but the margin is least there too
+    assert figures[f"t_ready_wake{slow}_ns"] == pytest.approx(150, abs=0.01)
+    assert figures[f"t_ready_wake{fast}_ns"] == pytest.approx(120, abs=0.01)
+    assert figures["t_ready_ns"] == pytest.approx(150, abs=0.01)
+    assert figures["ready_margin_ns"] == pytest.approx(150 - figures["t_settle_ns"], abs=1e-3)
+
+    # the fast wake has the lower gain
+    assert figures[f"tone_gain_wake{slow}_db"] == pytest.approx(20, abs=0.02)
+    assert figures[f"tone_gain_wake{fast}_db"] == pytest.approx(14, abs=0.02)
+    assert figures["tone_gain_db"] == pytest.approx(14, abs=0.02)
+
+
+@pytest.mark.ngspice
+def test_margin_taken_in_the_wake_that_has_least(cli, two_wakes):
+    # slow tone in the first wake, but ready late in the second: margins 150 - 45 and 120 - 11
+    figures = figures_of(cli, two_wakes, "--out", "v(first)", "--ready", "v(readyb)", wakes=2)
+    margins = [figures["t_ready_wake1_ns"] - figures["t_settle_wake1_ns"],
+               figures["t_ready_wake2_ns"] - figures["t_settle_wake2_ns"]]
+    assert figures["t_ready_wake1_ns"] == pytest.approx(120, abs=0.01)
+    assert figures["ready_margin_ns"] == pytest.approx(min(margins), abs=1e-3)
+    assert min(margins) == margins[0]
+
+
+@pytest.mark.ngspice
+def test_second_wake_too_short(cli, two_wakes, tmp_path):
+    lines = two_wakes.read_text().splitlines()
+    cut = next(number for number, line in enumerate(lines[1:], 1) if float(line.split()[0]) > 500e-9)
+    bad = corrupt(two_wakes, tmp_path / "cut.dat", cut, None)
+    code, _, message = cli(settle, "--file", bad, "--out", "v(first)")
+    assert code == 1
+    assert "wake 2" in message
 
 
 # Records that must fail

@@ -1,4 +1,4 @@
-"""Settling of a known tone after the enable edge, and the ready flag's timing."""
+"""Settling of a known tone after each enable edge, and the ready flag's timing."""
 
 import math
 import sys
@@ -15,6 +15,10 @@ def rising_crossings(time, values, threshold):
     index = np.nonzero((values[:-1] < threshold) & (values[1:] >= threshold))[0]
     fraction = (threshold - values[index]) / (values[index + 1] - values[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def falling_crossings(time, values, threshold):
+    return rising_crossings(time, -values, -threshold)
 
 
 def window_amplitudes(time, output, start, frequency, window, count):
@@ -37,7 +41,7 @@ def window_amplitudes(time, output, start, frequency, window, count):
 
 
 def measure(argv=None):
-    arguments = parser("settling time of a tone after the enable edge")
+    arguments = parser("settling time of a tone after each enable edge")
     arguments.add_argument("--freq", type=float, default=4e9, help="tone frequency in Hz")
     arguments.add_argument("--pin-dbm", type=float, default=-40.0, help="available tone power")
     arguments.add_argument("--rs", type=float, default=50.0, help="source and load resistance")
@@ -66,17 +70,45 @@ def measure(argv=None):
     time = time[keep]
     output, enable, ready = (table[name][keep] for name in (options.out, options.en, options.ready))
 
-    # Enable edge
+    # Enable edges
+    # Each rising edge starts a wake, which lasts until en falls again or the record ends.
     enable_high = enable.max()
     edges = rising_crossings(time, enable, enable_high / 2) if enable_high > 0 else []
     if len(edges) == 0:
         raise MeasureError(f"{path}: {options.en} never rises")
-    edge = edges[0]
+    falls = falling_crossings(time, enable, enable_high / 2)
+    ready_high = ready.max()
+    if ready_high < enable_high / 2:
+        raise MeasureError(f"{path}: {options.ready} never rises (highest {ready_high:g})")
+    ready_rises = rising_crossings(time, ready, ready_high / 2)
 
-    record = time[-1] - edge
+    wakes = []
+    for number, edge in enumerate(edges, 1):
+        later = falls[falls > edge]
+        stop = later[0] if len(later) else time[-1]
+        where = f"wake {number} at {edge * 1e9:.4g} ns"
+        wakes.append(measure_wake(time, output, edge, stop, ready_rises, options, f"{path}: {where}"))
+
+    # The worse wake sets each figure
+    available = math.sqrt(2 * options.rs * 10 ** ((options.pin_dbm - 30) / 10))
+    figures = {
+        "t_settle_ns": max(wake["t_settle"] for wake in wakes) * 1e9,
+        "t_ready_ns": max(wake["t_ready"] for wake in wakes) * 1e9,
+        "ready_margin_ns": min(wake["t_ready"] - wake["t_settle"] for wake in wakes) * 1e9,
+        "tone_gain_db": min(20 * math.log10(wake["settled"] / available) for wake in wakes),
+    }
+    for number, wake in enumerate(wakes, 1):
+        figures[f"t_settle_wake{number}_ns"] = wake["t_settle"] * 1e9
+        figures[f"t_ready_wake{number}_ns"] = wake["t_ready"] * 1e9
+        figures[f"tone_gain_wake{number}_db"] = 20 * math.log10(wake["settled"] / available)
+    return figures
+
+
+def measure_wake(time, output, edge, stop, ready_rises, options, where):
+    record = stop - edge
     if record < options.tail + options.window:
-        raise MeasureError(f"{path}: {record * 1e9:.4g} ns after the enable edge, shorter than "
-                           f"the tail and one window ({(options.tail + options.window) * 1e9:.4g} ns)")
+        raise MeasureError(f"{where}: {record * 1e9:.4g} ns long, shorter than the tail and one "
+                           f"window ({(options.tail + options.window) * 1e9:.4g} ns)")
 
     # Amplitude per window
     count = int(math.floor(record / options.window * (1 + 1e-12)))
@@ -85,7 +117,7 @@ def measure(argv=None):
     tail = window_end - options.window >= record - options.tail - 1e-6 * options.window
     settled = amplitude[tail].mean()
     if not settled > 0:
-        raise MeasureError(f"{path}: no tone at {options.freq:g} Hz in the last "
+        raise MeasureError(f"{where}: no tone at {options.freq:g} Hz in its last "
                            f"{options.tail * 1e9:g} ns")
 
     with np.errstate(divide="ignore"):
@@ -94,22 +126,10 @@ def measure(argv=None):
     t_settle = window_end[outside[-1]] if len(outside) else 0.0
 
     # Ready flag
-    ready_high = ready.max()
-    if ready_high < enable_high / 2:
-        raise MeasureError(f"{path}: {options.ready} never rises (highest {ready_high:g})")
-    rises = rising_crossings(time, ready, ready_high / 2)
-    rises = rises[rises >= edge]
+    rises = ready_rises[(ready_rises >= edge) & (ready_rises <= stop)]
     if len(rises) == 0:
-        raise MeasureError(f"{path}: {options.ready} does not rise after the enable edge")
-    t_ready = rises[0] - edge
-
-    available = math.sqrt(2 * options.rs * 10 ** ((options.pin_dbm - 30) / 10))
-    return {
-        "t_settle_ns": t_settle * 1e9,
-        "t_ready_ns": t_ready * 1e9,
-        "ready_margin_ns": (t_ready - t_settle) * 1e9,
-        "tone_gain_db": 20 * math.log10(settled / available),
-    }
+        raise MeasureError(f"{where}: {options.ready} does not rise before en falls")
+    return {"t_settle": t_settle, "t_ready": rises[0] - edge, "settled": settled}
 
 
 def main(argv=None):
