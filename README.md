@@ -114,23 +114,27 @@ other way: ready and en_s2 fall first, then en_s1, then en_b.
 
 ## Wake sequencer
 
-wake_seq is two synchroniser flops, a clock gate (sg13g2_lgcp_1) and a three-bit release counter.
-The gate opens from the first synchroniser stage, so no cycle is lost, and stays open until every
-output is low. en_b is the second synchroniser stage ORed with a hold flop that clears only after
-en_s1 has fallen, so the bias is the last to go. If en toggles mid-sequence the count restarts, and
-ready never rises sooner than seven edges after the last rising en that the synchroniser has seen.
+wake_seq is a synchroniser flop, a clock gate (sg13g2_lgcp_1) and a two-bit release counter, whose
+flops form the synchroniser's second stage. en_b follows en at once, since the bias needs no clock
+and has until the stages are released to settle. The gate opens from the synchroniser and stays open
+until every output is low. On the way down en_b is held by its own flop until an edge after en_s1
+has fallen, so the bias is the last to go. If en toggles mid-sequence the count restarts, and ready
+never rises sooner than four edges after the last rising en that the synchroniser has seen.
 
-| Output | Function | Clock edge after en | At the worst phase |
-|---|---|---|---|
-| en_b | bias request | 2 | 48 ns |
-| en_s1 | input stage | 3 | 73 ns |
-| en_s2 | cascode | 4 | 98 ns |
-| ready | amplifier settled | 7 | 173 ns |
+| Output | Function | Clock edge after en | At the worst phase | Sleep entry, after en falls |
+|---|---|---|---|---|
+| en_b | bias request | none (follows en) | 0 ns | 98 ns |
+| en_s1 | input stage | 2 | 48 ns | 73 ns |
+| en_s2 | cascode | 2 | 48 ns | 48 ns |
+| ready | amplifier settled | 4 | 98 ns | 48 ns |
+
+The worst phase has en 2 ns after a clock edge, so the next edge comes 23 ns later.
 
 `make seq` synthesises rtl/wake_seq.sv with Yosys to the kit's cells (build/syn/wake_seq.spice,
 for the sleep bench) and compiles it for ngspice's d_cosim (build/seq/wake_seq.vvp, for the wake
 bench). The testbench compares the RTL and the synthesised netlist with a cycle-count model at every
-clock edge over 2500 random en segments with a fixed seed, including full sleep entries.
+clock edge over 2500 random en segments with a fixed seed, including full sleep entries, and checks
+that only en_b moves between clock edges, and only with en or rst_n.
 
 ## Benches
 
