@@ -90,3 +90,12 @@ M4 leaves M3 little Vds) and Lload at 2.8 nH. `signoff sim signoff/schwake.toml 
 then gave 12.48 dB, and the worst of 30 samples at ss_hot 12.20 dB; active power at tt is 12.43 mW.
 A 110-finger cascode (13.10 dB at ss_hot, all rows met) is the next step if the drawn core costs
 more than about 0.5 dB.
+
+## make setup failed with the distribution's Python
+
+`make setup` ran `python3 -m pip install` into the interpreter itself. Where python3 is the
+distribution's own (Python 3.13 on this machine's /usr/bin), pip refuses that as an externally
+managed environment, so the README's two commands failed on a fresh machine. The packages now go
+into a virtual environment under build/venv, which every script, bench post-processor and test
+calls, and .ci/run installs python3-venv with apt. A clean clone with /usr/bin first on PATH and an
+empty HOME then ran `make setup` and imported numpy, scipy and scikit-rf from the venv.
