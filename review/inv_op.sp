@@ -4,8 +4,8 @@
 Vsupply vdd 0 {vdd}
 Ven en 0 {vdd}
 Iref 0 iref 50u
-Xbias iref en en gn g2 vdd 0 lna_bias
-Xcore g gn x vdd1 vcas en en vdd 0 lna_core
+Xbias iref en en en gn g2 vdd 0 lna_bias
+Xcore g gn x g2 vdd1 vcas en en vdd 0 lna_core
 Cg2 g2 0 2p
 
 .control

@@ -1,12 +1,13 @@
-* keeper replica alone: trip point and supply current
+* keeper replicas alone: held levels and supply current
 Vsupply vdd 0 {vdd}
-Xkeep vm_g vm_x vdd 0 lna_keep
+Xkeep held_g held_x held_g2 vdd 0 lna_keep
 
 .control
 set num_threads=1
 op
 let i_keep_ua = -i(Vsupply) * 1e6
-let v_trip = v(vm_g)
-print i_keep_ua v_trip
+let v_x_replica = v(held_x)
+let v_vb_replica = v(held_g2)
+print i_keep_ua v_x_replica v_vb_replica
 .endc
 .end

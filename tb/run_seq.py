@@ -10,7 +10,7 @@ from pathlib import Path
 
 BENCHES = {
     "bench": ("tb/wake_seq_tb.sv", ["failures", "checks"]),
-    "reset": ("tb/wake_seq_reset_tb.sv", ["samples", "x_outputs"]),
+    "reset": ("tb/wake_seq_reset_tb.sv", ["samples", "x_outputs", "awake_outputs"]),
 }
 
 

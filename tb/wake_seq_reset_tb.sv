@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
 
-// Reset test for wake_seq: unknown outputs after power-up in reset, with en low and high
+// Reset test for wake_seq: unknown outputs after power-up in reset, and outputs not asleep while in
+// reset, with en low and high
 
 module wake_seq_reset_tb;
 
@@ -35,15 +36,18 @@ module wake_seq_reset_tb;
 
   always #(Period / 2) clk = ~clk;
 
-  // An output counts once, however many samples find it unknown
+  // An output counts once, however many samples find it unknown, or awake while in reset
   logic [7:0] unknown = '0;
+  logic [7:0] awake = '0;
   int samples = 0;
 
   task automatic sample;
     logic [7:0] now;
     now = {outputs_low, outputs_high};
-    for (int bit_index = 0; bit_index < 8; bit_index++)
+    for (int bit_index = 0; bit_index < 8; bit_index++) begin
       if (now[bit_index] === 1'bx || now[bit_index] === 1'bz) unknown[bit_index] = 1'b1;
+      if (!rst_n && now[bit_index] !== 1'b0) awake[bit_index] = 1'b1;
+    end
     samples++;
   endtask
 
@@ -69,6 +73,7 @@ module wake_seq_reset_tb;
 
     $display("samples = %0d", samples);
     $display("x_outputs = %0d", $countones(unknown));
+    $display("awake_outputs = %0d", $countones(awake));
     $finish;
   end
 
