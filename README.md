@@ -7,21 +7,23 @@ sg13_lv devices from 1.2 V (1.08 to 1.32 V, -40 to 85 C).
 
 The input stage is a current-reuse CMOS inverter with resistive shunt feedback. Its coil Lg sits at
 the NMOS gate only, so the PMOS and NMOS gate capacitances are tuned apart. A cascode with shunt
-feedback into an LC tank drives the 50 ohm output. While asleep, a microamp replica inverter holds
-the input and interstage coupling nodes at the inverter's trip point, so a wake-up starts near the
-operating point instead of from discharged capacitors. A small sequencer releases the bias, the
-input stage, the cascode and then a ready flag.
+feedback into an LC tank drives the 50 ohm output. While asleep, a microamp keeper holds the input
+and interstage coupling nodes at replicas of their active levels, so the coupling capacitors keep
+their charge and a wake-up starts at the operating point. The keeper is what makes the wake-up
+short: with its holds opened the tone takes far longer to settle. A small sequencer requests the
+bias, releases both stages together and then raises a ready flag.
 
 ```
                        +---------------------- lna_core ----------------------+
  rfin -|Cin|- Lin --- g -+- M2 gate          lna_inv: M1, M2, Rf1, Rs1 to x   |
                         +- Lg -|Cgn|- gn -- M1 gate                      x ----+-|Cc2|- g2 --+
-                        |  lna_keep: replica at VM -- 20 kohm --> g, x          |            |
-                        |  lna_hdr: header H1 (vdd to vdd1), vcas driver       |   lna_cas: M3 (g2),
+                        |  lna_keep: x replica -- 20 kohm --> g, x             |            |
+                        |            Vb replica -- 20 kohm --> g2 -------------+            |
+                        |  lna_hdr: header H1 (vdd to vdd1), vdd1 drain, vcas  |   lna_cas: M3 (g2),
                         +-------------------------------------------------------+   M4 (vcas), Rf2/Cf2
- iref -> lna_bias: mirror x10 -> MB0 -> Vb -- Rb1 --> gn, Vb -- Rb2 --> g2       o -- Lload -- vdd
-                   clamps: Vb in sleep, gn until en_s1                           o -|Cout|- rfout
- wake_seq (40 MHz): en -> synchroniser -> en_b, en_s1, en_s2, ready
+ iref -> lna_bias: mirror x10 -> MB0 -> Vb -- MR1, Rb1 --> gn, Vb -- MR2, Rb2 --> g2     o -- Lload -- vdd
+                   clamps: Vb in sleep, gn until en_s1; MBY bypass, release delay       o -|Cout|- rfout
+ wake_seq (40 MHz): en -> en_b at once; synchroniser -> en_s1, en_s2, ready
 ```
 
 ## Results
@@ -101,16 +103,30 @@ conditionally stable there.
 
 ## Operation
 
-In sleep the keeper, at about 0.2 uA at tt and 1 uA at ff_hot, holds g and x at its trip point VM.
-Vb is clamped to ground, so gn and g2 sit at 0 V and M1 and M3 are off. The header H1 is open and
-vdd1 floats. Only the sequencer's synchroniser and clock gate see the clock.
+Awake, every node sits at its operating point: g = d = x (no DC through Rf1 or Rs1), gn and g2 at
+Vb, vdd1 one header drop below vdd, vcas at vdd.
 
-After en rises, the sequencer raises en_b at the second clock edge. The reference starts, the Vb
-clamp opens, and g2 charges through Rb2. gn stays clamped until en_s1, one edge later, which closes
-H1 and releases gn together, so M1 never pulls on the held nodes while vdd1 is disconnected. en_s2
-raises the cascode gate one edge after that, and ready rises three edges later. At the worst phase
-(en 2 ns after a clock edge) the outputs rise 48, 73, 98 and 173 ns after en. Sleep entry runs the
-other way: ready and en_s2 fall first, then en_s1, then en_b.
+In sleep the reference is off and Vb and gn are clamped to ground, so M1 and M3 are off. The bias
+resistors Rb1 and Rb2 are opened at their Vb ends by PMOS passes (MR1, MR2), so nothing that the
+keeper holds drains into the clamp. H1 is open and a small gated NMOS diode (MDS, MDD) takes the
+header's off current from vdd1 to ground, so it does not flow through M2 into x. The keeper holds
+g and x at a replica of the active x (a PMOS diode stack from vdd, sunk by a long NMOS stack), and g2
+at a replica of Vb (an NMOS diode stack fed by a long PMOS stack), each through 20 kohm. Both
+coupling capacitors behind a slow bias path, Cc2 and the g side of Cgn, therefore keep their active
+charge. vdd1 has no decap of its own, so its charge cannot empty into g and x at sleep entry. Only
+the sequencer's synchroniser and clock gate see the clock.
+
+When en rises, en_b requests the bias at once, and the reference and mirror charge Vb while the
+stages are still off. At the second clock edge en_s1 and en_s2 rise together: H1 closes, the gn
+clamp lets go, and the cascode's gate vcas rises. For about 15 ns after en_s1 (an RC delay in
+lna_bias) the 40 um bypass MBY drives gn straight from Vb, because Rb1 alone would take 10 to 20 ns
+to recharge Cgn. MR2 closes only at the end of that delay, so g2 keeps its held charge while x
+settles, and then Rb2 (5 kohm, a g2 time constant near 20 ns) takes over. ready rises at the fourth
+edge. Sleep entry runs the other way: ready and en_s2 fall first, then en_s1, then en_b.
+
+The keeper's holds are what set the wake-up. Because x returns to its active level within
+nanoseconds while g2 follows it through Cc2 and then relaxes only through Rb2, a g2 that is tens of
+millivolts off Vb at release costs the tone about 1 dB per 30 mV for several g2 time constants.
 
 ## Wake sequencer
 
@@ -164,12 +180,14 @@ an instance temperature does not set a resistor's noise temperature in ngspice.
 
 | Folder | Contents |
 |---|---|
+| layout | the Magic script that draws lna_core, its GDS fix and the picture script |
 | xschem | leaf schematics: lna_inv, lna_keep, lna_hdr, lna_cas, lna_bias |
 | spice | the levels above (lna_core, schwake), the coil model and the sequencer's cosimulation wrapper |
 | rtl, syn, tb | wake_seq, its synthesis script and its testbenches |
 | benches | ngspice decks of the sign-off benches |
 | schwake/measure | S-parameter, noise-figure and settling scripts |
-| signoff | sign-off configuration, the copy of the locked rows, and the pending list |
+| signoff | sign-off configurations, the copy of the locked rows, and the pending list |
+| tests | measurement-script tests, their decks in tests/cases, and the planted faults in tests/faults |
 | review | review runs kept out of CI, with corner crossings |
 | doc | design review table and design failure notes |
 
