@@ -11,6 +11,10 @@ no extracted layout), unless a row names another run. The review configuration
 crossings: ss_cold_bcs (slow devices, fast passives), ff_hot_wcs (fast devices, slow passives) and
 ff_hot_low (fast and hot at 1.08 V).
 
+Rows R1 to S2 keep the figures of the first circuit's sign-off run, and some of their fixes have
+since changed with the second round (the release schedule of S1 and S2, the vdd1 decap of R6 and
+R17, the bias resistors of R12). Rows R14 to R23 cover the second round on the current circuit.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 30 8 30 27
@@ -122,6 +126,71 @@ ff_hot_low (fast and hot at 1.08 V).
        with a hold flop that falls after en_s1
      - seq_bench on the RTL and the synthesised netlist: 0 failures in 946905 checks, with full
        sleep entries at 73, 98 and 123 ns after en falls (ready and en_s2, en_s1, en_b)
+   * - R14
+     - the keeper did not set the wake-up: with its holds opened the tone settled sooner (100.0
+       against 107.5 ns at tt), and the release schedule set the time
+     - high
+     - both stages released at the second edge with en_b straight from en, Rb2 raised to 5 kohm
+       behind a pass that opens in sleep, and g2 held by the keeper, so the settling of Cc2's
+       charge through Rb2 is what the keeper shortens; the design's own row t_settle_design
+       (at most 100 ns)
+     - wake, both wakes, ``signoff sim signoff/schwake.toml wake --corner C`` on the schematic:
+       t_settle_ns 65 (tt), 70 (ss_cold), 82.5 (ss_hot), 70 (ff_cold), 62.5 (ff_hot); with the
+       holds opened see "Keeper opened" below
+   * - R15
+     - the held level did not track the active x (0.546 against 0.469 V at tt)
+     - medium
+     - x replica as a PMOS diode stack from vdd, which follows vdd as x does; held 40 to 120 mV
+       above the active x on purpose, so the held g stays above 0.3 vdd at ss_cold
+     - wake rows held_x and held_g (-50 to +160 mV): +42 to +114 mV over the five corners
+   * - R16
+     - g2 charging from 0 V kicked x by 140 to 180 mV before stage 1 was released
+     - medium
+     - g2 is held at a Vb replica in sleep, Rb2 is opened at its Vb end, and en_b releases only
+       the bias, so nothing moves Cc2's charge before the stages are released
+     - wake row held_g2 (-50 to +150 mV): +36 to +98 mV; a g2 held high costs the tone least
+   * - R17
+     - vdd1's decap emptied into g and x at sleep entry (0.73 V at tt after 300 ns of sleep)
+     - high
+     - no vdd1 decap (the RF return goes through H1 into the vdd decap, with no gain lost: S21 at
+       ss_hot 13.50 against 13.49 dB in a scratch run), and a gated NMOS diode drains H1's off
+       current from vdd1 in sleep
+     - the wake bench's second wake (after 250 ns active, a sleep entry and 400 ns of sleep) at
+       every corner, with the held-node rows taken before each release
+   * - R18
+     - S21 at ss_hot 10.78 dB on the schematic, 10.29 dB on the worst mismatch sample
+     - high
+     - the cascode at 100 fingers (5 mA at the bias density) and Lload 2.8 nH; stage 1 changes
+       all lost gain (doc/failures.md)
+     - sp at ss_hot on the schematic 12.48 dB, worst of 30 samples 12.20 dB (before the sleep-state
+       rework; 12.64 dB after it); the rows s21_mismatch_slow at ss_hot and ss_cold, on the
+       extracted core in CI
+   * - R19
+     - ``make setup`` failed where python3 is the distribution's own interpreter
+     - medium
+     - a venv under build/ for every script and test; .ci/run installs python3-venv
+     - ``make setup`` in a clean clone with /usr/bin first on PATH and an empty HOME
+   * - R20
+     - a g2 hold through Rb2 into the clamped Vb would feed the clamp 25 to 100 uA
+     - high
+     - MR2 opens Rb2 at its Vb end in sleep (a PMOS with its source on Vb)
+     - sleep at ff_hot: i_sleep_ua 5.87, with the g2 hold carrying -0.006 uA
+   * - R21
+     - gn cannot be held near Vb while H1 is open
+     - high
+     - gn stays clamped until en_s1; the 40 um bypass MBY drives gn from Vb for about 15 ns after
+       release
+     - wake at every corner: the tone settles 15 to 35 ns after the release at 48 ns
+   * - R22
+     - the planted logic fault as first worded is the design itself
+     - medium
+     - the fault is the gate's enable taken from the synchroniser alone, without the outputs
+     - the logic fault comes with the sequencer's flow and is on the pending list
+   * - R23
+     - a sleep bench that waits for vdd1 to settle fully would take milliseconds
+     - low
+     - none needed, once the new sleep state is compared with a long sleep
+     - sleep at ff_hot 5.87 uA after 7 us; the 50 us comparison is in "Long sleep" below
 
 Corner crossings
 ----------------
