@@ -1,4 +1,4 @@
-# schwake build: leaf netlists from xschem, the sequencer for cosimulation and on kit cells
+# schwake build: leaf netlists from xschem, the sequencer for cosimulation and on kit cells, the drawn core
 
 export PDK := ihp-sg13g2
 
@@ -11,7 +11,7 @@ XSCHEM := HOME=$(CURDIR)/build/xschem/home xschem --rcfile $(CURDIR)/xschemrc -n
 
 .PHONY: all netlists setup typical test clean
 
-all: netlists seq
+all: netlists seq layout
 
 netlists: $(NETLISTS)
 
@@ -24,6 +24,7 @@ build/xschem/%.spice: xschem/%.sch xschemrc
 PYTHON := build/venv/bin/python
 
 include mk/seq.mk
+include mk/layout.mk
 
 # the tests: measurement scripts first, then the sign-off of every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

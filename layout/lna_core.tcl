@@ -1,0 +1,409 @@
+# lna_core drawn from the kit's device generators; run by make layout, in build/layout
+
+# drawing helpers, all in microns
+set strap 0.5
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    paint $layer
+}
+
+# A label on paint of the top cell: a small patch of its own metal under it.
+proc pin {name layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.08}] [expr {$x + 0.1}] [expr {$y + 0.08}]
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make
+}
+
+proc via1 {x1 y1 x2 y2} {
+    rect m1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect m2 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect via1 $x1 $y1 $x2 $y2
+}
+
+proc via13 {x1 y1 x2 y2} {
+    via1 $x1 $y1 $x2 $y2
+    rect m3 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect via2 $x1 $y1 $x2 $y2
+}
+
+# Places a generator cell with its contact strips centred on (x0, y0) and returns the strip pitch.
+# The strips are measured in the cell, because the generator moves the device off its origin by
+# half its one-sided gate contact, and the pitch follows l and the dog-bone contacts of narrow w.
+proc place {cell name contact nf x0 y0} {
+    set here [cellname list self]
+    load $cell
+    box values -1000um -1000um 1000um 1000um
+    select area $contact
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    load $here
+    set xo [expr {$x0 - ($x1 + $x2) / 2}]
+    set yo [expr {$y0 - ($y1 + $y2) / 2}]
+    box values ${xo}um ${yo}um ${xo}um ${yo}um
+    getcell $cell child 0 0
+    identify $name
+    expr {($x2 - $x1 - 0.16) / $nf}
+}
+
+proc tap {kind x1 y1 x2 y2} {
+    lassign [list [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]] y1 y2
+    if {$kind eq "n"} {
+        rect nwell [expr {$x1 - 0.38}] [expr {$y1 - 0.38}] [expr {$x2 + 0.38}] [expr {$y2 + 0.38}]
+    }
+    rect ${kind}sd [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
+    rect ${kind}sc $x1 $y1 $x2 $y2
+    rect m1 [expr {$x1 - 0.05}] $y1 [expr {$x2 + 0.05}] $y2
+}
+
+# A row of nf fingers of width w (0.3 um or more) centred on (x0, y0). Sources are the even strips
+# and go to a metal1 rail, drains the odd ones and go up to a metal2 strap, gates to a metal1 band.
+# side 1 puts the band above and the rail below, side -1 the other way round. tap is "rail" (body
+# tie under the rail), "apart" (beyond it, on its own metal1) or "none". With dummy 1 the
+# generator draws one more finger at each end, shorted to the rail, and nf must be even.
+proc mosrow {name type x0 y0 w nf side tap {dummy 1}} {
+    global strap
+    set total [expr {$nf + 2 * $dummy}]
+    set top [expr {$side > 0}]
+    set kind [expr {[string match *pmos $type] ? "n" : "p"}]
+    set cell [magic::gencell_makecell sg13g2::$type w $w l 0.13 nf $total conn_gates 0 \
+        topc $top botc [expr {1 - $top}] viagate 0 viasrc 0 viadrn 0 doports 0]
+    set pitch [place $cell $name [expr {$kind eq "n" ? "pdc" : "ndc"}] $total $x0 $y0]
+
+    set hw [expr {$w / 2.0}]
+    set sm [expr {$hw - 0.07}]
+    set hs [expr {min($sm - 0.01, $strap / 2.0)}]
+    set outer0 [expr {$x0 - $total / 2.0 * $pitch}]
+    set outer1 [expr {$outer0 + $total * $pitch}]
+    set s0 [expr {$outer0 + $dummy * $pitch}]
+    set s1 [expr {$s0 + $nf * $pitch}]
+    set at [list apply {{y0 side d} {expr {$y0 + $side * $d}}} $y0 $side]
+    set row [dict create y0 $y0 left [expr {$outer0 - 0.13}] right [expr {$outer1 + 0.13}]]
+
+    # gate band
+    set b0 [expr {$s0 + $pitch / 2 - 0.13}]
+    set b1 [expr {$s1 - $pitch / 2 + 0.13}]
+    rect m1 $b0 [{*}$at [expr {$hw + 0.14}]] $b1 [{*}$at [expr {$hw + 0.80}]]
+    dict set row band [list $b0 [{*}$at [expr {$hw + 0.50}]] $b1 [{*}$at [expr {$hw + 0.80}]]]
+
+    # dummy gates to their outer strips
+    if {$dummy} {
+        foreach {xs xp} [list $outer0 [expr {$outer0 + $pitch / 2}] $outer1 [expr {$outer1 - $pitch / 2}]] {
+            rect m1 [expr {$xs - 0.13}] [{*}$at [expr {$sm - 0.05}]] [expr {$xs + 0.13}] [{*}$at [expr {$hw + 0.30}]]
+            rect m1 [expr {min($xs, $xp) - 0.13}] [{*}$at [expr {$hw + 0.14}]] [expr {max($xs, $xp) + 0.13}] [{*}$at [expr {$hw + 0.30}]]
+        }
+    }
+
+    # Drain vias are drawn here rather than by the generator, which would put them on the outer
+    # strips too and leave no way out on metal2 past the row's ends.
+    set d0 [expr {$s0 + $pitch}]
+    set d1 [expr {$s0 + ($nf % 2 ? $nf : $nf - 1) * $pitch}]
+    for {set x $d0} {$x < $d1 + 0.01} {set x [expr {$x + 2 * $pitch}]} {
+        rect via1 [expr {$x - 0.1}] [expr {$y0 - $hs + 0.05}] [expr {$x + 0.1}] [expr {$y0 + $hs - 0.05}]
+    }
+    rect m2 [expr {$d0 - 0.15}] [expr {$y0 - $hs}] [expr {$d1 + 0.15}] [expr {$y0 + $hs}]
+    dict set row strap [list [expr {$d0 - 0.15}] [expr {$y0 - $hs}] [expr {$d1 + 0.15}] [expr {$y0 + $hs}]]
+
+    # sources and outer strips to the rail
+    set strips [expr {$dummy ? [list $outer0 $outer1] : {}}]
+    for {set x $s0} {$x < $s1 + 0.01} {set x [expr {$x + 2 * $pitch}]} {lappend strips $x}
+    foreach x $strips {
+        rect m1 [expr {$x - 0.13}] [{*}$at -$sm] [expr {$x + 0.13}] [{*}$at [expr {-$hw - 0.11}]]
+    }
+    set depth [expr {$tap eq "apart" ? 0.81 : 0.70}]
+    rect m1 [expr {$outer0 - 0.13}] [{*}$at [expr {-$hw - 0.11}]] [expr {$outer1 + 0.13}] [{*}$at [expr {-$hw - $depth}]]
+    dict set row rail [list [{*}$at [expr {-$hw - 0.11}]] [{*}$at [expr {-$hw - $depth}]]]
+
+    # body tie
+    set edge [expr {$hw + $depth}]
+    if {$tap eq "rail"} {
+        tap $kind $outer0 [{*}$at [expr {-$hw - 0.40}]] $outer1 [{*}$at [expr {-$hw - 0.70}]]
+    } elseif {$tap eq "apart"} {
+        tap $kind $outer0 [{*}$at [expr {-$hw - 1.03}]] $outer1 [{*}$at [expr {-$hw - 1.33}]]
+        dict set row tap [list [{*}$at [expr {-$hw - 1.03}]] [{*}$at [expr {-$hw - 1.33}]]]
+        set edge [expr {$hw + 1.33}]
+    }
+    if {$kind eq "n"} {
+        rect nwell [expr {$outer0 - 0.46}] [{*}$at [expr {-$edge - 0.38}]] [expr {$outer1 + 0.46}] [{*}$at [expr {$hw + 0.80}]]
+    }
+    return $row
+}
+
+# Series stack of nf devices of w by l in one diffusion, gates joined on a metal1 band above
+# (side 1) or below (side -1). Returns the x of strip 0 and the strip pitch.
+proc stack {name type x0 y0 w l nf side} {
+    set top [expr {$side > 0}]
+    set cell [magic::gencell_makecell sg13g2::$type w $w l $l nf $nf \
+        conn_gates 0 topc $top botc [expr {1 - $top}] viagate 0 viasrc 0 viadrn 0 doports 0]
+    set pitch [place $cell $name [expr {[string match *pmos $type] ? "pdc" : "ndc"}] $nf $x0 $y0]
+    set s0 [expr {$x0 - $nf / 2.0 * $pitch}]
+    # The generator's own gate band sits 0.145 um from the strips when l is long (M1.b), so the
+    # pads are joined here, 0.22 um clear of the strips.
+    rect m1 $s0 [expr {$y0 + $side * 0.30}] [expr {$s0 + $nf * $pitch}] [expr {$y0 + $side * 0.46}]
+    # the inner strips' own metal is under the minimum area (M1.d)
+    for {set k 1} {$k < $nf} {incr k} {
+        set x [expr {$s0 + $k * $pitch}]
+        rect m1 [expr {$x - 0.13}] [expr {$y0 - $side * 0.35}] [expr {$x + 0.13}] [expr {$y0 + $side * 0.08}]
+    }
+    list $s0 $pitch
+}
+
+# rppd centred on (x0, y0), upright or turned 90 degrees; returns both contact centres
+proc rppd {name x0 y0 w l {turn 0}} {
+    set cell [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0 guard 0 vias 0 doports 0]
+    box values ${x0}um ${y0}um ${x0}um ${y0}um
+    getcell $cell $turn child 0 0
+    identify $name
+    set h [expr {$l / 2.0 + 0.28}]
+    if {$turn == 0} {
+        return [list $x0 [expr {$y0 + $h}] $x0 [expr {$y0 - $h}]]
+    }
+    return [list [expr {$x0 - $h}] $y0 [expr {$x0 + $h}] $y0]
+}
+
+# Inverter: nmos row below and pmos row above with their gate bands merged into the input, drains
+# joined on metal2 into the output, vss rail below and vdd rail above on their own taps.
+proc inverter {name x0 y0 wn nn wp np} {
+    set yp [expr {$y0 + $wn / 2.0 + $wp / 2.0 + 1.3}]
+    set n [mosrow ${name}n sg13_lv_nmos $x0 $y0 $wn $nn 1 rail 0]
+    set p [mosrow ${name}p sg13_lv_pmos $x0 $yp $wp $np -1 rail 0]
+    lassign [dict get $n strap] a0 a1 a2 a3
+    lassign [dict get $p strap] b0 b1 b2 b3
+    set x1 [expr {min($a0, $b0)}]
+    set x2 [expr {max($a2, $b2)}]
+    rect m2 $x1 $a1 $x2 $b3
+    dict create n $n p $p out [list $x1 $x2 [expr {($a3 + $b1) / 2}]] in [dict get $n band]
+}
+
+load lna_core_draw
+
+# inverter: M1 below, M2 flipped above it, so that the two gate bands face each other
+set m1 [mosrow XM1 sg13_lv_nmos 0 0 1.0 120 1 rail]
+set m2 [mosrow XM2 sg13_lv_pmos 0 3.4 2.0 80 -1 apart]
+
+# header H1: five rows of 100, alternately flipped, bands and taps shared in pairs; the first
+# row's tap is M2's
+set y [expr {3.4 + 1.0 + 1.03 + 1.70}]
+set h1 {}
+for {set i 0} {$i < 5} {incr i} {
+    set side [expr {$i % 2 ? -1 : 1}]
+    lappend h1 [mosrow XH1_$i sg13_lv_pmos 0 $y 2.0 100 $side rail]
+    set y [expr {$y + ($side > 0 ? 2.92 : 3.10)}]
+}
+set h0 [lindex $h1 0]
+set h4 [lindex $h1 end]
+
+# d: bars between the two drain straps
+lassign [dict get $m1 strap] - - - d0
+lassign [dict get $m2 strap] - d1
+foreach x {-15 -5 5 15} {
+    rect m2 [expr {$x - 0.5}] $d0 [expr {$x + 0.5}] $d1
+}
+
+# vdd1: bars from M2's source rail up through every header drain strap
+lassign [dict get $m2 rail] r0 r1
+lassign [dict get $h4 strap] - - - ytop
+foreach x {-18 -12 -6 0 6 12 18} {
+    via1 [expr {$x - 0.45}] [expr {$r0 + 0.34}] [expr {$x + 0.45}] [expr {$r1 - 0.05}]
+    rect m2 [expr {$x - 0.5}] [expr {$r0 + 0.29}] [expr {$x + 0.5}] $ytop
+}
+pin vdd1 m1 -20.5 [expr {($r0 + $r1) / 2}]
+
+# vdd: header rails joined at the right end, up past the drivers
+set xv [dict get $h0 right]
+set yv0 [lindex [dict get $h0 rail] 1]
+rect m1 [expr {$xv - 0.26}] $yv0 [expr {$xv + 1.0}] 23.3
+pin vdd m1 [expr {$xv + 0.5}] 22.9
+
+# hg: each header band out on metal2 to a bar beyond the vdd bar
+set xh [expr {$xv + 2.5}]
+set xa [lindex [dict get $h0 band] 2]
+set ybar {}
+foreach {i j} {0 1 2 3 4 4} {
+    if {$i == $j} {
+        set yc [expr {[dict get [lindex $h1 $i] y0] + 1.47}]
+    } else {
+        set yc [expr {([lindex [dict get [lindex $h1 $i] strap] 3] + [lindex [dict get [lindex $h1 $j] strap] 1]) / 2}]
+    }
+    via1 [expr {$xa - 0.45}] [expr {$yc - 0.2}] [expr {$xa - 0.05}] [expr {$yc + 0.2}]
+    rect m2 [expr {$xa - 0.5}] [expr {$yc - 0.25}] [expr {$xh + 0.6}] [expr {$yc + 0.25}]
+    lappend ybar $yc
+}
+rect m2 $xh 1.55 [expr {$xh + 0.6}] [expr {[lindex $ybar end] + 0.25}]
+
+# g: M2's band out to the left, to Rf1's lower contact
+lassign [dict get $m2 band] gx0 g0 - g1
+set xf -28.0
+lassign [rppd XRf1 $xf 4.3 2.0 4.35] - yft - yfb
+rect m1 -34.4 $g0 $gx0 $g1
+rect m1 [expr {$xf - 0.98}] [expr {$yfb - 0.08}] [expr {$xf + 0.98}] $g1
+pin g m1 -24.0 [expr {($g0 + $g1) / 2}]
+
+# d to Rf1's upper contact: M2's strap out to the left on metal2
+lassign [dict get $m2 strap] sx0 s0 - s1
+rect m2 -26.9 $s0 $sx0 $s1
+rect m2 -26.9 $s0 -26.4 [expr {$yft + 0.3}]
+rect m2 [expr {$xf - 0.9}] [expr {$yft - 0.08}] -26.4 [expr {$yft + 0.3}]
+via1 [expr {$xf - 0.9}] [expr {$yft - 0.03}] [expr {$xf + 0.9}] [expr {$yft + 0.25}]
+
+# gn: M1's band out to the left
+lassign [dict get $m1 band] nx0 n0 - n1
+rect m1 -33.4 $n0 $nx0 $n1
+pin gn m1 -33.0 [expr {($n0 + $n1) / 2}]
+
+# vss: M1's rail, out to the right to a bar up the drivers' side and to the left down the keeper's
+lassign [dict get $m1 rail] v0 v1
+set xs 38.0
+rect m1 -31.0 $v0 [expr {$xs + 0.6}] $v1
+rect m1 -31.0 -21.6 -30.4 $v0
+pin vss m1 -30.0 [expr {$v0 - 0.09}]
+
+# Rs1 under M1: d down from M1's strap, x at the bottom contact
+lassign [rppd XRs1 0 -4.0 20.0 2.3] - yst - ysb
+lassign [dict get $m1 strap] - st0
+foreach x {-6 0 6} {
+    rect m2 [expr {$x - 0.5}] [expr {$yst - 0.03}] [expr {$x + 0.5}] $st0
+    via1 [expr {$x - 0.45}] [expr {$yst - 0.03}] [expr {$x + 0.45}] [expr {$yst + 0.25}]
+}
+pin x m1 0 $ysb
+
+# header drivers beside the hg bar: hg from en_s1, cn from en_s2, vcas from cn
+set xd [expr {$xh + 4.0}]
+set dh [inverter XDH $xd 7.0 1.0 1 2.0 2]
+set dc [inverter XDC $xd 13.3 0.5 1 1.0 1]
+set dv [inverter XDV $xd 18.6 1.0 2 2.0 4]
+foreach inv [list $dh $dc $dv] {
+    lassign [dict get [dict get $inv p] rail] p0 p1
+    rect m1 [expr {$xv + 0.9}] $p0 [dict get [dict get $inv p] right] $p1
+    lassign [dict get [dict get $inv n] rail] q0 q1
+    rect m1 [dict get [dict get $inv n] left] $q0 [expr {$xs + 0.6}] $q1
+}
+rect m1 $xs $v1 [expr {$xs + 0.6}] [lindex [dict get [dict get $dv n] rail] 0]
+lassign [dict get $dh out] ox0 ox1 oy
+rect m2 $xh [expr {$oy - 0.25}] $ox1 [expr {$oy + 0.25}]
+lassign [dict get $dc out] ox0 ox1 oy
+lassign [dict get $dv in] ix0 iy0 ix1 iy1
+set xc [expr {$xd - 2.2}]
+rect m1 $xc $iy0 $ix0 $iy1
+via1 [expr {$xc + 0.05}] [expr {$iy0 + 0.05}] [expr {$xc + 0.45}] [expr {$iy1 - 0.05}]
+rect m2 $xc [expr {$oy - 0.25}] $ox1 [expr {$oy + 0.25}]
+rect m2 $xc [expr {$oy - 0.25}] [expr {$xc + 0.5}] $iy1
+foreach inv [list $dh $dc] name {en_s1 en_s2} {
+    lassign [dict get $inv in] ix0 iy0 ix1 iy1
+    pin $name m1 [expr {$ix0 + 0.13}] [expr {($iy0 + $iy1) / 2}]
+}
+lassign [dict get $dv out] ox0 ox1 oy
+pin vcas m2 [expr {($ox0 + $ox1) / 2}] $oy
+
+# vdd1 drain in sleep, right of M2: MDS (gate hg) in series with MDD (gate vdd1) to vss
+lassign [stack XMDS sg13_lv_nmos 24.5 2.6 0.3 0.13 1 -1] ms pm
+lassign [stack XMDD sg13_lv_nmos 27.0 2.6 0.15 0.13 1 1] md pd
+rect m1 [expr {$sx0 + 40}] $r0 [expr {$md + $pd / 2 + 0.13}] $r1
+rect m1 [expr {$ms + $pm - 0.13}] 2.52 [expr {$ms + $pm + 0.13}] $r0
+rect m1 [expr {$md + $pd / 2 - 0.13}] 2.89 [expr {$md + $pd / 2 + 0.13}] $r0
+rect m1 [expr {$ms - 0.13}] 2.6 [expr {$ms + 0.13}] 3.3
+via1 [expr {$ms - 0.1}] 3.0 [expr {$ms + 0.1}] 3.2
+rect m1 [expr {$md - 0.13}] 2.3 [expr {$md + 0.13}] 2.68
+via1 [expr {$md - 0.1}] 2.35 [expr {$md + 0.1}] 2.55
+rect m2 [expr {$ms - 0.15}] 2.95 [expr {$md + 0.15}] 3.25
+rect m2 [expr {$md - 0.15}] 2.3 [expr {$md + 0.15}] 3.25
+rect m1 [expr {$md + $pd - 0.13}] 2.52 [expr {$xs + 0.6}] 2.68
+rect m1 [expr {$ms + $pm / 2 - 0.2}] 1.9 [expr {$ms + $pm / 2 + 0.2}] 2.31
+via1 [expr {$ms + $pm / 2 - 0.15}] 1.95 [expr {$ms + $pm / 2 + 0.15}] 2.26
+rect m2 [expr {$ms + $pm / 2 - 0.2}] 1.55 [expr {$ms + $pm / 2 + 0.2}] 2.31
+rect m2 [expr {$ms + $pm / 2 - 0.2}] 1.55 [expr {$xh + 0.6}] 1.85
+
+# hold resistors under Rs1, turned: g, x and g2 at their left ends, the replicas at their right
+set yr {-7.0 -8.3 -9.6}
+foreach name {XRh2 XRh1 XRh3} y $yr {
+    lappend rh [rppd $name 0 $y 0.5 38 90]
+}
+lassign [lindex $rh 0] xl - xr -
+rect m1 [expr {$xl - 0.2}] -7.1 [expr {$xl + 0.2}] [expr {$ysb + 0.08}]
+rect m1 [expr {$xl - 0.2}] [expr {$ysb - 0.08}] -9.98 [expr {$ysb + 0.08}]
+via1 [expr {$xl - 0.1}] -8.4 [expr {$xl + 0.2}] -8.2
+rect m2 -34.4 -8.45 [expr {$xl + 0.25}] -8.15
+rect m2 -34.4 -8.45 -34.0 [expr {max($g0, $g1)}]
+via1 -34.35 [expr {min($g0, $g1) + 0.05}] -34.05 [expr {max($g0, $g1) - 0.05}]
+rect m1 [expr {$xl + 0.08}] -9.68 -29.8 -9.52
+pin g2 m1 -29.6 -9.6
+
+# keeper rows, outputs at the right end: xr from NS and PX, br from PS and NB
+set xe 22.0
+lassign [stack XMNS sg13_lv_nmos [expr {$xe - 1.5 * 16.44}] -11.5 0.15 16 3 1] ka pa
+lassign [stack XMPX sg13_lv_pmos [expr {$xe - 4.5 * 0.57}] -14.5 0.15 0.13 9 -1] kb pb
+lassign [stack XMPS sg13_lv_pmos [expr {$xe - 1.5 * 4.44}] -17.5 0.15 4 3 -1] kc pc
+lassign [stack XMNB sg13_lv_nmos [expr {$xe - 20 * 0.57}] -20.5 0.15 0.13 40 1] kd pd
+
+# xr and br buses on metal2, right of the rows
+set bx 23.0
+set bb 24.5
+foreach y {-11.5 -14.5} {
+    rect m1 [expr {$xe - 0.13}] [expr {$y - 0.08}] [expr {$bx + 0.5}] [expr {$y + 0.08}]
+}
+foreach y {-17.5 -20.5} {
+    rect m1 [expr {$xe - 0.13}] [expr {$y - 0.08}] [expr {$bb + 0.5}] [expr {$y + 0.08}]
+}
+foreach y {-11.5 -14.5} {via1 [expr {$bx + 0.05}] [expr {$y - 0.2}] [expr {$bx + 0.45}] [expr {$y + 0.2}]}
+foreach y {-17.5 -20.5} {via1 [expr {$bb + 0.05}] [expr {$y - 0.2}] [expr {$bb + 0.45}] [expr {$y + 0.2}]}
+rect m2 $bx -14.75 [expr {$bx + 0.5}] -6.75
+rect m2 $bb -20.75 [expr {$bb + 0.5}] -9.35
+foreach y {-7.0 -8.3} {
+    rect m1 [expr {$xr - 0.2}] [expr {$y - 0.08}] [expr {$bx + 0.5}] [expr {$y + 0.08}]
+    via1 [expr {$bx + 0.05}] [expr {$y - 0.2}] [expr {$bx + 0.45}] [expr {$y + 0.2}]
+}
+rect m1 [expr {$xr - 0.2}] -9.68 [expr {$bb + 0.5}] -9.52
+via1 [expr {$bb + 0.05}] -9.8 [expr {$bb + 0.45}] -9.4
+
+# diode bands: PX's gate (below) and NB's gate (above) to their output strips
+foreach y {-14.5 -20.5} side {-1 1} {
+    rect m1 [expr {$xe + 0.4}] $y [expr {$xe + 0.66}] [expr {$y + $side * 0.46}]
+    rect m1 [expr {$xe - 0.2}] [expr {$y + $side * 0.30}] [expr {$xe + 0.66}] [expr {$y + $side * 0.46}]
+}
+
+# supplies at the left end: vss on metal1, vdd on metal3 from the header's vdd bar, because every
+# way down on metal1 or metal2 crosses M1's strap or rail
+rect m1 -31.0 -11.58 $ka -11.42
+rect m1 -31.0 -20.58 $kd -20.42
+tap p [expr {$ka}] -12.35 $xe -12.05
+rect m1 -31.0 -12.35 $ka -12.05
+tap p [expr {$kd}] -21.35 $xe -21.05
+rect m1 -31.0 -21.35 $kd -21.05
+foreach k [list $kb $kc] y {-14.5 -17.5} {
+    tap n [expr {$k - 0.3}] [expr {$y + 0.6}] [expr {$xe + 0.3}] [expr {$y + 0.9}]
+    rect m1 [expr {$k - 0.13}] $y [expr {$k + 0.13}] [expr {$y + 0.6}]
+    rect nwell [expr {$k - 0.7}] [expr {$y - 0.9}] [expr {$xe + 0.7}] [expr {$y + 1.28}]
+    rect m1 [expr {$xe + 0.3}] [expr {$y + 0.6}] [expr {$xv + 0.75}] [expr {$y + 0.9}]
+    via13 [expr {$xv - 0.1}] [expr {$y + 0.65}] [expr {$xv + 0.7}] [expr {$y + 0.85}]
+}
+via13 [expr {$xv - 0.1}] [expr {$yv0 + 0.05}] [expr {$xv + 0.7}] [expr {$yv0 + 0.55}]
+rect m3 [expr {$xv - 0.15}] -17.0 [expr {$xv + 0.75}] [expr {$yv0 + 0.6}]
+
+# NS's gate to vdd, PS's gate to vss
+rect m1 [expr {$ka + 0.5}] -11.21 [expr {$ka + 1.0}] -10.6
+via13 [expr {$ka + 0.55}] -10.95 [expr {$ka + 0.95}] -10.65
+rect m3 [expr {$ka + 0.5}] -11.0 [expr {$xv + 0.75}] -10.6
+rect m1 [expr {$kc + 2.0}] -17.79 [expr {$kc + 2.5}] -18.4
+via1 [expr {$kc + 2.05}] -18.35 [expr {$kc + 2.45}] -17.95
+rect m2 -30.9 -18.4 [expr {$kc + 2.5}] -17.9
+via1 -30.9 -18.35 -30.5 -17.95
+
+# Magic's own rules first: a script that draws an error writes no GDS
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+set errors [drc list count total]
+if {$errors} {
+    puts [drc listall why]
+    puts stderr "lna_core: $errors DRC errors in Magic"
+    exit 1
+}
+
+# Written hierarchically, the rppd cells lost their pSD next to the other devices, so the GDS is
+# written from a flat copy.
+flatten lna_core
+load lna_core
+gds write lna_core.gds
+quit -noprompt

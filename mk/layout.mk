@@ -1,0 +1,23 @@
+# lna_core: one Magic script draws it from the kit's generators, then EXTBlock is added over its rppd
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout png
+
+layout: build/layout/lna_core.gds
+
+# Magic goes on to read stdin after an error in a script, so it reads /dev/null, and the GDS is
+# removed first: only a script that ran to its end leaves one.
+build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.py
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && $(MAGIC) ../../layout/lna_core.tcl < /dev/null > lna_core.log 2>&1 \
+		|| { cat lna_core.log; exit 1; }
+	@test -f $@ || { cat build/layout/lna_core.log; echo "Magic wrote no $@"; exit 1; }
+	klayout -b -r layout/extblock.py -rd gds=$@
+
+# the picture in doc/ is committed; remake it after a change to the layout
+png: build/layout/lna_core.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=build/layout/lna_core.gds \
+		-rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd png=doc/lna_core.png

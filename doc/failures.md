@@ -99,3 +99,32 @@ managed environment, so the README's two commands failed on a fresh machine. The
 into a virtual environment under build/venv, which every script, bench post-processor and test
 calls, and .ci/run installs python3-venv with apt. A clean clone with /usr/bin first on PATH and an
 empty HOME then ran `make setup` and imported numpy, scipy and scikit-rf from the venv.
+
+## Layout of lna_core: traps met on the way to a clean DRC and LVS
+
+Each of these was found by the kit's DRC deck or by the LVS in `signoff run signoff/lna_core.toml`,
+and the script (layout/lna_core.tcl) now avoids it.
+
+- Magic's hierarchical GDS dropped the pSD of an rppd placed next to other devices. DRC passed,
+  because unmarked poly is no resistor to the deck, but LVS lost the resistor. The script draws in a
+  working cell, flattens it into lna_core and writes the GDS from the flat copy.
+- Magic writes rppd without EXTBlock (111/0), so the GDS read back has no resistor. A first fix
+  covered only the resistor heads, because the body is on 128/0. layout/extblock.py now draws
+  EXTBlock over the heads and the body, grown by 0.18 um.
+- Two 0.5 um hold resistors at 1.1 um pitch left a 0.24 um pSD sliver (pSD.a); they sit at 1.3 um.
+- The inner strips of the keeper's stacks, and rppd heads with their own vias, had too little
+  metal for M1.d and M2.d. The script patches the strips and wires the heads on Metal1.
+- The generator's drain vias also land on the outer source strips, so a drain strap could not
+  leave the row. The script draws its own vias on the drain strips only.
+- With w = 0.15 um and l = 16 or 4 um, the generator's own gate band sits 0.145 um from the strips
+  (M1.b). The long keeper devices take `conn_gates 0` and a band drawn by the script.
+- LVS found a right-hand dummy with a floating outer strip, the cascode driver's cn link shorted to
+  vcas where it crossed the next drain strap, and g2 shorted to vss where its Metal1 line crossed
+  the vss bus. Each was rerouted.
+- After a Tcl error Magic reads stdin and exits 0, so a broken script still looked like a build.
+  Make runs it with stdin from /dev/null, removes the GDS first and fails when none is written, and
+  the script exits 1 on any Magic DRC error.
+
+The extracted vdd1 carries 242 fF, against the 50 fF estimated in lna_hdr, mostly H1's own straps
+to vdd. The wake bench on the extracted core is the run that shows whether that charge moves the
+held nodes at sleep entry.
