@@ -4,7 +4,15 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 
 .PHONY: layout png
 
-layout: build/layout/lna_core.gds
+# The layout replaces the leaves' estimated wire loads, so LVS compares against the leaves without them.
+DRAWN := lna_inv lna_keep lna_hdr
+
+layout: build/layout/lna_core.gds $(DRAWN:%=build/lvs/%.spice)
+
+
+build/lvs/%.spice: build/xschem/%.spice
+	@mkdir -p build/lvs
+	grep -v ' cparasitic ' $< > $@
 
 # Magic goes on to read stdin after an error in a script, so it reads /dev/null, and the GDS is
 # removed first: only a script that ran to its end leaves one.

@@ -80,3 +80,9 @@ C {lab_pin.sym} 180 220 0 1 {name=l33 lab=dr}
 C {lab_pin.sym} 140 250 0 0 {name=l34 lab=vdd1}
 C {lab_pin.sym} 180 280 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 180 250 0 1 {name=l36 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 320 250 0 0 {name=Cwvdd1 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 320 220 0 0 {name=l37 lab=vdd1}
+C {lab_pin.sym} 320 280 0 0 {name=l38 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 480 250 0 0 {name=Cwhg model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 480 220 0 0 {name=l39 lab=hg}
+C {lab_pin.sym} 480 280 0 0 {name=l40 lab=vss}

@@ -18,6 +18,7 @@ load of a few tens of ohms at x turns the feedback
 through M2's Cgd and Rf1 into negative resistance at g,
 so stage 1 alone is only conditionally stable. Stage 2's
 input is capacitive, so the resistor costs little gain} 700 80 0 0 0.25 0.25 {}
+T {estimated wire loads} 1080 80 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=g}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=gn}
 C {iopin.sym} -400 -140 0 0 {name=p3 lab=x}
@@ -44,3 +45,15 @@ C {lab_pin.sym} 600 30 0 0 {name=l10 lab=g}
 C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=Rs1 w=20u l=2.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l17 lab=d}
 C {lab_pin.sym} 800 30 0 0 {name=l18 lab=x}
+C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=Cwg model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1100 -30 0 0 {name=l11 lab=g}
+C {lab_pin.sym} 1100 30 0 0 {name=l12 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=Cwd model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1200 -30 0 0 {name=l13 lab=d}
+C {lab_pin.sym} 1200 30 0 0 {name=l14 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 0 0 0 {name=Cwgn model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1300 -30 0 0 {name=l15 lab=gn}
+C {lab_pin.sym} 1300 30 0 0 {name=l16 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=Cwx model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1400 -30 0 0 {name=l19 lab=x}
+C {lab_pin.sym} 1400 30 0 0 {name=l20 lab=vss}

@@ -411,3 +411,9 @@ C {lab_pin.sym} 160 430 0 1 {name=l224 lab=x}
 C {sg13g2_pr/rppd.sym} 320 400 0 0 {name=Rh3 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 370 0 1 {name=l225 lab=br}
 C {lab_pin.sym} 320 430 0 1 {name=l226 lab=g2}
+C {sg13g2_pr/cap_cpara.sym} 480 400 0 0 {name=Cwxr model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 480 370 0 0 {name=l227 lab=xr}
+C {lab_pin.sym} 480 430 0 0 {name=l228 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 640 400 0 0 {name=Cwbr model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 640 370 0 0 {name=l229 lab=br}
+C {lab_pin.sym} 640 430 0 0 {name=l230 lab=vss}
