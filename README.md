@@ -176,6 +176,28 @@ They are tested in tests/ against a matched resistive pad and an RC-shaped tone 
 The noise bench keeps its source resistor silent and the script adds the 290 K source noise, because
 an instance temperature does not set a resistor's noise temperature in ngspice.
 
+## Drawn core
+
+lna_core (the inverter, the keeper and the header) is drawn by layout/lna_core.tcl, one Magic script
+that places the kit's device generators and wires them. M1 (120 fingers) and M2 (80 fingers) are
+single rows with end dummies, M2 flipped above M1 so their gate bands face each other, with Metal2
+bars joining the drain straps into one short d node. H1 sits in five rows of 100 fingers directly
+above M2, sharing its n-tap, with seven Metal2 bars as the vdd1 strap and its driver beside the
+gate bar. The keeper's four stacks run as rows below, in the same orientation as M1 and M2, with the
+three hold resistors along the bottom. Every port is labelled on metal in the top cell. `make layout`
+writes build/layout/lna_core.gds, and layout/extblock.py adds the EXTBlock layer over each rppd,
+which Magic leaves out.
+
+![lna_core](doc/lna_core.png)
+
+signoff/lna_core.toml judges the drawn core alone: zero DRC errors in the kit's deck, an LVS match
+against the leaves without their estimated wire loads, and its own row on benches/core.sp (gain from
+both gates to x at 4.8 GHz, at least 10.5 dB; 11.83 dB at ss_hot extracted against 13.13 dB on the
+schematic, from `signoff run signoff/lna_core.toml`). The extracted core raised S21 in band at ss_hot
+from 12.48 to 11.76 dB in a single `signoff sim` run, but the whole amplifier is still judged on the
+schematic, because the wake bench with the extracted core (H1 and M2 extracted finger by finger) had
+not finished after 20 minutes at tt. That item stays on the pending list.
+
 ## Layout of the repository
 
 | Folder | Contents |
