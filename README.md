@@ -193,7 +193,7 @@ which Magic leaves out.
 signoff/lna_core.toml judges the drawn core alone: zero DRC errors in the kit's deck, an LVS match
 against the leaves without their estimated wire loads, and its own row on benches/core.sp (gain from
 both gates to x at 4.8 GHz, at least 10.5 dB; 11.83 dB at ss_hot extracted against 13.13 dB on the
-schematic, from `signoff run signoff/lna_core.toml`). The extracted core raised S21 in band at ss_hot
+schematic, from `signoff run signoff/lna_core.toml`). The extracted core lowered S21 in band at ss_hot
 from 12.48 to 11.76 dB in a single `signoff sim` run, but the whole amplifier is still judged on the
 schematic, because the wake bench with the extracted core (H1 and M2 extracted finger by finger) had
 not finished after 20 minutes at tt. That item stays on the pending list.
