@@ -25,7 +25,7 @@ Rload rfout 0 50
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save i(Vsupply) i(Vsupplyd) i(Vreference) v(xdut.x) v(xdut.xstage1.g) v(xdut.g2) v(xdut.xstage1.vdd1) v(xdut.xstage1.xcore.xkeep.xr) v(xdut.xstage1.xcore.xkeep.br)
+save i(Vsupply) i(Vsupplyd) i(Vreference) v(xdut.x) v(xdut.xstage1.g) v(xdut.g2) v(xdut.xstage1.vdd1) v(xdut.xstage1.xcore.xkeep_xr) v(xdut.xstage1.xcore.xkeep_br)
 tran 2n 7.5u
 meas tran i_vdd avg i(Vsupply) from=7u to=7.5u
 meas tran i_vddd avg i(Vsupplyd) from=7u to=7.5u
@@ -33,8 +33,9 @@ meas tran i_ref avg i(Vreference) from=7u to=7.5u
 meas tran x_sleep find v(xdut.x) at=7.5u
 meas tran g_sleep find v(xdut.xstage1.g) at=7.5u
 meas tran g2_sleep find v(xdut.g2) at=7.5u
-meas tran xr_sleep find v(xdut.xstage1.xcore.xkeep.xr) at=7.5u
-meas tran br_sleep find v(xdut.xstage1.xcore.xkeep.br) at=7.5u
+* the keeper's replica nodes by their names in the extracted core (xkeep/xr becomes xkeep_xr)
+meas tran xr_sleep find v(xdut.xstage1.xcore.xkeep_xr) at=7.5u
+meas tran br_sleep find v(xdut.xstage1.xcore.xkeep_br) at=7.5u
 meas tran vdd1_sleep find v(xdut.xstage1.vdd1) at=7.5u
 * the keeper's output currents through its 20 kohm hold resistors, into g and x, and into g2
 let i_hold_ua = ((xr_sleep - g_sleep) + (xr_sleep - x_sleep)) / 20e3 * 1e6

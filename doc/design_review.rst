@@ -14,6 +14,8 @@ ff_hot_low (fast and hot at 1.08 V).
 Rows R1 to S2 keep the figures of the first circuit's sign-off run, and some of their fixes have
 since changed with the second round (the release schedule of S1 and S2, the vdd1 decap of R6 and
 R17, the bias resistors of R12). Rows R14 to R23 cover the second round on the current circuit.
+Their figures come from ``signoff run signoff/schwake.toml`` with the drawn core extracted (lna_core
+from its layout, lna_cas and lna_bias from their schematics), unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -134,21 +136,20 @@ R17, the bias resistors of R12). Rows R14 to R23 cover the second round on the c
        behind a pass that opens in sleep, and g2 held by the keeper, so the settling of Cc2's
        charge through Rb2 is what the keeper shortens; the design's own row t_settle_design
        (at most 100 ns)
-     - wake, both wakes, ``signoff sim signoff/schwake.toml wake --corner C`` on the schematic:
-       t_settle_ns 65 (tt), 70 (ss_cold), 82.5 (ss_hot), 70 (ff_cold), 62.5 (ff_hot); with the
-       holds opened see "Keeper opened" below
+     - wake, both wakes, with the extracted core: t_settle_ns 65 (tt), 67.5 (ss_cold), 85
+       (ss_hot), 70 (ff_cold), 60 (ff_hot); with the holds opened see "Keeper opened" below
    * - R15
      - the held level did not track the active x (0.546 against 0.469 V at tt)
      - medium
      - x replica as a PMOS diode stack from vdd, which follows vdd as x does; held 40 to 120 mV
        above the active x on purpose, so the held g stays above 0.3 vdd at ss_cold
-     - wake rows held_x and held_g (-50 to +160 mV): +42 to +114 mV over the five corners
+     - wake rows held_x and held_g (-50 to +160 mV): +42 to +98 mV over the five corners
    * - R16
      - g2 charging from 0 V kicked x by 140 to 180 mV before stage 1 was released
      - medium
      - g2 is held at a Vb replica in sleep, Rb2 is opened at its Vb end, and en_b releases only
        the bias, so nothing moves Cc2's charge before the stages are released
-     - wake row held_g2 (-50 to +150 mV): +36 to +98 mV; a g2 held high costs the tone least
+     - wake row held_g2 (-50 to +150 mV): +31 to +98 mV; a g2 held high costs the tone least
    * - R17
      - vdd1's decap emptied into g and x at sleep entry (0.73 V at tt after 300 ns of sleep)
      - high
@@ -163,8 +164,9 @@ R17, the bias resistors of R12). Rows R14 to R23 cover the second round on the c
      - the cascode at 100 fingers (5 mA at the bias density) and Lload 2.8 nH; stage 1 changes
        all lost gain (doc/failures.md)
      - sp at ss_hot on the schematic 12.48 dB, worst of 30 samples 12.20 dB (before the sleep-state
-       rework; 12.64 dB after it); the rows s21_mismatch_slow at ss_hot and ss_cold, on the
-       extracted core in CI
+       rework; 12.64 dB after it). With the extracted core: s21_band 11.76 dB at ss_hot, and the
+       row s21_mismatch_slow 11.49 dB at worst (ss_hot sample 13). The drawn core costs 0.9 dB,
+       much of it the kit model's fringe capacitance per finger (doc/failures.md)
    * - R19
      - ``make setup`` failed where python3 is the distribution's own interpreter
      - medium
@@ -192,12 +194,97 @@ R17, the bias resistors of R12). Rows R14 to R23 cover the second round on the c
      - none needed, once the new sleep state is compared with a long sleep
      - sleep at ff_hot 5.87 uA after 7 us; the 50 us comparison is in "Long sleep" below
 
+Keeper opened
+-------------
+
+The keeper's three hold resistors (Rh1 to Rh3) were taken out of a scratch copy of the extracted
+core and of the leaf netlists, and the wake bench run once at each corner with
+``signoff sim signoff/schwake.toml wake --corner C``, beside the same bench in the sign-off run.
+Each cell gives the worse of the two wakes; the held figures are against the active level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Tone within 1 dB, keeper as designed
+     - 65 ns
+     - 67.5 ns
+     - 85 ns
+     - 70 ns
+     - 60 ns
+   * - Tone within 1 dB, holds opened
+     - 67.5 ns
+     - 120 ns
+     - 110 ns
+     - 82.5 ns
+     - 90 ns
+   * - x held, as designed
+     - +77.2 mV
+     - +41.7 mV
+     - +97.6 mV
+     - +61.9 mV
+     - +84.5 mV
+   * - x held, holds opened
+     - -246.0 mV
+     - -116.0 mV
+     - -80.4 mV
+     - -399.2 mV
+     - -321.3 mV
+   * - g2 held, as designed
+     - +49.2 mV
+     - +35.9 mV
+     - +31.2 mV
+     - +97.7 mV
+     - +63.3 mV
+   * - g2 held, holds opened
+     - -179.3 mV
+     - -308.2 mV
+     - -229.1 mV
+     - -125.8 mV
+     - +45.4 mV
+
+With the holds opened the slow wake is always the first, after power-up; after an active period
+and 400 ns of sleep the opened nodes have not yet drifted, and the second wake settles in 60 to
+70 ns. Opened, the held nodes miss the held-node rows at every corner, and the tone misses the
+design's 100 ns at ss_cold and ss_hot. At tt the inverter pulls g and x back within a few
+nanoseconds of release and the g2 error costs little, so the keeper shortens the wake-up there by
+only 2.5 ns. The planted fault (Rh3 to the x replica in the schematic and the layout) was caught
+in the sign-off run by held_g2: -360.7 mV at ss_cold, three corners outside the row.
+
+Long sleep
+----------
+
+The sleep bench holds en low from power-up and measures over its last 0.5 us, at 7.5 us. A scratch
+copy of it ran to 50 us (clock and reset moved to 49 us, the same averaging window at the end),
+with the extracted core, once at each of two corners with ``signoff sim signoff/schwake.toml sleep``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sleep bench, 7.5 us
+     - 50 us of sleep
+   * - ff_hot
+     - 5.868 uA
+     - 5.852 uA
+   * - tt
+     - 1.976 uA
+     - 1.957 uA
+
+The current has settled by 7.5 us to within 1%, so the sleep bench's figure stands for a long sleep.
+
 Corner crossings
 ----------------
 
 Every sign-off bench was run once at the three crossings with
-``signoff sim review/schwake_review.toml BENCH --corner C``, on the schematic. Every figure is
-inside the specification's limits and the project's own rows.
+``signoff sim review/schwake_review.toml BENCH --corner C`` (sp without mismatch samples), with the
+drawn core extracted as in the sign-off run. Every figure is inside the specification's limits and
+the project's own rows.
 
 .. list-table::
    :header-rows: 1
@@ -207,38 +294,42 @@ inside the specification's limits and the project's own rows.
      - ff_hot_wcs
      - ff_hot_low
    * - S21, least in band
-     - 11.89 dB
-     - 14.34 dB
-     - 12.28 dB
+     - 12.98 dB
+     - 15.40 dB
+     - 13.41 dB
    * - S11, most in band
-     - -11.08 dB
-     - -10.52 dB
-     - -10.57 dB
+     - -11.65 dB
+     - -10.19 dB
+     - -11.15 dB
    * - Noise figure, most in band
-     - 2.78 dB
-     - 3.11 dB
-     - 3.67 dB
+     - 2.67 dB
+     - 3.07 dB
+     - 3.53 dB
    * - Stage 1 alone, least mu
-     - 1.144
-     - 1.151
-     - 1.144
-   * - Keeper hold (g over vdd)
-     - 0.432
-     - 0.528
-     - 0.594
+     - 1.167
+     - 1.179
+     - 1.168
+   * - Keeper start-up (held g over vdd)
+     - 0.313
+     - 0.555
+     - 0.500
    * - Power-down current
-     - 1.60 uA
-     - 5.24 uA
-     - 3.83 uA
-   * - Tone within 1 dB after en
-     - 105 ns
-     - 110 ns
-     - 102.5 ns
+     - 1.55 uA
+     - 5.89 uA
+     - 4.53 uA
+   * - Tone within 1 dB after en, worse wake
+     - 65 ns
+     - 62.5 ns
+     - 75 ns
+   * - ready after en
+     - 98.35 ns
+     - 98.31 ns
+     - 98.33 ns
    * - Tone gain after wake-up
-     - 12.49 dB
-     - 15.15 dB
-     - 12.90 dB
-   * - vdd1 and x moved before en_s1
-     - 0.65 mV, +175.6 mV
-     - 2.37 mV, +142.2 mV
-     - 2.66 mV, +138.2 mV
+     - 13.91 dB
+     - 16.55 dB
+     - 14.35 dB
+   * - x, g and g2 held before release
+     - +62.8, +63.2, +39.2 mV
+     - +83.6, +81.5, +63.2 mV
+     - +102.2, +102.5, +40.2 mV

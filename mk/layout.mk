@@ -7,8 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 # The layout replaces the leaves' estimated wire loads, so LVS compares against the leaves without them.
 DRAWN := lna_inv lna_keep lna_hdr
 
-layout: build/layout/lna_core.gds $(DRAWN:%=build/lvs/%.spice)
-
+layout: build/layout/lna_core.gds $(DRAWN:%=build/lvs/%.spice) build/pex/lna_core.spice
 
 build/lvs/%.spice: build/xschem/%.spice
 	@mkdir -p build/lvs
@@ -24,6 +23,14 @@ build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.py
 		|| { cat lna_core.log; exit 1; }
 	@test -f $@ || { cat build/layout/lna_core.log; echo "Magic wrote no $@"; exit 1; }
 	klayout -b -r layout/extblock.py -rd gds=$@
+
+# The netlist the whole amplifier simulates: signoff's extraction of the drawn core, with the fingers
+# of each multi-finger device merged into one device (over 600 fingers make the wake bench too slow).
+build/pex/lna_core.spice: build/layout/lna_core.gds $(DRAWN:%=build/lvs/%.spice) spice/lna_core.spice \
+		signoff/lna_core.toml layout/merge_fingers.py | build/venv/.installed
+	@mkdir -p build/pex
+	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/lna_core.spice $@
 
 # the picture in doc/ is committed; remake it after a change to the layout
 png: build/layout/lna_core.gds layout/png.py

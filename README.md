@@ -10,7 +10,7 @@ the NMOS gate only, so the PMOS and NMOS gate capacitances are tuned apart. A ca
 feedback into an LC tank drives the 50 ohm output. While asleep, a microamp keeper holds the input
 and interstage coupling nodes at replicas of their active levels, so the coupling capacitors keep
 their charge and a wake-up starts at the operating point. The keeper is what makes the wake-up
-short: with its holds opened the tone takes far longer to settle. A small sequencer requests the
+short: with its holds opened the tone settles 12.5 to 52.5 ns later at four of the five corners. A small sequencer requests the
 bias, releases both stages together and then raises a ready flag.
 
 ```
@@ -28,38 +28,55 @@ bias, releases both stages together and then raises a ready flag.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/schwake.toml` on the schematic: the xschem
-leaves and the SPICE levels above them, with estimated wire loads. Nothing is drawn or extracted
-yet, and the Python model is not built, so no figure comes from either. "Worst" is over the five
-corners (tt, ss_cold, ss_hot, ff_cold, ff_hot).
+Every figure below comes from one `signoff run signoff/schwake.toml` (the run of 23 December 2026
+that closed the drawn core, with the same sources as this commit). lna_core, the drawn core (the
+inverter, the keeper and the header), is simulated from its layout: Magic's extraction, capacitance
+only, with its fingers written as one instance each (see "Drawn core"). lna_cas and lna_bias are not
+drawn and are simulated from their xschem schematics with estimated wire loads; signoff therefore
+prints every row as "met on the schematic". The sequencer is the kit's cells in the sleep bench and
+its RTL in cosimulation in the wake bench. The Python model is not built, so no figure comes from
+it. "Worst" is over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot).
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| S21, least in band | at least 10 dB | 13.46 dB | 10.78 dB | ss_hot, at 4.8 GHz |
-| Noise figure, most in band | at most 5 dB | 2.96 dB | 3.75 dB | ss_hot |
-| S11, most in band | at most -6 dB | -11.60 dB | -9.40 dB | ff_cold |
+| S21, least in band | at least 10 dB | 14.52 dB | 11.76 dB | ss_hot |
+| Noise figure, most in band | at most 5 dB | 2.87 dB | 3.67 dB | ss_hot |
+| S11, most in band | at most -6 dB | -11.38 dB | -9.22 dB | ff_cold |
 | mu, least from 10 MHz to 20 GHz | at least 1 | 1.00001 | 1.00001 | every corner, at the low end |
-| Active supply power | at most 25 mW | 11.38 mW | | tt only |
-| Power-down current (vdd, iref, vddd) | at most 10 uA | 2.01 uA | 5.17 uA | ff_hot |
-| Tone within 1 dB after the enable edge | at most 200 ns | 107.5 ns | 117.5 ns | ss_cold |
-| ready after the enable edge | at most 200 ns | 173.3 ns | 173.4 ns | ss_cold |
-| ready after the tone has settled | at least 0 ns | 65.8 ns | 55.8 ns | ss_cold |
-| Tone gain after wake-up (function) | at least 10 dB | 14.17 dB | 11.44 dB | ss_hot |
-| S21 under mismatch, 30 samples | at least 10 dB | 12.70 dB | | tt, worst sample |
-| Active power under mismatch, 30 samples | at most 25 mW | 12.23 mW | | tt, worst sample |
-| Stage 1 alone, least mu | at least 1 | 1.130 | 1.070 | ff_cold |
+| Active supply power | at most 25 mW | 12.46 mW | | tt only |
+| Power-down current (vdd, iref, vddd) | at most 10 uA | 1.98 uA | 5.87 uA | ff_hot |
+| Tone within 1 dB after the enable edge, worse of two wakes | at most 200 ns | 65 ns | 85 ns | ss_hot |
+| The same, the design's own limit | at most 100 ns | 65 ns | 85 ns | ss_hot |
+| ready after the enable edge | at most 200 ns | 98.33 ns | 98.35 ns | ss_cold |
+| ready after the tone has settled | at least 0 ns | 33.3 ns | 13.3 ns | ss_hot |
+| Tone gain after wake-up (function) | at least 10 dB | 15.56 dB | 12.73 dB | ss_hot |
+| S21 under mismatch, 30 samples | at least 10 dB | 14.13 dB | | tt, worst sample |
+| S21 under mismatch at ss_hot and ss_cold, 30 samples each (project row) | at least 10 dB | | 11.49 dB | ss_hot, worst sample |
+| Active power under mismatch, 30 samples | at most 25 mW | 13.72 mW | | tt, worst sample |
+| Stage 1 alone, least mu | at least 1 | 1.160 | 1.094 | ff_cold |
 | Stage 2 alone, least mu | at least 1 | 1.00001 | 1.00001 | every corner, at the low end |
-| Keeper start-up, held g over vdd | 0.3 to 0.7 | 0.455 | 0.420 | ss_cold |
-| vdd1 held until en_s1 (project row) | within 50 mV | 0.72 mV | 2.91 mV | ff_hot |
-| x held until en_s1, no discharge (project row) | at least -100 mV | +162.9 mV | +137.9 mV | ff_hot |
-| Sequencer bench, failed checks | 0 | 0 of 946905 | | logic |
+| Keeper start-up, held g over vdd | 0.3 to 0.7 | 0.453 | 0.313 | ss_cold |
+| x held before release, against active (project row) | -50 to +160 mV | +77.2 mV | +97.6 mV | ss_hot |
+| g held before release, against active (project row) | -50 to +160 mV | +77.7 mV | +97.7 mV | ss_hot |
+| g2 held before release, against Vb (project row) | -50 to +150 mV | +49.2 mV | +97.7 mV | ff_cold |
+| Sequencer bench, failed checks | 0 | 0 of 947369 | | logic |
 | Sequencer reset test, unknown outputs | 0 | 0 | | logic |
+| Sequencer reset test, outputs not low in reset (project row) | 0 | 0 | | logic |
 
-The mu of the whole amplifier and of stage 2 reaches its least at the low end of the sweep, where
-the coupling capacitors make both ports reflect almost fully and the two-port is nearly passive.
+The noise figure comes from .noise at the operating point; nothing here simulates noise in the
+clocked circuit. The mu of the whole amplifier and of stage 2 reaches its least at the low end of
+the sweep, where the coupling capacitors make both ports reflect almost fully and the two-port is
+nearly passive. Keeper start-up has 13 mV of margin at ss_cold.
 
-The open items are listed in signoff/pending with their reasons: the model, the sequencer's flow,
-the layout, the planted faults and the datasheet.
+With the keeper's three hold resistors taken out of the extracted core (a scratch copy, `signoff
+sim signoff/schwake.toml wake` at each corner) the held g and x sit 80 to 400 mV below their active
+levels, and the tone settles in 67.5 (tt), 120 (ss_cold), 110 (ss_hot), 82.5 (ff_cold) and 90 ns
+(ff_hot), against 65, 67.5, 85, 70 and 60 ns with it. At tt the inverter recovers its held nodes
+within a few nanoseconds of release, so the keeper shortens the wake-up there by only 2.5 ns; the
+planted keeper fault is caught by the held-node rows. doc/design_review.rst gives the figures.
+
+The open items are listed in signoff/pending with their reasons: the Python model, the sequencer's
+stock flow, the model and logic faults, and the datasheet.
 
 ## Running it
 
@@ -81,7 +98,8 @@ make test
 ```
 
 Both install the Python packages they need (requirements.txt) and build everything first: the leaf
-netlists from xschem, the sequencer on the kit's cells, and its image for cosimulation.
+netlists from xschem, the sequencer on the kit's cells, its image for cosimulation, and the drawn
+core's GDS and extracted netlist.
 
 ## Ports
 
@@ -193,16 +211,24 @@ which Magic leaves out.
 signoff/lna_core.toml judges the drawn core alone: zero DRC errors in the kit's deck, an LVS match
 against the leaves without their estimated wire loads, and its own row on benches/core.sp (gain from
 both gates to x at 4.8 GHz, at least 10.5 dB; 11.83 dB at ss_hot extracted against 13.13 dB on the
-schematic, from `signoff run signoff/lna_core.toml`). The extracted core lowered S21 in band at ss_hot
-from 12.48 to 11.76 dB in a single `signoff sim` run, but the whole amplifier is still judged on the
-schematic, because the wake bench with the extracted core (H1 and M2 extracted finger by finger) had
-not finished after 20 minutes at tt. That item stays on the pending list.
+schematic, from `signoff run signoff/lna_core.toml`).
+
+In signoff/schwake.toml lna_core stands in place of its three leaves, simulated from its layout.
+Magic writes each finger of a multi-finger device as a device of its own (787 MOS in lna_core), and
+the wake bench on that netlist had not finished after 20 minutes. `make layout` therefore takes
+signoff's extraction (`signoff extract signoff/lna_core.toml lna_core`) and writes the fingers that
+share all their nets and sizes as one instance with m set to their number
+(layout/merge_fingers.py, build/pex/lna_core.spice, 69 MOS). The kit's model multiplies currents,
+charges and mismatch by m, so the core bench gives the same 11.83 dB at ss_hot on it as on Magic's
+netlist; every wiring capacitance is copied unchanged. For a netlist given in place of its own
+extraction, signoff requires an LVS match with the schematic and at least half of Magic's
+capacitance.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| layout | the Magic script that draws lna_core, its GDS fix and the picture script |
+| layout | the Magic script that draws lna_core, its GDS fix, the finger merge of its extraction and the picture script |
 | xschem | leaf schematics: lna_inv, lna_keep, lna_hdr, lna_cas, lna_bias |
 | spice | the levels above (lna_core, schwake), the coil model and the sequencer's cosimulation wrapper |
 | rtl, syn, tb | wake_seq, its synthesis script and its testbenches |

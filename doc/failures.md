@@ -128,3 +128,43 @@ and the script (layout/lna_core.tcl) now avoids it.
 The extracted vdd1 carries 242 fF, against the 50 fF estimated in lna_hdr, mostly H1's own straps
 to vdd. The wake bench on the extracted core is the run that shows whether that charge moves the
 held nodes at sleep entry.
+
+## The sleep state: what the keeper and the release had to get round
+
+The figures here come from scratch copies of the wake, keep and sleep benches run with
+`signoff sim` on the schematic, during the rework of the sleep state.
+
+- An ideal keeper with the first release schedule still left the tone slow: g2 charging through
+  Rb2 into the clamped Vb, and the kick it gave x through Cc2, set the time. Rb2 now sits behind a
+  PMOS pass that opens in sleep and closes about 15 ns after release, and the bypass MBY drives gn
+  from Vb for those 15 ns. With a perfect hold that gave 62.5 ns at tt and ss_cold; g2 held 50 mV
+  low cost about 20 ns, 50 mV high cost nothing, so the g2 replica is centred high.
+- At ff_hot the header's off current, about 1.8 uA, flowed through M2 into x, and the keeper had
+  to sink it through its 20 kohm. A gated NMOS diode from vdd1 to ground in sleep (MDS and MDD in
+  lna_hdr) takes it instead: the keeper's current into x fell to 0.16 uA, for 0.7 uA more sleep
+  current in all.
+- A replica of equal or 2:1 stacks did not follow the active x over the corners. A PMOS diode
+  stack from vdd, sunk by a long NMOS stack gated at vdd, follows vdd as x does, and an NMOS diode
+  stack fed by a PMOS stack gated at vss replicates Vb.
+- With 16 PMOS in the x replica's stack, keeper_start (held g over vdd after a cold power-up) fell
+  to 0.27 at ss_cold, under its 0.3. Nine PMOS give 0.313 there; the margin is thin.
+- A keeper of 126 devices made the wake bench too slow at ss_cold. The stacks were cut to about
+  55 devices with the same replica levels.
+
+## The whole amplifier on the extracted core was too slow to simulate
+
+Magic writes every finger of a multi-finger device as a device of its own: the extracted lna_core
+held 787 MOS, 500 of them H1's fingers and 80 M2's. The wake bench with it had not finished after
+20 minutes at tt. layout/merge_fingers.py now writes the fingers that share their gate, bulk,
+length, width and their two other nets as one instance with m set to their number, and copies every
+capacitance as it is. The merged netlist has 69 MOS, and `signoff sim signoff/schwake.toml wake
+--corner tt` on it took 7 minutes.
+
+A first version wrote them as one device with ng fingers, as the schematic does. That is not the
+same device to the kit's model, which divides its fringe capacitance by ng: in a scratch deck at
+ss_hot, 80 single-finger NMOS of 2 um had 36% more gate capacitance (7.15 against 5.25 mS of
+susceptance at 4.8 GHz) than one 80-finger device of the same width, at the same drain current.
+`signoff sim` of the core bench at ss_hot gave 12.50 dB with ng-merged fingers, 11.83 dB with
+Magic's netlist as written and 11.83 dB with the m-merged one, against 13.13 dB on the schematic.
+Much of the gain that the drawn core costs is therefore the model's fringe capacitance per finger,
+not wiring.
