@@ -98,7 +98,8 @@ from its layout, lna_cas and lna_bias from their schematics), unless a row names
      - decaps inside the drawn core would slow extraction
      - low
      - decaps and coupling capacitors at the top level, outside lna_core
-     - no layout yet; on the pending list
+     - lna_core is drawn with no capacitor device; ``signoff extract signoff/lna_core.toml
+       lna_core`` took 2.2 s
    * - R12
      - gn and g2 charged by 50 uA alone take about 80 ns
      - high

@@ -177,17 +177,18 @@ The reference is a 50 uA source gated by en_b with a 2 ns edge.
 
 | Bench | What it runs | Figures | Time at tt |
 |---|---|---|---|
-| sp | S-parameters, 2 MHz to 20 GHz | s21_min_db, s11_max_db, mu_min | 1.6 s |
-| stages | each stage alone between 50 ohm ports | mu1_min, mu2_min | 1.9 s |
-| noise | .noise, 3.1 to 4.8 GHz | nf_max_db | 1.4 s |
-| power | transient, all stages on | p_active_mw | 1.8 s |
-| keep | cold power-up with en low, 20 us | hold_frac, start-up time | 3.3 s |
-| sleep | sequencer on kit cells, clock running | i_sleep_ua and its parts | 53 s |
-| wake | sequencer in d_cosim, -40 dBm tone at 4 GHz | t_settle_ns, t_ready_ns, tone_gain_db | 141 s |
+| sp | S-parameters, 2 MHz to 20 GHz | s21_min_db, s11_max_db, mu_min | 3.1 s |
+| stages | each stage alone between 50 ohm ports | mu1_min, mu2_min | 3.3 s |
+| noise | .noise, 3.1 to 4.8 GHz | nf_max_db | 2.9 s |
+| power | transient, all stages on | p_active_mw | 3.5 s |
+| keep | cold power-up with en low, 20 us | hold_frac, start-up time | 8.0 s |
+| sleep | sequencer on kit cells, clock running | i_sleep_ua and its parts | 58 s |
+| wake | sequencer in d_cosim, -40 dBm tone at 4 GHz, two wakes | t_settle_ns, t_ready_ns, tone_gain_db, held nodes | 353 s |
 
 The times are the wall-clock time of `signoff sim signoff/schwake.toml BENCH --corner tt --samples 0`
-on this 8-core machine, with nothing else running. The plan allowed 20 s for each of
-the first five benches, 60 s for sleep and 180 s for wake.
+with the extracted core, one bench after another on this 8-core machine with nothing else running.
+The plan allowed 20 s for each of the first five benches, 60 s for sleep and 180 s for wake: the
+wake bench, which now wakes twice and simulates the tone around both wakes, is twice over its aim.
 
 The measurement scripts (schwake/measure) turn the decks' Touchstone and wrdata files into figures.
 They are tested in tests/ against a matched resistive pad and an RC-shaped tone with known answers.
