@@ -2,12 +2,16 @@
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout png
+.PHONY: layout gds png
 
 # The layout replaces the leaves' estimated wire loads, so LVS compares against the leaves without them.
 DRAWN := lna_inv lna_keep lna_hdr
 
-layout: build/layout/lna_core.gds $(DRAWN:%=build/lvs/%.spice) build/pex/lna_core.spice
+# gds: the drawing and the netlists its LVS compares against; layout adds the extracted netlist,
+# which needs an LVS match, so a fault drawn into the layout builds gds alone
+gds: build/layout/lna_core.gds $(DRAWN:%=build/lvs/%.spice)
+
+layout: gds build/pex/lna_core.spice
 
 build/lvs/%.spice: build/xschem/%.spice
 	@mkdir -p build/lvs
