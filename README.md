@@ -28,8 +28,8 @@ bias, releases both stages together and then raises a ready flag.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/schwake.toml` (the run of 23 December 2026
-that closed the drawn core, with the same sources as this commit). lna_core, the drawn core (the
+Every figure below comes from the `signoff run signoff/schwake.toml` in .ci/run on a clean clone
+(23 December 2026; the whole of .ci/run took 1440 s). lna_core, the drawn core (the
 inverter, the keeper and the header), is simulated from its layout: Magic's extraction, capacitance
 only, with its fingers written as one instance each (see "Drawn core"). lna_cas and lna_bias are not
 drawn and are simulated from their xschem schematics with estimated wire loads; signoff therefore

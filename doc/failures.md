@@ -168,3 +168,8 @@ susceptance at 4.8 GHz) than one 80-finger device of the same width, at the same
 Magic's netlist as written and 11.83 dB with the m-merged one, against 13.13 dB on the schematic.
 Much of the gain that the drawn core costs is therefore the model's fringe capacitance per finger,
 not wiring.
+
+The first clean-clone CI run with the merged netlist failed on the planted layout fault: its build,
+`make layout`, now also ran `signoff extract`, which refuses a layout that does not match its
+schematic, so the fault's build failed instead of its LVS. The fault now builds `make gds`, the
+drawing and the netlists its LVS compares against, without the extracted netlist.
