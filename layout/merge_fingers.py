@@ -8,8 +8,8 @@ bulk, model, length, width and finger count, and join the same two nets at their
 become one instance with m set to their number and their junction areas and perimeters averaged.
 The kit's model multiplies every current and charge by m, and scales its mismatch with m, so the
 instance simulates as the fingers did one by one. (Writing them as one device of ng fingers instead
-would not: the kit divides the fringe capacitance by ng, and an 80-finger M2 then has about a
-quarter less gate capacitance than its 80 fingers.) Every other line, the capacitances included, is
+would not: the kit divides the fringe capacitance by ng, and in a scratch deck at ss_hot one
+80-finger NMOS of 2 um fingers had about a quarter less gate capacitance than its 80 fingers.) Every other line, the capacitances included, is
 copied as it is, so no wiring capacitance is lost.
 """
 import re

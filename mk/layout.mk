@@ -29,7 +29,8 @@ build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.py
 	klayout -b -r layout/extblock.py -rd gds=$@
 
 # The netlist the whole amplifier simulates: signoff's extraction of the drawn core, with the fingers
-# of each multi-finger device merged into one device (over 600 fingers make the wake bench too slow).
+# of each multi-finger device written as one instance with m (over 600 fingers make the wake bench
+# too slow).
 build/pex/lna_core.spice: build/layout/lna_core.gds $(DRAWN:%=build/lvs/%.spice) spice/lna_core.spice \
 		signoff/lna_core.toml layout/merge_fingers.py | build/venv/.installed
 	@mkdir -p build/pex
