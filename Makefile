@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM := HOME=$(CURDIR)/build/xschem/home xschem --rcfile $(CURDIR)/xschemrc -n -s -q -x \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists setup typical test clean
+.PHONY: all netlists setup typical iip3 test clean
 
 all: netlists seq layout
 
@@ -47,6 +47,10 @@ typical: setup all
 	done
 	@head -n 2 build/signoff/schwake.sim.sp/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/schwake.sim.$$bench/spec/table.md; done
+
+# two tones through the whole amplifier at tt, outside CI, for the model's intercept
+iip3: setup all
+	signoff sim review/schwake_review.toml iip3 --corner tt --samples 0
 
 test: setup all
 	$(PYTHON) -m pytest -q

@@ -25,13 +25,13 @@ Rload rfout 0 50
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save i(Vsupply) i(Vsupplyd) i(Vreference) v(xdut.x) v(xdut.xstage1.g) v(xdut.g2) v(xdut.xstage1.vdd1) v(xdut.xstage1.xcore.xkeep_xr) v(xdut.xstage1.xcore.xkeep_br)
+save i(Vsupply) i(Vsupplyd) i(Vreference) v(xdut.x) v(xdut.g) v(xdut.g2) v(xdut.xstage1.vdd1) v(xdut.xstage1.xcore.xkeep_xr) v(xdut.xstage1.xcore.xkeep_br)
 tran 2n 7.5u
 meas tran i_vdd avg i(Vsupply) from=7u to=7.5u
 meas tran i_vddd avg i(Vsupplyd) from=7u to=7.5u
 meas tran i_ref avg i(Vreference) from=7u to=7.5u
 meas tran x_sleep find v(xdut.x) at=7.5u
-meas tran g_sleep find v(xdut.xstage1.g) at=7.5u
+meas tran g_sleep find v(xdut.g) at=7.5u
 meas tran g2_sleep find v(xdut.g2) at=7.5u
 * the keeper's replica nodes by their names in the extracted core (xkeep/xr becomes xkeep_xr)
 meas tran xr_sleep find v(xdut.xstage1.xcore.xkeep_xr) at=7.5u

@@ -39,7 +39,7 @@ Rload rfout 0 50
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vddd) v(rfout) v(en) v(ready) v(en_s1) v(xdut.gn) v(xdut.g2) v(xdut.xbias.vb) v(xdut.xstage1.g) v(xdut.x)
+save v(vddd) v(rfout) v(en) v(ready) v(en_s1) v(xdut.gn) v(xdut.g2) v(xdut.xbias.vb) v(xdut.g) v(xdut.x)
 * to 250 ns after the second edge (t_end), keeping only the last 1.1 us
 tran 10n 26.002u 24.9u
 set wr_singlescale
@@ -56,10 +56,10 @@ let t_before_second = t_s1_second - 1n
 let t_from_first = t_active_first - 20n
 let t_last = time[length(time) - 1]
 let t_from_second = t_last - 20n
-meas tran g_before_first find v(xdut.xstage1.g) at=$&t_before_first
-meas tran g_before_second find v(xdut.xstage1.g) at=$&t_before_second
-meas tran g_active_first avg v(xdut.xstage1.g) from=$&t_from_first to=$&t_active_first
-meas tran g_active_second avg v(xdut.xstage1.g) from=$&t_from_second to=$&t_last
+meas tran g_before_first find v(xdut.g) at=$&t_before_first
+meas tran g_before_second find v(xdut.g) at=$&t_before_second
+meas tran g_active_first avg v(xdut.g) from=$&t_from_first to=$&t_active_first
+meas tran g_active_second avg v(xdut.g) from=$&t_from_second to=$&t_last
 meas tran x_before_first find v(xdut.x) at=$&t_before_first
 meas tran x_before_second find v(xdut.x) at=$&t_before_second
 meas tran x_active_first avg v(xdut.x) from=$&t_from_first to=$&t_active_first

@@ -3,18 +3,23 @@
 .include $ROOT/spice/lna_core.spice
 
 .subckt schwake rfin rfout iref en_b en_s1 en_s2 vdd vss
-Xstage1 rfin x gn g2 vcas en_s1 en_s2 vdd vss lna_stage1
+Xmatch rfin g lna_match
+Xstage1 g x gn g2 vcas en_s1 en_s2 vdd vss lna_stage1
 Xstage2 x g2 vcas rfout vdd vss lna_stage2
 Xbias iref en_b en_s1 en_s2 gn g2 vdd vss lna_bias
 XCvdd vdd vss cap_cmim w=100u l=100u m=1
 .ends schwake
 
-* input match, inverter, keeper and header; vcas decap
-* g2 passes through only for the keeper's hold on it
-.subckt lna_stage1 rfin x gn g2 vcas en_s1 en_s2 vdd vss
-XCin rfin a cap_cmim w=36.5u l=36.5u m=1
+* input match
 * Lin and Lg at 1.0 and 2.2 nH peak the top of the band, making up for Rs1 in lna_inv
+.subckt lna_match rfin g
+XCin rfin a cap_cmim w=36.5u l=36.5u m=1
 Xlin a g coil l=1.0n
+.ends lna_match
+
+* NMOS gate coil, inverter, keeper and header; vcas decap
+* g2 passes through only for the keeper's hold on it
+.subckt lna_stage1 g x gn g2 vcas en_s1 en_s2 vdd vss
 Xlg g n1 coil l=2.2n
 XCgn n1 gn cap_cmim w=44.7u l=44.7u m=1
 * No decap on vdd1. Its charge would empty through M2 into g and x when the header opens, and the

@@ -1,0 +1,1 @@
+* the model bench test: no cells at all, so every block the decks name is missing
