@@ -75,14 +75,15 @@ levels, and the tone settles in 67.5 (tt), 120 (ss_cold), 110 (ss_hot), 82.5 (ff
 within a few nanoseconds of release, so the keeper shortens the wake-up there by only 2.5 ns; the
 planted keeper fault is caught by the held-node rows. doc/design_review.rst gives the figures.
 
-The open items are listed in signoff/pending with their reasons: the Python model, the sequencer's
-stock flow, the model and logic faults, and the datasheet.
+The open items are listed in signoff/pending with their reasons: the Python model, the model fault
+and the datasheet.
 
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on this machine, and the tools it
-drives (ngspice, xschem, Yosys, Icarus Verilog) with the IHP SG13G2 kit under PDK_ROOT. Only a run
-whose last line reads SIGNOFF PASS is signed off. While items stay open it ends with SIGNOFF OPEN.
+drives (ngspice, xschem, Yosys, Icarus Verilog, OpenROAD) with the IHP SG13G2 kit under PDK_ROOT and
+the OpenROAD flow scripts under FLOW_HOME. Only a run whose last line reads SIGNOFF PASS is signed
+off. While items stay open it ends with SIGNOFF OPEN.
 
 To run every bench once at typical and print the table of rows:
 
@@ -170,6 +171,35 @@ bench). The testbench compares the RTL and the synthesised netlist with a cycle-
 clock edge over 2500 random en segments with a fixed seed, including full sleep entries, and checks
 that only en_b moves between clock edges, and only with en or rst_n.
 
+`make flow` (flow/run.py) takes rtl/wake_seq.sv through the stock OpenROAD flow scripts under
+FLOW_HOME for ihp-sg13g2, from synthesis to the final GDS, in build/flow. Synthesis reads the
+SystemVerilog with slang and maps the clock-gate module onto sg13g2_lgcp_1 with syn/wake_seq_cells.v,
+as our own synthesis does. The kit's Liberty and the platform mark that cell dont_use, so
+flow/config.mk takes it off the platform's list. flow/wake_seq.sdc sets the 25 ns clock and a 5% derate, early and late. en and rst_n are
+asynchronous, so their paths are bounded to one period and get no hold check. The flow repairs and
+times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together, with a hold margin
+of 0.1 ns. The die is 140 um square around a 100 um core, because the platform's power ring needs
+the room. The clock tree has clusters of at most 8 (Liberty's fanout limit), the routing tracks sit
+on the cells' 0.48 by 0.42 um grid, and the fill has no decap cells. The router's seed is fixed and
+the flow runs on two cores.
+
+The script prints four figures and exits non-zero if the flow fails or any of them cannot be read.
+The slacks are the flow's final timing (worst over both corners, on its extracted parasitics), and
+the derate is read back from the SDC that this timing loaded. From `signoff sim signoff/schwake.toml
+flow --out build/flowsim`, which took 47 s of wall-clock time:
+
+| Figure | Limit | Value | Worst path |
+|---|---|---|---|
+| setup_slack_ns | at least 0 | 18.40 ns | bias_hold to en_b, slow corner |
+| hold_slack_ns | at least 0 | 0.155 ns | sync_first to en_s2 through a hold buffer, fast corner |
+| derate_pct | at least 5 | 5 | |
+| route_violations | 0 | 0 | |
+
+The planted logic fault (tests/faults/seq_gate_from_sync.patch) enables the clock gate from sync_first
+alone. A sleep entry then leaves every output high, and the sequencer bench counts 245345 failed
+checks on the RTL and on the netlist alike (`signoff run signoff/schwake.toml --only faults` on a copy
+that holds this fault alone).
+
 ## Benches
 
 Every bench feeds vdd through a bond wire and the chip's decap, and the RF ports through 50 ohm.
@@ -233,6 +263,7 @@ capacitance.
 | xschem | leaf schematics: lna_inv, lna_keep, lna_hdr, lna_cas, lna_bias |
 | spice | the levels above (lna_core, schwake), the coil model and the sequencer's cosimulation wrapper |
 | rtl, syn, tb | wake_seq, its synthesis script and its testbenches |
+| flow | wake_seq's inputs to the stock OpenROAD flow and the script that runs it |
 | benches | ngspice decks of the sign-off benches |
 | schwake/measure | S-parameter, noise-figure and settling scripts |
 | signoff | sign-off configurations, the copy of the locked rows, and the pending list |
