@@ -225,6 +225,39 @@ They are tested in tests/ against a matched resistive pad and an RC-shaped tone 
 The noise bench keeps its source resistor silent and the script adds the 290 K source noise, because
 an instance temperature does not set a resistor's noise temperature in ngspice.
 
+## Model
+
+The Python model (schwake/model) is the `model` bench in signoff/schwake.toml. It runs at each
+sign-off corner on the same netlist as the benches, so lna_core comes in extracted. It splits the
+amplifier at g and x into three two-ports:
+
+| Block | Contents | Taken from |
+|---|---|---|
+| lna_match | Cin and Lin | S-parameters and noise |
+| lna_stage1 | Lg and Cgn, lna_core, the vcas decap | S-parameters, noise, two tones |
+| lna_stage2 | Cc2, lna_cas, Lload, Cout | S-parameters, noise, two tones |
+
+Each block is simulated between 50 ohm ports with its bias from its own lna_bias. The blocks are
+cascaded as ABCD matrices with their chain-form noise correlation (C = C1 + A1 C2 A1^H). Each block's
+noise correlation is fitted to .noise runs from four source impedances (50, 20 and 125 ohm, and
+50 ohm with 2 nH), since ngspice gives no noise parameters of its own. The intercept comes from
+a two-tone run at 3.9 and 4.1 GHz. For stage 1 the tones are -25 dBm from 50 ohm, with stage 2 as
+its load, and stage 2 is driven at x. Each stage's a1 and a3 then give its intercept, and the two
+intercepts are combined with 1/A^2 = 1/A1^2 + a1^2/A2^2.
+
+The wake-up part starts from a release transient without the tone. en_b rises at 0 and the stages
+are released at 48 ns, the worst clock phase. From it the model fits gn's and g2's decay to their
+active levels. Each decay is fitted where it still costs between 0.1 and 3 dB of gain, using the
+gain's slope against that node from two S-parameter runs with the node moved by +-20 mV. The tone
+is taken as settled once the summed gain error stays within 1 dB. The whole amplifier's S21 is
+simulated in the same run, and the bench prints the model's error at 4 GHz against it (s21_err_db,
+at most 0.5 dB). Every figure it prints is marked as coming from the model, and it exits non-zero
+when a simulation fails. One corner takes about 35 s.
+
+`make iip3` runs two tones through the whole amplifier at tt, outside CI, with the
+review configuration's iip3 bench and schwake/measure/intercept.py. The model and this run agree
+within 0.3 dB (figures in doc/design_review.rst, "Model").
+
 ## Drawn core
 
 lna_core (the inverter, the keeper and the header) is drawn by layout/lna_core.tcl, one Magic script

@@ -173,3 +173,20 @@ The first clean-clone CI run with the merged netlist failed on the planted layou
 `make layout`, now also ran `signoff extract`, which refuses a layout that does not match its
 schematic, so the fault's build failed instead of its LVS. The fault now builds `make gds`, the
 drawing and the netlists its LVS compares against, without the extracted netlist.
+
+## The model's first intercept was 6 dB high
+
+The first model bench gave an IIP3 of 0.0 dBm at tt against -6.2 dBm from a hand check of the same
+two-tone run. The deck's tone source was written with half the EMF that the bench then used for
+the input amplitude, which lowered a1 by 2 and a3 by 8. The bench now passes the EMF it simulates to
+the coefficients. tests/test_intercept.py catches a factor of 2 in the EMF, which moves the answer
+by 6 dB.
+
+## Stage 2 twice on one g2 node
+
+A first two-tone deck drove stage 2 beside the whole chain, with both cascodes on one lna_bias.
+Their g2 ports were then one node, and the two outputs came out equal to the last digit. Stage 2
+now runs on a supply, reference and bias of its own, beside a quiet stage 1 that gives it vcas
+and x's real source impedance. The S-parameter and noise decks keep stage 1's g2 hold on a node of
+its own (g2_hold), as the stages bench does. Tying it to g2 moved the cascade's S21 0.03 dB further
+from the whole amplifier at 4 GHz.
