@@ -25,6 +25,7 @@ PYTHON := build/venv/bin/python
 
 include mk/seq.mk
 include mk/layout.mk
+include mk/doc.mk
 
 # the tests: measurement scripts first, then the sign-off of every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -1,0 +1,224 @@
+"""Generates the datasheet's tables of rows from the spec/values.csv of the signoff runs given."""
+
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+BEGIN = "<!-- rows: begin -->"
+END = "<!-- rows: end -->"
+
+# figures that come from elsewhere than the transistors
+SOURCES = {
+    "seq_bench": "RTL and kit-cell netlist (Icarus)",
+    "seq_reset": "RTL and kit-cell netlist (Icarus)",
+    "model": "Python model",
+    "flow": "stock OpenROAD flow",
+}
+
+
+class TableError(Exception):
+    pass
+
+
+def run_files(run):
+    """RUN/spec/values.csv and RUN/netlists, as signoff sim and signoff run leave them."""
+    spec = run / "spec" if (run / "spec").is_dir() else run
+    values = spec / "values.csv"
+    if not values.is_file():
+        raise TableError(f"{run}: no spec/values.csv")
+    return values, spec.parent / "netlists"
+
+
+def read_rows():
+    limits = tomllib.loads((ROOT / "signoff" / "schwake.limits.toml").read_text())
+    config = tomllib.loads((ROOT / "signoff" / "schwake.toml").read_text())
+    corners = [corner["name"] for corner in limits["corner"]]
+    cells = config["library"]["cells"]
+    return corners, cells, limits["spec"], config.get("spec", [])
+
+
+def read_pending():
+    """Rows that signoff/pending lists as not met yet (schwake:spec:ROW)."""
+    rows = set()
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        match = re.match(r"schwake:spec:(\w+)\s", line)
+        if match:
+            rows.add(match.group(1))
+    return rows
+
+
+def read_values(path, run, corners):
+    values = {}
+    netlists = set()
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = {"row", "where", "value", "unit", "netlist"} - set(reader.fieldnames or [])
+        if missing:
+            raise TableError(f"{path}: no column {', '.join(sorted(missing))}")
+        for line, entry in enumerate(reader, 2):
+            match = re.fullmatch(r"(\w+)(?: sample (\d+))?", entry["where"])
+            if not match or match.group(1) not in corners:
+                raise TableError(f"{path}:{line}: cannot read where = {entry['where']!r}")
+            try:
+                value = float(entry["value"])
+            except ValueError:
+                raise TableError(f"{path}:{line}: cannot read value = {entry['value']!r}") from None
+            key = (entry["row"], match.group(1))
+            values.setdefault(key, []).append((match.group(2) is not None, value, run))
+            netlists.add(entry["netlist"])
+    if not values:
+        raise TableError(f"{path}: no values")
+    return values, netlists
+
+
+def netlist_note(folder, cells):
+    """Which library cells a run simulated from layout and which from schematic."""
+    if not folder.is_dir():
+        return None
+    layout = [cell for cell in cells if (folder / f"{cell}.spice").is_file()]
+    schematic = [cell for cell in cells if (folder / f"{cell}.schematic.spice").is_file()]
+    parts = []
+    if layout:
+        owner = "its" if len(layout) == 1 else "their"
+        parts.append(f"{' and '.join(layout)} from {owner} extraction")
+    if schematic:
+        owner, plural = ("its", "") if len(schematic) == 1 else ("their", "s")
+        parts.append(f"{' and '.join(schematic)} from {owner} schematic{plural}")
+    return ", ".join(parts) if parts else None
+
+
+# formatting
+
+def number(value, limits):
+    if value == round(value) and abs(value) < 1e9:
+        return f"{value:.0f}"
+    text = f"{value:.4g}"
+    if any(float(text) == limit for limit in limits):
+        text = f"{value:.6g}"
+    return text
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    if unit and unit != "%":
+        unit = " " + unit
+    if "min" in row and "max" in row:
+        text = f"{row['min']:g} to {row['max']:g}{unit}"
+    elif "min" in row:
+        text = f"at least {row['min']:g}{unit}"
+    else:
+        text = f"at most {row['max']:g}{unit}"
+    return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def margin(row, value):
+    room = []
+    if "min" in row:
+        room.append(value - row["min"])
+    if "max" in row:
+        room.append(row["max"] - value)
+    return min(room)
+
+
+def cell(row, entries, several_runs, pending):
+    limits = [row[key] for key in ("min", "max") if key in row]
+    sampled = [entry for entry in entries if entry[0]]
+    nominal = [entry for entry in entries if not entry[0]]
+    chosen = sampled if row.get("samples") else nominal
+    if not chosen:
+        return "pending" if row["name"] in pending else "not run"
+    _, value, run = min(chosen, key=lambda entry: margin(row, entry[1]))
+    text = number(value, limits)
+    if row.get("samples"):
+        text += f" (worst of {len(chosen)})"
+    if several_runs:
+        text += f" [{run}]"
+    return text
+
+
+def table(rows, corners, values, several_runs, pending):
+    lines = ["| Row | Limit | " + " | ".join(corners) + " | From |",
+             "|---|---|" + "---|" * len(corners) + "---|"]
+    for row in rows:
+        # mismatch rows run at the typical corner unless they name their own
+        wanted = row.get("corners", ["tt"] if row.get("samples") else corners)
+        cells = [cell(row, values.get((row["name"], corner), []), several_runs, pending)
+                 if corner in wanted else "" for corner in corners]
+        bench = row["figure"].split(".")[0]
+        source = SOURCES.get(bench, "transistors")
+        lines.append(f"| {row['about']} (`{row['name']}`) | {limit_text(row)} | "
+                     + " | ".join(cells) + f" | {source} |")
+    return lines
+
+
+def generate(runs, corners, cells, locked, own):
+    values = {}
+    described = []
+    for index, (folder, description) in enumerate(runs, 1):
+        path, netlists = run_files(folder)
+        found, kinds = read_values(path, index, corners)
+        for key, entries in found.items():
+            if key in values:
+                raise TableError(f"{path}: row {key[0]} at {key[1]} is also in an earlier run")
+            values[key] = entries
+        note = netlist_note(netlists, cells)
+
+        # command benches print "configured"; every other row simulated the library's cells
+        if note is None and kinds - {"configured"}:
+            raise TableError(f"{folder}: no netlists/ that tells which cells were extracted")
+        text = f"{description} (`{path}`)"
+        if note:
+            text += f", with {note}"
+        described.append(text)
+
+    several = len(runs) > 1
+    files = ", ".join(str(run_files(folder)[0]) for folder, _ in runs)
+    lines = [BEGIN, f"<!-- Generated by doc/tables.py from {files}; remake it, do not edit -->",
+             ""]
+    if several:
+        lines.append("The figures come from these runs, named by the number after each figure:")
+        lines.append("")
+        lines += [f"{index}. {text}." for index, text in enumerate(described, 1)]
+    else:
+        lines.append(f"The figures come from {described[0]}.")
+    lines += ["", "Rows of the schwake specification and of the sign-off:", ""]
+    pending = read_pending()
+    lines += table(locked, corners, values, several, pending)
+    lines += ["", "The project's own rows:", ""]
+    lines += table(own, corners, values, several, pending)
+    lines.append(END)
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    arguments = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    arguments.add_argument("--run", nargs=2, action="append", required=True,
+                           metavar=("FOLDER", "DESCRIPTION"),
+                           help="a signoff run or sim folder and the words that name its run")
+    arguments.add_argument("--doc", type=Path, default=ROOT / "doc" / "datasheet.md")
+    options = arguments.parse_args(argv)
+
+    try:
+        corners, cells, locked, own = read_rows()
+        runs = [(Path(folder), description) for folder, description in options.run]
+        text = generate(runs, corners, cells, locked, own)
+        document = options.doc.read_text()
+        if document.count(BEGIN) != 1 or document.count(END) != 1:
+            raise TableError(f"{options.doc}: needs exactly one {BEGIN} and one {END}")
+        head, rest = document.split(BEGIN)
+        _, tail = rest.split(END)
+    except (TableError, OSError) as error:
+        print(f"tables: {error}", file=sys.stderr)
+        return 1
+
+    options.doc.write_text(head + text + tail)
+    print(f"wrote the rows into {options.doc}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

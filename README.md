@@ -75,6 +75,10 @@ levels, and the tone settles in 67.5 (tt), 120 (ss_cold), 110 (ss_hot), 82.5 (ff
 within a few nanoseconds of release, so the keeper shortens the wake-up there by only 2.5 ns; the
 planted keeper fault is caught by the held-node rows. doc/design_review.rst gives the figures.
 
+doc/datasheet.md is the datasheet for integrating the macro: its ports, supply and reference
+needs, wake-up timing, every row at each corner, and plots of S21, S11, noise figure and the
+wake-up.
+
 The open items are listed in signoff/pending with their reasons: the Python model, the sequencer's
 stock flow, the model and logic faults, and the datasheet.
 

@@ -1,0 +1,279 @@
+# schwake datasheet
+
+schwake is a duty-cycled low-noise amplifier for 3.1 to 4.8 GHz, a hard macro on IHP SG13G2 built
+from sg13_lv devices. It is meant as the first stage of an always-listening ultra-wideband
+receiver. Awake it gives at least 11.8 dB of gain across the band at every corner and takes
+12.5 mW at tt. Asleep it draws 1.4 to 5.9 uA, and a tone is back within 1 dB at most 85 ns after
+the enable edge.
+
+The input stage is a current-reuse CMOS inverter with resistive shunt feedback, whose coil Lg sits
+at the NMOS gate only. A cascode with shunt feedback into an LC tank drives the 50 ohm output.
+While asleep, a keeper of about a microamp holds the input and interstage coupling nodes at
+replicas of their active levels, so the coupling capacitors keep their charge and a wake-up starts
+at the operating point. The sequencer wake_seq requests the bias, releases both stages together and
+then raises ready.
+
+```
+                       +---------------------- lna_core ----------------------+
+ rfin -|Cin|- Lin --- g -+- M2 gate          lna_inv: M1, M2, Rf1, Rs1 to x   |
+                        +- Lg -|Cgn|- gn -- M1 gate                      x ----+-|Cc2|- g2 --+
+                        |  lna_keep: x replica -- 20 kohm --> g, x             |            |
+                        |            Vb replica -- 20 kohm --> g2 -------------+            |
+                        |  lna_hdr: header H1 (vdd to vdd1), vdd1 drain, vcas  |   lna_cas: M3 (g2),
+                        +-------------------------------------------------------+   M4 (vcas), Rf2/Cf2
+ iref -> lna_bias: mirror x10 -> MB0 -> Vb -- MR1, Rb1 --> gn, Vb -- MR2, Rb2 --> g2     o -- Lload -- vdd
+                   clamps: Vb in sleep, gn until en_s1; MBY bypass, release delay       o -|Cout|- rfout
+ wake_seq (40 MHz): en -> en_b at once; synchroniser -> en_s1, en_s2, ready
+```
+
+Lin (1.0 nH), Lg (2.2 nH) and Lload (2.8 nH) are coils outside the drawn core, as are the coupling
+capacitors and the decaps. lna_core (the inverter, the keeper and the header) is drawn and measures
+73.0 by 45.1 um. lna_cas and lna_bias are not drawn yet.
+
+![lna_core](lna_core.png)
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| rfin | input | RF input, 50 ohm, AC-coupled inside; the source sets its DC level (0 V in the testbenches) |
+| rfout | output | RF output into 50 ohm, AC-coupled inside |
+| vdd | supply | 1.2 V analog supply, always on |
+| vss | supply | ground |
+| iref | input | 50 uA from the chip's reference while en_b is high |
+| en_b | input | bias request, high is on; also requests the chip's reference |
+| en_s1 | input | input stage (header H1 and the gn clamp), high is on |
+| en_s2 | input | cascode, high is on |
+| clk | input | wake_seq's 40 MHz clock |
+| rst_n | input | wake_seq's reset, asynchronous, active low |
+| en | input | wake_seq's enable, asynchronous |
+| ready | output | wake_seq, high once the amplifier has settled |
+| vddd | supply | wake_seq's supply, equal to vdd |
+
+wake_seq's outputs en_b, en_s1 and en_s2 are wired to the amplifier's inputs of the same names, and
+en_b goes on to the chip's reference as well. In reset every output of wake_seq is low, so the
+amplifier sleeps.
+
+## Operating conditions
+
+| Parameter | Range |
+|---|---|
+| vdd, vddd | 1.08 to 1.32 V, 1.2 V nominal |
+| Temperature | -40 to 85 C |
+| Clock | 40 MHz |
+| Reference | 50 uA while en_b is high, off while it is low |
+| Source and load | 50 ohm |
+
+The figures below are given at five corners:
+
+| Corner | Devices | Supply | Temperature | Resistors, capacitors, bipolars |
+|---|---|---|---|---|
+| tt | typical | 1.2 V | 27 C | typical |
+| ss_cold | slow | 1.08 V | -40 C | wcs |
+| ss_hot | slow | 1.08 V | 85 C | wcs |
+| ff_cold | fast | 1.32 V | -40 C | bcs |
+| ff_hot | fast | 1.32 V | 85 C | bcs |
+
+## Integration
+
+The vdd pin needs a decap at the macro on the chip side. Every testbench feeds vdd through a bond
+wire of 1 nH with 0.3 ohm, and puts 500 pF with 1 ohm in series at the macro, beside the macro's own
+15 pF. The 1 ohm damps the resonance of the bond wire with the 500 pF near 200 MHz. Without the
+chip's decap the bond wire resonates with the 15 pF near 1.4 GHz, where the amplifier is then only
+conditionally stable, so an integration with another supply network must show its own stability.
+
+The bias reference must deliver 50 uA into iref while en_b is high. The testbenches model it as a
+source that follows en_b with a 2 ns edge (an RC of 2 ns, the current ramping between 0.3 and 0.7
+of vdd on en_b). The reference must be settled by the time the stages are released, which is one
+clock edge after en_b at the earliest (about 25 ns). In sleep lna_bias clamps iref low and asks
+nothing of the reference.
+
+clk is the 40 MHz clock (the testbenches drive it through 50 ohm with 200 ps edges). rst_n and en
+are asynchronous: wake_seq synchronises en itself, and en_b follows en at once without the clock.
+Only wake_seq's synchroniser and clock gate see the clock in sleep.
+
+## Wake-up and sleep entry
+
+When en rises, en_b requests the bias at once, and the reference and the mirror charge Vb while the
+stages are still off. At the second clock edge after en, en_s1 and en_s2 rise together: H1 closes,
+the gn clamp lets go and the cascode's gate rises. ready rises at the fourth edge. Sleep entry runs
+the other way, and en_b is the last to fall.
+
+| Output | Function | Clock edge after en | At the worst phase | Sleep entry, after en falls |
+|---|---|---|---|---|
+| en_b | bias request | none (follows en) | 0 ns | 98 ns |
+| en_s1 | input stage | 2 | 48 ns | 73 ns |
+| en_s2 | cascode | 2 | 48 ns | 48 ns |
+| ready | amplifier settled | 4 | 98 ns | 48 ns |
+
+The worst phase has en 2 ns after a clock edge, so the next edge comes 23 ns later. At any other
+phase each output comes up to one clock period sooner. If en toggles during a wake-up the count
+restarts, and ready never rises sooner than four edges after the last rising en that the
+synchroniser has seen.
+
+The wake testbench runs the amplifier with wake_seq in cosimulation at the worst phase. It wakes
+twice, first after power-up and a long sleep, then after 250 ns awake and 500 ns asleep, with a
+-40 dBm tone at 4 GHz at the input. At tt the tone is within 1 dB of its settled amplitude 65 ns
+after the enable edge (62.5 ns in the second wake), 17 ns after the release at 48 ns, and ready
+rises at 98.3 ns (run 3 under "Figures at each corner"). The figure shows the output tone's
+amplitude, fitted in windows of 2.5 ns as the settling script does, with the controls of the first
+wake. The testbench writes only rfout, en and ready as
+waveforms. en_b follows en, and en_s2 rises with en_s1, whose rising edge the testbench measures.
+
+![Wake-up at tt](wake.png)
+
+The keeper is what keeps the wake-up short. With its three hold resistors taken out of a scratch
+copy of the extracted core, the held g and x sit 80 to 400 mV below their active levels and the tone
+settles later at four of the five corners (`signoff sim signoff/schwake.toml wake` at each corner,
+against the same testbench in the sign-off run of 23 December 2026):
+
+| Tone within 1 dB after en | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Keeper as designed | 65 ns | 67.5 ns | 85 ns | 70 ns | 60 ns |
+| Holds opened | 67.5 ns | 120 ns | 110 ns | 82.5 ns | 90 ns |
+
+At tt the inverter pulls g and x back within a few nanoseconds of release, so the keeper gains only
+2.5 ns there. The slow wake with the holds opened is always the first, after power-up.
+
+## Power
+
+The active supply power at tt is 12.46 mW, with 30 mismatch samples at most 13.72 mW. It counts vdd
+and the 50 uA reference.
+
+The power-down current is the current into vdd, iref and vddd together, with en low and the clock
+running. The sleep testbench simulates the sequencer as its synthesised netlist on the kit's cells
+and averages from 7.0 to 7.5 us after power-up. A 50 us sleep gave the same current within 1% at tt
+and ff_hot (design review, "Long sleep").
+
+| Corner | vdd | iref | vddd | Total |
+|---|---|---|---|---|
+| tt | 0.877 uA | 0 | 1.099 uA | 1.976 uA |
+| ss_cold | 0.588 uA | 0 | 0.954 uA | 1.542 uA |
+| ss_hot | 0.485 uA | 0 | 0.949 uA | 1.434 uA |
+| ff_cold | 1.564 uA | 0 | 1.339 uA | 2.904 uA |
+| ff_hot | 4.192 uA | 0 | 1.676 uA | 5.868 uA |
+
+These figures come from the sleep testbench's own printout (i_vdd_ua, i_iref_ua, i_vddd_ua) in run 1
+under "Figures at each corner". The reference in the testbench is ideal when off, so the iref
+column shows that the macro asks nothing of it, not the reference's own leakage.
+
+## RF performance
+
+S21 is least at ss_hot and S11 is highest at ff_cold. The dashed lines mark the specification's
+limits (S21 of at least 10 dB, S11 of at most -6 dB), and the grey band is 3.1 to 4.8 GHz.
+
+![S21 and S11 at the five corners](sparam.png)
+
+The noise figure comes from .noise at the operating point, with the 290 K noise of the 50 ohm source
+added to the testbench's silent source resistor. The dashed line is the specification's limit of
+5 dB.
+
+![Noise figure at the five corners](noise.png)
+
+doc/plots.py draws the three plots from the files that runs 1 to 3 under "Figures at each corner"
+left (`make plots RUN="build/sheet/rest build/sheet/noise build/sheet/wake.tt"`).
+
+## Figures at each corner
+
+Every row below holds at each of its corners. The transistor rows simulate lna_core from its
+layout (Magic's extraction, capacitance only, with each multi-finger device written as one instance
+with m) and lna_cas and lna_bias from their xschem schematics with estimated wire loads, so signoff
+prints each of them as "met on the schematic". The sequencer rows come from its RTL and its
+netlist on the kit's cells in Icarus. No row comes from the model yet. A blank cell is a corner at
+which the row is not judged, and a row with samples gives its worst of 30 mismatch samples.
+
+<!-- rows: begin -->
+<!-- Generated by doc/tables.py from build/sheet/rest/spec/values.csv, build/sheet/noise/spec/values.csv, build/sheet/wake.tt/spec/values.csv, build/sheet/seq/spec/values.csv; remake it, do not edit -->
+
+The figures come from these runs, named by the number after each figure:
+
+1. `signoff sim signoff/schwake.toml sp power stages keep sleep -j 2`, each row at its own corners and samples (`build/sheet/rest/spec/values.csv`), with lna_core from its extraction, lna_cas and lna_bias from their schematics.
+2. `signoff sim signoff/schwake.toml noise -j 1` (`build/sheet/noise/spec/values.csv`), with lna_core from its extraction, lna_cas and lna_bias from their schematics.
+3. `signoff sim signoff/schwake.toml wake --corner tt --samples 0 -j 1` (`build/sheet/wake.tt/spec/values.csv`), with lna_core from its extraction, lna_cas and lna_bias from their schematics.
+4. `signoff sim signoff/schwake.toml seq_bench seq_reset -j 1 --samples 0` (`build/sheet/seq/spec/values.csv`).
+
+Rows of the schwake specification and of the sign-off:
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | From |
+|---|---|---|---|---|---|---|---|
+| S21, least from 3.1 to 4.8 GHz (`s21_band`) | at least 10 dB | 14.52 [1] | 13.13 [1] | 11.76 [1] | 16.59 [1] | 15.28 [1] | transistors |
+| noise figure, most from 3.1 to 4.8 GHz (.noise, 50 ohm source at 290 K) (`nf_band`) | at most 5 dB | 2.865 [2] | 2.49 [2] | 3.669 [2] | 2.189 [2] | 3.263 [2] | transistors |
+| S11, most from 3.1 to 4.8 GHz (`s11_band`) | at most -6 dB | -11.38 [1] | -12.29 [1] | -12.16 [1] | -9.221 [1] | -10.69 [1] | transistors |
+| Edwards-Sinsky mu, least from 10 MHz to 20 GHz (`mu_wide`) | at least 1 | 1.00001 [1] | 1.00001 [1] | 1.00001 [1] | 1.00001 [1] | 1.00001 [1] | transistors |
+| active supply power (`p_active`) | at most 25 mW | 12.46 [1] |  |  |  |  | transistors |
+| power-down current into vdd, iref and the sequencer supply vddd together (`i_sleep`) | at most 10 uA | 1.976 [1] | 1.542 [1] | 1.434 [1] | 2.904 [1] | 5.868 [1] | transistors |
+| a -40 dBm tone at 4 GHz within 1 dB of its settled output amplitude, after the enable edge (`t_settle`) | at most 200 ns | 65 [3] | not run | not run | not run | not run | transistors |
+| ready flag rises after the enable edge (`t_ready`) | at most 200 ns | 98.33 [3] | not run | not run | not run | not run | transistors |
+| ready rises no earlier than the tone has settled (t_ready - t_settle) (`ready_after_settle`) | at least 0 ns | 33.33 [3] | not run | not run | not run | not run | transistors |
+| model's S21 at 4 GHz against the transistors with the extracted core, absolute error (`model_s21`) | at most 0.5 dB | pending | pending | pending | pending | pending | Python model |
+| stretch: the model's IIP3 at 4 GHz (`iip3_model`) | at least -10 dBm (stretch) | not run | not run | not run | not run | not run | Python model |
+| stretch: noise figure at typical, most from 3.1 to 4.8 GHz (`nf_typ_stretch`) | at most 4 dB (stretch) | 2.865 [2] |  |  |  |  | transistors |
+| the whole circuit with its sequencer wakes and amplifies the 4 GHz tone, at typical (`function_typ`) | at least 10 dB | 15.56 [3] |  |  |  |  | transistors |
+| the whole circuit with its sequencer wakes and amplifies the 4 GHz tone (`function`) | at least 10 dB | 15.56 [3] | not run | not run | not run | not run | transistors |
+| S21 in band under mismatch, every sample (`s21_mismatch`) | at least 10 dB | 14.13 (worst of 30) [1] |  |  |  |  | transistors |
+| active power (bias currents) under mismatch, every sample (`p_mismatch`) | at most 25 mW | 13.72 (worst of 30) [1] |  |  |  |  | transistors |
+| stability of the inverter stage alone as a two-port, least mu from 10 MHz to 20 GHz (`stage1_mu`) | at least 1 | 1.16 [1] | 1.218 [1] | 1.249 [1] | 1.094 [1] | 1.119 [1] | transistors |
+| stability of the cascode stage alone as a two-port, least mu from 10 MHz to 20 GHz (`stage2_mu`) | at least 1 | 1.00001 [1] | 1.00001 [1] | 1.00001 [1] | 1.00001 [1] | 1.00001 [1] | transistors |
+| start-up of the self-biased keeper: held voltage at the input node over vdd, after a cold power-up with the enable low (`keeper_start`) | 0.3 to 0.7 | 0.4532 [1] | 0.3129 [1] | 0.3871 [1] | 0.5131 [1] | 0.5548 [1] | transistors |
+| sequencer RTL against its reference model, failed checks (`seq_bench`) | at most 0 | 0 [4] |  |  |  |  | RTL and kit-cell netlist (Icarus) |
+| sequencer bench, checks made (`seq_checks`) | at least 100 | 947369 [4] |  |  |  |  | RTL and kit-cell netlist (Icarus) |
+| sequencer reset test in Icarus, unknown outputs after reset (`seq_reset`) | at most 0 | 0 [4] |  |  |  |  | RTL and kit-cell netlist (Icarus) |
+| sequencer after the stock flow, worst setup slack over its slow and fast corners, 5% derate (`flow_setup`) | at least 0 ns | pending |  |  |  |  | stock OpenROAD flow |
+| sequencer after the stock flow, worst hold slack over its slow and fast corners, 5% derate (`flow_hold`) | at least 0 ns | pending |  |  |  |  | stock OpenROAD flow |
+| derate applied in the flow's timing, early and late (`flow_derate`) | at least 5% | pending |  |  |  |  | stock OpenROAD flow |
+| sequencer after the stock flow, router violations (`flow_route`) | at most 0 | pending |  |  |  |  | stock OpenROAD flow |
+
+The project's own rows:
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | From |
+|---|---|---|---|---|---|---|---|
+| tone within 1 dB after the enable edge at the worst clock phase, the worse of the two wakes (`t_settle_design`) | at most 100 ns | 65 [3] | not run | not run | not run | not run | transistors |
+| x just before each release against its active level, the wake further off (`held_x`) | -50 to 160 mV | 77.21 [3] | not run | not run | not run | not run | transistors |
+| g just before each release against its active level, the wake further off (`held_g`) | -50 to 160 mV | 77.69 [3] | not run | not run | not run | not run | transistors |
+| g2 just before each release against its active level (Vb), the wake further off (`held_g2`) | -50 to 150 mV | 49.18 [3] | not run | not run | not run | not run | transistors |
+| S21 in band under mismatch at the slow corners, every sample (`s21_mismatch_slow`) | at least 10 dB |  | 12.75 (worst of 30) [1] | 11.49 (worst of 30) [1] |  |  | transistors |
+| sequencer reset test in Icarus, outputs not low while in reset (`seq_reset_sleep`) | at most 0 | 0 [4] |  |  |  |  | RTL and kit-cell netlist (Icarus) |
+<!-- rows: end -->
+
+The wake testbench was run at tt alone for this table. At the other corners the sign-off run of
+23 December 2026 (README, "Results") gives these figures:
+
+| Row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Tone within 1 dB after en (`t_settle`, `t_settle_design`) | 65 ns | 67.5 ns | 85 ns | 70 ns | 60 ns |
+| x held before release (`held_x`) | +77.2 mV | +41.7 mV | +97.6 mV | +61.9 mV | +84.5 mV |
+| g2 held before release (`held_g2`) | +49.2 mV | +35.9 mV | +31.2 mV | +97.7 mV | +63.3 mV |
+
+Over the five corners in that run, ready rose at most 98.35 ns after en (ss_cold), at least 13.3 ns
+after the tone had settled (ss_hot), the tone gain after wake-up was at least 12.73 dB (ss_hot),
+and g was held between +42 and +98 mV of its active level (+97.7 mV at ss_hot).
+
+### Model
+
+<!-- model: model_s21 (s21_err_db) and iip3_model (iip3_dbm) at each corner, from the model bench -->
+The Python model and its bench are not built in this revision, so the rows model_s21 (S21 at 4 GHz
+against the extracted transistors) and iip3_model (stretch, IIP3 at 4 GHz) have no figure. Both are
+listed in signoff/pending.
+
+### Sequencer after the stock flow
+
+<!-- flow: flow_setup, flow_hold (slack in ns), flow_derate (%), flow_route (violations), from the flow bench -->
+wake_seq has not yet been taken through the kit's stock OpenROAD flow, so the rows flow_setup,
+flow_hold, flow_derate and flow_route (setup and hold slack at 5% derate, router violations) have
+no figure. They are listed in signoff/pending.
+
+## What was not simulated
+
+- Noise in the clocked circuit is not simulated. ngspice has no periodic noise analysis and its
+  devices are silent in a transient, so the noise figure is an estimate from .noise at the awake
+  operating point.
+- The coils are lumped models, a series L and R for Q = 10 at 4 GHz.
+- The extraction of lna_core is capacitance only, with no wiring resistance.
+- lna_cas and lna_bias are not drawn. They are simulated from their schematics with estimated wire
+  loads.
+- wake_seq is simulated as RTL in the wake testbench and as its synthesised netlist, without
+  layout, in the sleep testbench.
+- Mismatch is run on S21 (at tt, ss_cold and ss_hot) and on the active power (at tt), 30 samples
+  each, and not on the wake-up or the power-down current.
+- The crossings of the corners (slow devices with fast passives, fast with slow, fast and hot at
+  1.08 V) were run once outside the sign-off and are in the design review.
