@@ -188,12 +188,29 @@ from its layout, lna_cas and lna_bias from their schematics), unless a row names
      - the planted logic fault as first worded is the design itself
      - medium
      - the fault is the gate's enable taken from the synchroniser alone, without the outputs
-     - the logic fault comes with the sequencer's flow and is on the pending list
+     - the fault tests/faults/seq_gate_from_sync.patch, caught by seq_bench with 245345 failed
+       checks on the RTL and on the netlist (``signoff run --only faults`` on a copy holding only
+       this fault)
    * - R23
      - a sleep bench that waits for vdd1 to settle fully would take milliseconds
      - low
      - none needed, once the new sleep state is compared with a long sleep
      - sleep at ff_hot 5.87 uA after 7 us; the 50 us comparison is in "Long sleep" below
+   * - R24
+     - a slip in a coil or resistor size must show in the model as well as on the transistors
+     - medium
+     - the model simulates its blocks from the amplifier's own netlist at every corner, so a slip
+       in any block reaches it; the planted fault tests/faults/lg_decimal_slip.patch enters Lg as
+       22 nH in place of 2.2 nH
+     - see "Model" below: with the slip s21_band misses at every corner, and the model's S21 at
+       4 GHz moves with the transistors'
+   * - R25
+     - the keeper fault reran the wake bench at every corner, 10 to 12 minutes of CI
+     - medium
+     - the keep bench gains the row held_g2_sleep (g2 against the keeper's Vb replica after a cold
+       power-up, -20 to +20 mV), which judges the fault in 8 s a corner; held_g2 still misses too
+     - keep at each corner: -0.010 to +0.005 mV (``signoff sim signoff/schwake.toml keep --corner
+       C``)
 
 Keeper opened
 -------------

@@ -10,4 +10,4 @@ plots: | build/venv/.installed
 tables: export SOURCE := $(SOURCE)
 tables: | build/venv/.installed
 	@test -n "$(RUN)" -a -n "$$SOURCE" || { echo "usage: make tables RUN=<run folder> SOURCE=\"<the run's name>\""; exit 1; }
-	$(PYTHON) doc/tables.py --run $(RUN) "$$SOURCE"
+	$(PYTHON) doc/tables.py --run $(RUN) "$$SOURCE" --model $(RUN) "$$SOURCE"

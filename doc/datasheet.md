@@ -115,7 +115,7 @@ The wake testbench runs the amplifier with wake_seq in cosimulation at the worst
 twice, first after power-up and a long sleep, then after 250 ns awake and 500 ns asleep, with a
 -40 dBm tone at 4 GHz at the input. At tt the tone is within 1 dB of its settled amplitude 65 ns
 after the enable edge (62.5 ns in the second wake), 17 ns after the release at 48 ns, and ready
-rises at 98.3 ns (run 3 under "Figures at each corner"). The figure shows the output tone's
+rises at 98.3 ns (the sign-off run under "Figures at each corner"). The figure shows the output tone's
 amplitude, fitted in windows of 2.5 ns as the settling script does, with the controls of the first
 wake. The testbench writes only rfout, en and ready as
 waveforms. en_b follows en, and en_s2 rises with en_s1, whose rising edge the testbench measures.
@@ -153,8 +153,8 @@ and ff_hot (design review, "Long sleep").
 | ff_cold | 1.564 uA | 0 | 1.339 uA | 2.904 uA |
 | ff_hot | 4.192 uA | 0 | 1.676 uA | 5.868 uA |
 
-These figures come from the sleep testbench's own printout (i_vdd_ua, i_iref_ua, i_vddd_ua) in run 1
-under "Figures at each corner". The reference in the testbench is ideal when off, so the iref
+These figures come from the sleep testbench's own printout (i_vdd_ua, i_iref_ua, i_vddd_ua) in the
+sign-off run under "Figures at each corner". The reference in the testbench is ideal when off, so the iref
 column shows that the macro asks nothing of it, not the reference's own leakage.
 
 ## RF performance
@@ -170,8 +170,8 @@ added to the testbench's silent source resistor. The dashed line is the specific
 
 ![Noise figure at the five corners](noise.png)
 
-doc/plots.py draws the three plots from the files that runs 1 to 3 under "Figures at each corner"
-left (`make plots RUN="build/sheet/rest build/sheet/noise build/sheet/wake.tt"`).
+doc/plots.py draws the three plots from the files that the sign-off run under "Figures at each
+corner" left (`make plots RUN=build/signoff/schwake`).
 
 ## Figures at each corner
 
@@ -179,7 +179,8 @@ Every row below holds at each of its corners. The transistor rows simulate lna_c
 layout (Magic's extraction, capacitance only, with each multi-finger device written as one instance
 with m) and lna_cas and lna_bias from their xschem schematics with estimated wire loads, so signoff
 prints each of them as "met on the schematic". The sequencer rows come from its RTL and its
-netlist on the kit's cells in Icarus. No row comes from the model yet. A blank cell is a corner at
+netlist on the kit's cells in Icarus, and the flow rows from the stock OpenROAD flow. The model's
+rows come from the Python model, whose blocks are simulated on the same netlists. A blank cell is a corner at
 which the row is not judged, and a row with samples gives its worst of 30 mismatch samples.
 
 <!-- rows: begin -->
@@ -235,32 +236,30 @@ The project's own rows:
 | sequencer reset test in Icarus, outputs not low while in reset (`seq_reset_sleep`) | at most 0 | 0 [4] |  |  |  |  | RTL and kit-cell netlist (Icarus) |
 <!-- rows: end -->
 
-The wake testbench was run at tt alone for this table. At the other corners the sign-off run of
-23 December 2026 (README, "Results") gives these figures:
-
-| Row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| Tone within 1 dB after en (`t_settle`, `t_settle_design`) | 65 ns | 67.5 ns | 85 ns | 70 ns | 60 ns |
-| x held before release (`held_x`) | +77.2 mV | +41.7 mV | +97.6 mV | +61.9 mV | +84.5 mV |
-| g2 held before release (`held_g2`) | +49.2 mV | +35.9 mV | +31.2 mV | +97.7 mV | +63.3 mV |
-
-Over the five corners in that run, ready rose at most 98.35 ns after en (ss_cold), at least 13.3 ns
-after the tone had settled (ss_hot), the tone gain after wake-up was at least 12.73 dB (ss_hot),
-and g was held between +42 and +98 mV of its active level (+97.7 mV at ss_hot).
-
 ### Model
 
-<!-- model: model_s21 (s21_err_db) and iip3_model (iip3_dbm) at each corner, from the model bench -->
-The Python model and its bench are not built in this revision, so the rows model_s21 (S21 at 4 GHz
-against the extracted transistors) and iip3_model (stretch, IIP3 at 4 GHz) have no figure. Both are
-listed in signoff/pending.
+The Python model cascades the input match (Cin, Lin) and the two stages as two-ports with their
+noise, each simulated at the corner on the same netlists as the rows above. The stages' intercepts
+come from two tones at 3.9 and 4.1 GHz, and the wake-up from the fitted decay of gn and g2 after a
+release at the worst clock phase. The model's S21 at 4 GHz is judged against the whole amplifier,
+simulated in the same run (row model_s21). Its IIP3 is the stretch row iip3_model, which gates
+nothing.
+
+<!-- model: begin -->
+<!-- model: end -->
+
+Two tones of -30 dBm at 3.9 and 4.1 GHz through the whole amplifier on transistors at tt (`make
+iip3`, outside CI) give an IIP3 of -5.93 dBm, against the model's figure at tt above.
+The model's wake-up leaves out the recovery of x and g and the rise of vcas after the release, so
+it comes out earlier than the wake testbench's figure.
 
 ### Sequencer after the stock flow
 
-<!-- flow: flow_setup, flow_hold (slack in ns), flow_derate (%), flow_route (violations), from the flow bench -->
-wake_seq has not yet been taken through the kit's stock OpenROAD flow, so the rows flow_setup,
-flow_hold, flow_derate and flow_route (setup and hold slack at 5% derate, router violations) have
-no figure. They are listed in signoff/pending.
+wake_seq goes through the kit's stock OpenROAD flow (flow/run.py) at 40 MHz, with its slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners repaired and timed together under a 5%
+derate, early and late. The clock gate is the kit's sg13g2_lgcp_1, which the platform lists as
+dont_use and the flow allows. The rows flow_setup, flow_hold, flow_derate and flow_route above give
+its worst slacks, the derate it applied and the router's violations.
 
 ## What was not simulated
 
