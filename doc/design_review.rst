@@ -189,8 +189,7 @@ from its layout, lna_cas and lna_bias from their schematics), unless a row names
      - medium
      - the fault is the gate's enable taken from the synchroniser alone, without the outputs
      - the fault tests/faults/seq_gate_from_sync.patch, caught by seq_bench with 245345 failed
-       checks on the RTL and on the netlist (``signoff run --only faults`` on a copy holding only
-       this fault)
+       checks in the CI run of commit d6fbdb6
    * - R23
      - a sleep bench that waits for vdd1 to settle fully would take milliseconds
      - low
@@ -295,6 +294,104 @@ with the extracted core, once at each of two corners with ``signoff sim signoff/
      - 1.957 uA
 
 The current has settled by 7.5 us to within 1%, so the sleep bench's figure stands for a long sleep.
+
+Model
+-----
+
+The model bench runs at every sign-off corner. The figures below come from the ``signoff run
+signoff/schwake.toml`` in .ci/run of commit d6fbdb6 on a clean clone (23 December 2026), model and transistors alike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - S21 at 4 GHz, model
+     - 15.48
+     - 14.16
+     - 12.73
+     - 17.47
+     - 16.15
+   * - S21 at 4 GHz, whole amplifier on transistors
+     - 15.62
+     - 14.28
+     - 12.80
+     - 17.71
+     - 16.32
+   * - model_s21 (at most 0.5 dB)
+     - 0.14
+     - 0.11
+     - 0.07
+     - 0.24
+     - 0.16
+   * - noise figure, most in band, model
+     - 2.870
+     - 2.490
+     - 3.667
+     - 2.193
+     - 3.269
+   * - noise figure, most in band, nf_band
+     - 2.865
+     - 2.490
+     - 3.669
+     - 2.189
+     - 3.263
+   * - IIP3 at 4 GHz, model (stretch, at least -10 dBm)
+     - -6.23
+     - -10.74
+     - -9.62
+     - -3.96
+     - -4.67
+   * - tone within 1 dB after en, model
+     - 57.4 ns
+     - 53.3 ns
+     - 72.0 ns
+     - 69.6 ns
+     - 52.2 ns
+   * - tone within 1 dB after en, t_settle
+     - 65 ns
+     - 67.5 ns
+     - 85 ns
+     - 70 ns
+     - 60 ns
+
+The model's S21 at 4 GHz stays within 0.25 dB of the whole amplifier simulated beside it, and its
+noise figure within 0.01 dB of the noise bench. Two tones of -30 dBm at 3.9 and 4.1 GHz through the
+whole amplifier at tt (``make iip3``, 23 December 2026) gave an IIP3 of -5.93 dBm, against the
+model's -6.23 dBm. The model's IIP3 misses the stretch row's -10 dBm at ss_cold, where both
+stages' intercepts are lowest (-6.45 and -8.71 dBm referred to the input). Its wake-up comes out
+0.5 to 14 ns earlier than the wake bench's, because it follows only gn and g2 and not the recovery
+of x and g or the rise of vcas.
+
+With the planted slip of Lg (22 nH for 2.2 nH, tests/faults/lg_decimal_slip.patch) the locked row
+s21_band misses at every corner (the faults of the CI run above), and the model's S21 at 4 GHz follows the transistors (``signoff sim
+signoff/schwake.toml model`` on a patched copy):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - s21_band, least in band, with the slip
+     - S21 at 4 GHz on transistors, clean and with the slip
+     - model's S21 at 4 GHz, clean and with the slip
+   * - tt
+     - -4.22 dB
+     - 15.62 and -2.11 dB
+     - 15.48 and -2.45 dB
+   * - ss_hot
+     - -6.78 dB
+     - 12.80 and -4.57 dB
+     - 12.73 and -4.90 dB
+
+The other corners gave -5.06 (ss_cold), -1.88 (ff_cold) and -3.39 dB (ff_hot) for s21_band with the
+slip. The keeper fault gives held_g2_sleep of -474.8 (ss_cold), -215.4 (tt), -319.4 (ss_hot),
+-110.2 (ff_cold) and +31.7 mV (ff_hot) (``signoff run --only faults`` on a working copy; the CI
+run gives the same range), against -0.010 to +0.005 mV without
+it, and the logic fault 245345 failed checks in seq_bench.
 
 Corner crossings
 ----------------

@@ -28,14 +28,15 @@ bias, releases both stages together and then raises a ready flag.
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/schwake.toml` in .ci/run on a clean clone
-(23 December 2026; the whole of .ci/run took 1440 s). lna_core, the drawn core (the
+Every figure below comes from the `signoff run signoff/schwake.toml` in .ci/run of commit d6fbdb6
+on a clean clone (23 December 2026; the whole of .ci/run took 550 s and ended in SIGNOFF PASS for
+both configurations). lna_core, the drawn core (the
 inverter, the keeper and the header), is simulated from its layout: Magic's extraction, capacitance
 only, with its fingers written as one instance each (see "Drawn core"). lna_cas and lna_bias are not
 drawn and are simulated from their xschem schematics with estimated wire loads; signoff therefore
 prints every row as "met on the schematic". The sequencer is the kit's cells in the sleep bench and
-its RTL in cosimulation in the wake bench. The Python model is not built, so no figure comes from
-it. "Worst" is over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot).
+its RTL in cosimulation in the wake bench. The rows marked "model" come from the Python model
+(see "Model"), and the flow rows from the kit's stock OpenROAD flow. "Worst" is over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot).
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
@@ -48,7 +49,7 @@ it. "Worst" is over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot).
 | Tone within 1 dB after the enable edge, worse of two wakes | at most 200 ns | 65 ns | 85 ns | ss_hot |
 | The same, the design's own limit | at most 100 ns | 65 ns | 85 ns | ss_hot |
 | ready after the enable edge | at most 200 ns | 98.33 ns | 98.35 ns | ss_cold |
-| ready after the tone has settled | at least 0 ns | 33.3 ns | 13.3 ns | ss_hot |
+| ready after the tone has settled | at least 0 ns | 33.3 ns | 13.35 ns | ss_hot |
 | Tone gain after wake-up (function) | at least 10 dB | 15.56 dB | 12.73 dB | ss_hot |
 | S21 under mismatch, 30 samples | at least 10 dB | 14.13 dB | | tt, worst sample |
 | S21 under mismatch at ss_hot and ss_cold, 30 samples each (project row) | at least 10 dB | | 11.49 dB | ss_hot, worst sample |
@@ -59,9 +60,16 @@ it. "Worst" is over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot).
 | x held before release, against active (project row) | -50 to +160 mV | +77.2 mV | +97.6 mV | ss_hot |
 | g held before release, against active (project row) | -50 to +160 mV | +77.7 mV | +97.7 mV | ss_hot |
 | g2 held before release, against Vb (project row) | -50 to +150 mV | +49.2 mV | +97.7 mV | ff_cold |
+| g2 after a cold power-up, against the keeper's Vb replica (project row) | -20 to +20 mV | -0.003 mV | -0.010 mV | ff_cold |
+| Model's S21 at 4 GHz against the whole amplifier | at most 0.5 dB | 0.14 dB | 0.24 dB | ff_cold, model |
+| Model's IIP3 at 4 GHz (stretch) | at least -10 dBm | -6.23 dBm | -10.74 dBm | ss_cold, model; missed, gates nothing |
 | Sequencer bench, failed checks | 0 | 0 of 947369 | | logic |
 | Sequencer reset test, unknown outputs | 0 | 0 | | logic |
 | Sequencer reset test, outputs not low in reset (project row) | 0 | 0 | | logic |
+| Sequencer after the stock flow, worst setup slack at 5% derate | at least 0 ns | 18.40 ns | | slow corner |
+| The same, worst hold slack | at least 0 ns | 0.155 ns | | fast corner |
+| Derate applied, early and late | at least 5% | 5% | | |
+| Router violations | 0 | 0 | | |
 
 The noise figure comes from .noise at the operating point; nothing here simulates noise in the
 clocked circuit. The mu of the whole amplifier and of stage 2 reaches its least at the low end of
@@ -72,8 +80,14 @@ With the keeper's three hold resistors taken out of the extracted core (a scratc
 sim signoff/schwake.toml wake` at each corner) the held g and x sit 80 to 400 mV below their active
 levels, and the tone settles in 67.5 (tt), 120 (ss_cold), 110 (ss_hot), 82.5 (ff_cold) and 90 ns
 (ff_hot), against 65, 67.5, 85, 70 and 60 ns with it. At tt the inverter recovers its held nodes
-within a few nanoseconds of release, so the keeper shortens the wake-up there by only 2.5 ns; the
-planted keeper fault is caught by the held-node rows. doc/design_review.rst gives the figures.
+within a few nanoseconds of release, so the keeper shortens the wake-up there by only 2.5 ns.
+doc/design_review.rst gives the figures.
+
+Four planted faults are caught in the same run, each a patch in tests/faults applied to a copy. The
+keeper's g2 hold wired to the x replica takes g2 -475 to +32 mV off the Vb replica (row
+held_g2_sleep). Lg entered as 22 nH takes S21 to -6.8 dB at ss_hot (s21_band), and the model's S21
+falls with it. A wrong connection drawn in lna_core fails its LVS, and the clock gate enabled from
+the synchroniser alone fails 245345 checks of the sequencer bench. signoff/pending is empty.
 
 doc/datasheet.md is the datasheet for integrating the macro: its ports, supply and reference
 needs, wake-up timing, every row at each corner, and plots of S21, S11, noise figure and the
@@ -102,6 +116,11 @@ make test
 Both install the Python packages they need (requirements.txt) and build everything first: the leaf
 netlists from xschem, the sequencer on the kit's cells, its image for cosimulation, and the drawn
 core's GDS and extracted netlist.
+
+Outside CI, `make flow` runs the sequencer's stock flow alone and `make iip3` runs two tones through
+the whole amplifier at tt. After a sign-off run, `make plots RUN=build/signoff/schwake` redraws the
+datasheet's plots and `make tables RUN=build/signoff/schwake SOURCE="words naming the run"` rewrites
+its tables of rows and model figures.
 
 ## Ports
 
@@ -198,8 +217,7 @@ flow --out build/flowsim`, which took 47 s of wall-clock time:
 
 The planted logic fault (tests/faults/seq_gate_from_sync.patch) enables the clock gate from sync_first
 alone. A sleep entry then leaves every output high, and the sequencer bench counts 245345 failed
-checks on the RTL and on the netlist alike (`signoff run signoff/schwake.toml --only faults` on a copy
-that holds this fault alone).
+checks on the RTL and on the netlist alike (the sign-off run under "Results").
 
 ## Benches
 
@@ -215,6 +233,8 @@ The reference is a 50 uA source gated by en_b with a 2 ns edge.
 | keep | cold power-up with en low, 20 us | hold_frac, start-up time | 8.0 s |
 | sleep | sequencer on kit cells, clock running | i_sleep_ua and its parts | 58 s |
 | wake | sequencer in d_cosim, -40 dBm tone at 4 GHz, two wakes | t_settle_ns, t_ready_ns, tone_gain_db, held nodes | 353 s |
+| model | the Python model (see "Model") | s21_err_db, iip3_dbm and the model's own figures | 34 s |
+| flow | wake_seq through the stock OpenROAD flow, no corners | setup_slack_ns, hold_slack_ns, derate_pct, route_violations | 47 s |
 
 The times are the wall-clock time of `signoff sim signoff/schwake.toml BENCH --corner tt --samples 0`
 with the extracted core, one bench after another on this 8-core machine with nothing else running.
