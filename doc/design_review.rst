@@ -299,7 +299,8 @@ Model
 -----
 
 The model bench runs at every sign-off corner. The figures below come from the ``signoff run
-signoff/schwake.toml`` in .ci/run of commit d6fbdb6 on a clean clone (23 December 2026), model and transistors alike.
+signoff/schwake.toml`` in .ci/run of commit d6fbdb6 on a clean clone (23 December 2026), model
+and transistors alike.
 
 .. list-table::
    :header-rows: 1
