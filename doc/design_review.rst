@@ -93,7 +93,8 @@ from its layout, lna_cas and lna_bias from their schematics), unless a row names
      - medium
      - no global step limit; the settling script fits the known tone per window; the keeper has its
        own bench; each bench's time is measured
-     - bench times at tt in the README; the whole of .ci/run in a clean clone took 206 s, 189 s of it in the sign-off's spec check
+     - bench times at tt in the README; the whole of .ci/run of commit d6fbdb6 in a clean clone took
+       550 s, 454 s of it in the sign-off's spec check
    * - R11
      - decaps inside the drawn core would slow extraction
      - low
@@ -369,8 +370,8 @@ stages' intercepts are lowest (-6.45 and -8.71 dBm referred to the input). Its w
 of x and g or the rise of vcas.
 
 With the planted slip of Lg (22 nH for 2.2 nH, tests/faults/lg_decimal_slip.patch) the locked row
-s21_band misses at every corner (the faults of the CI run above), and the model's S21 at 4 GHz follows the transistors (``signoff sim
-signoff/schwake.toml model`` on a patched copy):
+s21_band misses at every corner (the faults of the CI run above), and the model's S21 at 4 GHz
+follows the transistors (``signoff sim signoff/schwake.toml model`` on a patched copy):
 
 .. list-table::
    :header-rows: 1
