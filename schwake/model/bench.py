@@ -61,7 +61,6 @@ class Simulator:
 
     def __init__(self, environment, root):
         self.folder = Path(environment["SIGNOFF_DIR"])
-        self.root = root
         self.folder.mkdir(parents=True, exist_ok=True)
 
         # The amplifier's own netlist, less its includes: signoff's netlist brings lna_core (the
@@ -239,15 +238,14 @@ def gain_slopes(simulator, networks):
     folder = simulator.run("sensitivity", {}, control)
 
     centre = frequency_index(networks["match"].f, CENTRE)
-    match, stage1, stage2 = (networks[name][centre] for name in ("match", "stage1", "stage2"))
     slopes = {}
     for node, stage in (("gn", "stage1"), ("g2", "stage2")):
         gains = []
         for label in ("up", "down"):
+            blocks = {name: networks[name][centre] for name in ("match", "stage1", "stage2")}
             moved = read_network(folder / f"{stage}_{label}.s2p")
-            moved = moved[frequency_index(moved.f, CENTRE)]
-            chain = match ** (moved if stage == "stage1" else stage1) ** (
-                moved if stage == "stage2" else stage2)
+            blocks[stage] = moved[frequency_index(moved.f, CENTRE)]
+            chain = blocks["match"] ** blocks["stage1"] ** blocks["stage2"]
             gains.append(chain.s_db[0, 1, 0])
         slopes[node] = (gains[0] - gains[1]) / (2 * OFFSET)
     return slopes
@@ -259,18 +257,17 @@ def wake_up(simulator, slopes):
     start = T_WAKE - 50e-9
     stop = T_WAKE + T_RELEASE + 300e-9
     parameters = {"t_wake": T_WAKE, "t_release": T_WAKE + T_RELEASE}
-    control = ["save v(xdut.gn) v(xdut.g2) v(xdut.x)",
+    control = ["save v(xdut.gn) v(xdut.g2)",
                f"tran {step:g} {stop:g} {start:g} 5n",
-               "linearize v(xdut.gn) v(xdut.g2) v(xdut.x)",
-               "wrdata release.dat v(xdut.gn) v(xdut.g2) v(xdut.x)"]
+               "linearize v(xdut.gn) v(xdut.g2)",
+               "wrdata release.dat v(xdut.gn) v(xdut.g2)"]
     folder = simulator.run("release", parameters, control, shared=False)
-    table = read_table(folder / "release.dat", ["time", "v(xdut.gn)", "v(xdut.g2)", "v(xdut.x)"])
+    table = read_table(folder / "release.dat", ["time", "v(xdut.gn)", "v(xdut.g2)"])
 
     time = table["time"] - T_WAKE
     release = T_RELEASE
     settled = time > time[-1] - 20e-9
     figures = {}
-    error_db = np.zeros_like(time)
     model_time = np.linspace(release, release + 1e-6, 20001)
     model_error = np.zeros_like(model_time)
     for node in ("gn", "g2"):
