@@ -5,8 +5,8 @@
 // are released at the second clock edge after en, and ready rises at the fourth. en passes one
 // synchroniser flop, and the counter and output flops are the second stage. They run on a gated clock
 // that opens from the synchroniser and stays open until every output is low, so in sleep only the
-// synchroniser and the clock gate toggle. Sleep entry runs in reverse: ready and en_s2, then en_s1,
-// then en_b, one edge apart.
+// synchroniser and the clock gate toggle. Sleep entry runs in reverse: ready drops with en, then
+// en_s2, en_s1 and en_b follow one edge apart.
 
 module wake_seq (
     input  logic clk,
@@ -23,6 +23,7 @@ module wake_seq (
   logic sync_first;
   logic bias_hold;
   logic [1:0] count;
+  logic settled;
   logic gate_enable, gated_clk;
 
   // Synchroniser
@@ -33,7 +34,7 @@ module wake_seq (
 
   // Clock gate
   // The gate stays open while any output is high, or a sleep entry would freeze them high.
-  assign gate_enable = sync_first | bias_hold | en_s1 | en_s2 | ready;
+  assign gate_enable = sync_first | bias_hold | en_s1 | en_s2 | settled;
 
   wake_seq_clock_gate clock_gate (
       .clk       (clk),
@@ -50,21 +51,27 @@ module wake_seq (
       bias_hold <= 1'b0;
       en_s1     <= 1'b0;
       en_s2     <= 1'b0;
-      ready     <= 1'b0;
+      settled   <= 1'b0;
     end else if (sync_first) begin
       if (count != ReadyCount) count <= count + 2'd1;
       bias_hold <= 1'b1;
       en_s1     <= 1'b1;
       en_s2     <= 1'b1;
-      ready     <= count == ReadyCount;
+      settled   <= count == ReadyCount;
     end else begin
       count     <= '0;
       bias_hold <= en_s1;
       en_s1     <= en_s1 & en_s2;
       en_s2     <= 1'b0;
-      ready     <= 1'b0;
+      settled   <= 1'b0;
     end
   end
+
+  // Ready
+  // The counter learns of a falling en one edge late, so settled can still rise after en has gone.
+  // ready is therefore gated by en itself and by the synchroniser's latest sample of it: it rises only
+  // at an edge that found en high, and drops the moment en falls.
+  assign ready = settled & sync_first & en;
 
   // Bias request
   // en_b is asynchronous on its way up. On the way down bias_hold keeps it high until an edge after

@@ -44,26 +44,28 @@ module wake_seq_tb;
 
   // Reference model
   // The model counts the edges in a row at which its own synchronised enable was high. Both stages
-  // are on from the first such edge and ready from the third. Each stage turns off one edge after
-  // the stage above it, and the bias request follows en asynchronously on top of its hold.
+  // are on from the first such edge and settled from the third. Each stage turns off one edge after
+  // the stage above it, and the bias request follows en asynchronously on top of its hold. ready is
+  // the settled count gated by en and by the latest sample of en.
   logic model_first = 1'b0;
   int   age = 0;
   int   edges_since_rise = 0;
-  logic model_hold = 1'b0, model_s1 = 1'b0, model_s2 = 1'b0, model_ready = 1'b0;
+  logic model_hold = 1'b0, model_s1 = 1'b0, model_s2 = 1'b0, model_settled = 1'b0;
   wire  model_b = (en && rst_n) || model_hold;
+  wire  model_ready = model_settled && model_first && en;
 
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       model_first = 1'b0;
       age = 0;
       edges_since_rise = 0;
-      {model_hold, model_s1, model_s2, model_ready} = '0;
+      {model_hold, model_s1, model_s2, model_settled} = '0;
     end else begin
       age = model_first ? age + 1 : 0;
       model_hold = (age >= 1) | model_s1;
       model_s1 = (age >= 1) | model_s2;
       model_s2 = age >= 1;
-      model_ready = age >= 3;
+      model_settled = age >= 3;
       edges_since_rise = (en && !model_first) ? 1 : edges_since_rise + 1;
       model_first = en;
     end
@@ -81,6 +83,7 @@ module wake_seq_tb;
       check(!en_s1 || en_b, "en_s1 high while en_b low");
       check(!en_s2 || en_s1, "en_s2 high while en_s1 low");
       check(!ready || (en_b && en_s1 && en_s2), "ready high without all three enables");
+      check(!ready || en, "ready high while en low");
       if (ready && !last_ready)
         check(edges_since_rise >= 4, $sformatf("ready rose %0d edges after en", edges_since_rise));
       last_ready = ready;
@@ -100,8 +103,11 @@ module wake_seq_tb;
     asleep = rst_n && !model_first && !en_b && !en_s1 && !en_s2 && !ready;
   end
 
+  // ready rises only while en is high
+  always @(posedge ready) if (rst_n) check(en === 1'b1, "ready rose while en low");
+
   // Glitches
-  // Outputs may change only at a rising clock edge, once, and en_b also with en or rst_n. The clock
+  // Outputs may change only at a rising clock edge, once, and en_b and ready also with en or rst_n. The clock
   // starts low, so its rising edges fall at half a period past every multiple of the period.
   realtime change_en = -1.0;
   always @(en or rst_n) change_en = $realtime;
@@ -120,7 +126,7 @@ module wake_seq_tb;
   always @(en_b) watch_output("en_b", change_b, 1'b1);
   always @(en_s1) watch_output("en_s1", change_s1, 1'b0);
   always @(en_s2) watch_output("en_s2", change_s2, 1'b0);
-  always @(ready) watch_output("ready", change_ready, 1'b0);
+  always @(ready) watch_output("ready", change_ready, 1'b1);
 
   // Release times at the worst phase
   realtime rise_b, rise_s1, rise_s2, rise_ready, fall_b, fall_s1, fall_s2, fall_ready;
@@ -154,10 +160,25 @@ module wake_seq_tb;
     #2 en = 1'b0;
     start = $realtime;
     #200;
-    check_delay("ready", fall_ready, start, 48.0);
+    check_delay("ready", fall_ready, start, 0.0);
     check_delay("en_s2", fall_s2, start, 48.0);
     check_delay("en_s1", fall_s1, start, 73.0);
     check_delay("en_b", fall_b, start, 98.0);
+  endtask
+
+  // Short enable pulses
+  // Pulses of 20 to 120 ns at every phase of the clock, each followed by a sleep long enough for the
+  // whole sleep entry. The edges sit half a nanosecond off the clock's grid so that the model and the
+  // synchroniser sample the same value.
+  task automatic short_pulses;
+    for (int width = 20; width <= 120; width += 2) begin
+      for (int phase = 0; phase < 25; phase++) begin
+        @(posedge clk);
+        #(phase + 0.5) en = 1'b1;
+        #(width) en = 1'b0;
+        repeat (8) @(posedge clk);
+      end
+    end
   endtask
 
   // Random enable
@@ -192,6 +213,7 @@ module wake_seq_tb;
     repeat (3) @(posedge clk);
 
     directed_sequence();
+    short_pulses();
     random_sequence();
 
     // Reset while awake
