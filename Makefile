@@ -31,8 +31,6 @@ include mk/doc.mk
 # the tests: measurement scripts first, then the sign-off of every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-BENCHES := sp stages noise power keep sleep wake
-
 setup: build/venv/.installed
 
 build/venv/.installed: requirements.txt
@@ -40,15 +38,9 @@ build/venv/.installed: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-# every bench once at tt, then the rows they judge
+# every bench of every configuration once at tt, the rows of each as it ends, then one verdict
 typical: setup all
-	@for bench in $(BENCHES); do \
-		echo "signoff sim $$bench at tt"; \
-		signoff sim signoff/schwake.toml $$bench --corner tt --samples 0 > build/typical.$$bench.log 2>&1 \
-			|| { cat build/typical.$$bench.log; exit 1; }; \
-	done
-	@head -n 2 build/signoff/schwake.sim.sp/spec/table.md
-	@for bench in $(BENCHES); do tail -n +3 build/signoff/schwake.sim.$$bench/spec/table.md; done
+	$(PYTHON) mk/typical.py
 
 # two tones through the whole amplifier at tt, outside CI, for the model's intercept
 iip3: setup all
