@@ -17,11 +17,10 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from schwake.measure import settle
-from schwake.measure.common import MeasureError, check_increasing, read_lines, read_table
+from schwake.measure.common import BAND, MeasureError, check_increasing, read_lines, read_table
 from schwake.measure.noisefig import noise_factor
 from schwake.measure.sparam import decibels, read_network
 
-BAND = (3.1e9, 4.8e9)
 SPAN = (2e9, 8e9)
 SOURCE_OHMS = 50.0
 TONE_HZ = 4e9

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, series, shunt, to_s
+from schwake.measure import twotone
 from schwake.measure.common import MeasureError, read_table
 from schwake.model import bench, linearity, settling
 from schwake.model.twoport import (BOLTZMANN, T0, ModelError, NoisyTwoPort,
@@ -86,12 +87,12 @@ def test_two_tones_through_a_cubic_give_its_intercept():
     time = np.arange(0, 10e-9, 1e-12)
     drive = amplitude * (np.sin(2 * math.pi * f1 * time) + np.sin(2 * math.pi * f2 * time))
     output = a1 * drive + a3 * drive ** 3
-    fundamental = abs(linearity.tone(time, output, f1))
-    product = abs(linearity.tone(time, output, 2 * f1 - f2))
-    b1, b3 = linearity.coefficients(amplitude, fundamental, product)
+    fundamental = abs(twotone.tone(time, output, f1))
+    product = abs(twotone.tone(time, output, 2 * f1 - f2))
+    b1, b3 = twotone.coefficients(amplitude, fundamental, product)
     assert b1 == pytest.approx(a1, rel=1e-3)
     assert abs(b3) == pytest.approx(abs(a3), rel=1e-6)
-    assert linearity.intercept(b1, b3) == pytest.approx(math.sqrt(4 * a1 / (3 * abs(a3))), rel=1e-3)
+    assert twotone.intercept(b1, b3) == pytest.approx(math.sqrt(4 * a1 / (3 * abs(a3))), rel=1e-3)
 
 
 def test_cascade_intercept_on_known_stages():
@@ -100,8 +101,8 @@ def test_cascade_intercept_on_known_stages():
 
 
 def test_available_power_of_an_emf():
-    assert linearity.available_dbm(linearity.emf_amplitude(-25.0)) == pytest.approx(-25.0)
-    assert linearity.available_dbm(math.sqrt(8 * 50 * 1e-3)) == pytest.approx(0.0)
+    assert twotone.available_dbm(twotone.emf_amplitude(-25.0)) == pytest.approx(-25.0)
+    assert twotone.available_dbm(math.sqrt(8 * 50 * 1e-3)) == pytest.approx(0.0)
 
 
 # Settling

@@ -124,6 +124,32 @@ def test_margin_taken_in_the_wake_that_has_least(cli, two_wakes):
 
 
 @pytest.mark.ngspice
+@pytest.mark.parametrize("out, ready, kept, settled_ns, ready_ns, gain_db", [
+    ("v(first)", "v(ready)", 2, 5, 120, 14),
+    ("v(second)", "v(readyb)", 2, 20, 150, 20),
+])
+def test_skipped_wake_sets_nothing(cli, two_wakes, out, ready, kept, settled_ns, ready_ns, gain_db):
+    code, figures, message = cli(settle, "--file", two_wakes, "--out", out, "--ready", ready,
+                                 "--skip", 1)
+    assert code == 0, message
+    names = [f"{figure}_wake{kept}_{unit}" for figure, unit in
+             (("t_settle", "ns"), ("t_ready", "ns"), ("tone_gain", "db"))]
+    assert list(figures) == MAIN + names
+    crossing = settled_ns * ONE_DB_BELOW
+    assert abs(figures["t_settle_ns"] - crossing) < WINDOW_NS
+    assert figures["t_ready_ns"] == pytest.approx(ready_ns, abs=0.01)
+    assert figures["tone_gain_db"] == pytest.approx(gain_db, abs=0.02)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("skip", [2, 5, -1])
+def test_nothing_left_to_measure(cli, two_wakes, skip):
+    code, _, message = cli(settle, "--file", two_wakes, "--out", "v(first)", "--skip", skip)
+    assert code == 1
+    assert "skip" in message or "no wake left" in message
+
+
+@pytest.mark.ngspice
 def test_second_wake_too_short(cli, two_wakes, tmp_path):
     lines = two_wakes.read_text().splitlines()
     cut = next(number for number, line in enumerate(lines[1:], 1) if float(line.split()[0]) > 500e-9)

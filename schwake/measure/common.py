@@ -8,6 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
+# the specification's band, in Hz
+BAND = (3.1e9, 4.8e9)
+
 # Relative tolerance on band edges, because ngspice writes 7 to 9 significant digits
 EDGE_TOLERANCE = 1e-6
 

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from schwake.measure.common import MeasureError, parser, read_table, resolve, run
-from schwake.model import linearity
+from schwake.measure import twotone
 
 
 def measure(argv=None):
@@ -43,15 +43,15 @@ def measure(argv=None):
     output = table[options.column][window]
     worst = None
     for tone, product in ((f1, 2 * f1 - f2), (f2, 2 * f2 - f1)):
-        fundamental = abs(linearity.tone(time[window], output, tone))
-        third = abs(linearity.tone(time[window], output, product))
+        fundamental = abs(twotone.tone(time[window], output, tone))
+        third = abs(twotone.tone(time[window], output, product))
         try:
-            a1, a3 = linearity.coefficients(options.emf, fundamental, third)
+            a1, a3 = twotone.coefficients(options.emf, fundamental, third)
         except Exception as error:
             raise MeasureError(f"{path}: {error}") from None
-        amplitude = linearity.intercept(a1, a3)
+        amplitude = twotone.intercept(a1, a3)
         worst = amplitude if worst is None else min(worst, amplitude)
-    return {"iip3_dbm": float(linearity.available_dbm(worst, options.rs))}
+    return {"iip3_dbm": float(twotone.available_dbm(worst, options.rs))}
 
 
 def main(argv=None):

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from schwake.measure.common import (MeasureError, band_values, check_band, check_increasing,
+from schwake.measure.common import (BAND, MeasureError, band_values, check_band, check_increasing,
                                     parser, read_table, resolve, run)
 
 BOLTZMANN = 1.380649e-23
@@ -20,7 +20,7 @@ def noise_factor(inoise, rs, noiseless_source):
 
 def measure(argv=None):
     arguments = parser("worst noise figure in a band from an ngspice wrdata file")
-    arguments.add_argument("--band", nargs=2, type=float, default=[3.1e9, 4.8e9],
+    arguments.add_argument("--band", nargs=2, type=float, default=list(BAND),
                            metavar=("LOW", "HIGH"), help="band in Hz")
     arguments.add_argument("--rs", type=float, default=50.0, help="source resistance in ohm")
     arguments.add_argument("--column", default="inoise_spectrum",

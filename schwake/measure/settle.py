@@ -52,10 +52,14 @@ def measure(argv=None):
     arguments.add_argument("--out", default="v(rfout)", help="output column")
     arguments.add_argument("--en", default="v(en)", help="enable column")
     arguments.add_argument("--ready", default="v(ready)", help="ready column")
+    arguments.add_argument("--skip", type=int, default=0,
+                           help="rising enable edges to pass over before the first wake measured")
     options = arguments.parse_args(argv)
     for name in ("freq", "rs", "window", "tail", "db"):
         if not getattr(options, name) > 0:
             raise MeasureError(f"--{name} must be positive")
+    if options.skip < 0:
+        raise MeasureError("--skip must not be negative")
     if options.window * options.freq < 1:
         raise MeasureError("--window holds less than one period of --freq")
 
@@ -82,22 +86,29 @@ def measure(argv=None):
         raise MeasureError(f"{path}: {options.ready} never rises (highest {ready_high:g})")
     ready_rises = rising_crossings(time, ready, ready_high / 2)
 
-    wakes = []
+    # An edge passed over still numbers the wakes after it
+    if len(edges) <= options.skip:
+        raise MeasureError(f"{path}: {options.en} rises {len(edges)} times, no wake left after "
+                           f"passing over {options.skip}")
+    wakes = {}
     for number, edge in enumerate(edges, 1):
+        if number <= options.skip:
+            continue
         later = falls[falls > edge]
         stop = later[0] if len(later) else time[-1]
         where = f"wake {number} at {edge * 1e9:.4g} ns"
-        wakes.append(measure_wake(time, output, edge, stop, ready_rises, options, f"{path}: {where}"))
+        wakes[number] = measure_wake(time, output, edge, stop, ready_rises, options, f"{path}: {where}")
 
     # The worse wake sets each figure
     available = math.sqrt(2 * options.rs * 10 ** ((options.pin_dbm - 30) / 10))
+    measured = list(wakes.values())
     figures = {
-        "t_settle_ns": max(wake["t_settle"] for wake in wakes) * 1e9,
-        "t_ready_ns": max(wake["t_ready"] for wake in wakes) * 1e9,
-        "ready_margin_ns": min(wake["t_ready"] - wake["t_settle"] for wake in wakes) * 1e9,
-        "tone_gain_db": min(20 * math.log10(wake["settled"] / available) for wake in wakes),
+        "t_settle_ns": max(wake["t_settle"] for wake in measured) * 1e9,
+        "t_ready_ns": max(wake["t_ready"] for wake in measured) * 1e9,
+        "ready_margin_ns": min(wake["t_ready"] - wake["t_settle"] for wake in measured) * 1e9,
+        "tone_gain_db": min(20 * math.log10(wake["settled"] / available) for wake in measured),
     }
-    for number, wake in enumerate(wakes, 1):
+    for number, wake in wakes.items():
         figures[f"t_settle_wake{number}_ns"] = wake["t_settle"] * 1e9
         figures[f"t_ready_wake{number}_ns"] = wake["t_ready"] * 1e9
         figures[f"tone_gain_wake{number}_db"] = 20 * math.log10(wake["settled"] / available)

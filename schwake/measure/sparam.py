@@ -5,7 +5,7 @@ import sys
 import numpy as np
 import skrf
 
-from schwake.measure.common import (MeasureError, band_values, check_band, check_increasing,
+from schwake.measure.common import (BAND, MeasureError, band_values, check_band, check_increasing,
                                     parse_number, parser, read_lines, resolve, run, value_at)
 
 FIGURES = {"s21": "s21_min_db", "s11": "s11_max_db", "mu": "mu_min", "at": "s21_at_db"}
@@ -94,7 +94,7 @@ def decibels(values):
 
 def measure(argv=None):
     arguments = parser("S21, S11 and mu of a 2-port Touchstone file")
-    arguments.add_argument("--band", nargs=2, type=float, default=[3.1e9, 4.8e9],
+    arguments.add_argument("--band", nargs=2, type=float, default=list(BAND),
                            metavar=("LOW", "HIGH"), help="band of S21 and S11 in Hz")
     arguments.add_argument("--mu-band", nargs=2, type=float, default=[10e6, 20e9],
                            metavar=("LOW", "HIGH"), help="band of mu in Hz")

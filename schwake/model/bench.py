@@ -9,14 +9,14 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from schwake.measure.common import MeasureError, read_table
+from schwake.measure import twotone
+from schwake.measure.common import BAND, MeasureError, read_table
 from schwake.model import linearity, settling
 from schwake.model.twoport import ModelError, fit_correlation, from_s
 
 DECKS = Path(__file__).resolve().parent / "decks"
 
-# band and the point compared with the transistors
-BAND = (3.1e9, 4.8e9)
+# points across the band, and the point compared with the transistors
 POINTS = 18
 CENTRE = 4e9
 
@@ -183,8 +183,8 @@ def cascade(networks, correlations):
 
 def intercepts(simulator):
     """Each stage's intercept from two tones, and the cascade's in available power."""
-    source = linearity.emf_amplitude(TONE_DBM)
-    drive = linearity.emf_amplitude(STAGE2_DBM)
+    source = twotone.emf_amplitude(TONE_DBM)
+    drive = twotone.emf_amplitude(STAGE2_DBM)
     stop = TONE_SETTLE + TONE_WINDOW
     parameters = {"f1": TONES[0], "f2": TONES[1], "amplitude1": source, "amplitude2": drive}
     control = [f"tran {TONE_STEP:g} {stop:g} 0 {TONE_STEP:g}",
@@ -199,29 +199,29 @@ def intercepts(simulator):
         raise ModelError(f"{folder / 'twotone.dat'}: too few samples in the window")
 
     def amplitude(node, frequency):
-        return abs(linearity.tone(time[window], table[node][window], frequency))
+        return abs(twotone.tone(time[window], table[node][window], frequency))
 
     # each side of the pair, the lower intercept kept
     f1, f2 = TONES
     worst = None
     for tone, product in ((f1, 2 * f1 - f2), (f2, 2 * f2 - f1)):
         # stage 1 from the source EMF to x, loaded by stage 2
-        a1, a3 = linearity.coefficients(source, amplitude("v(x1)", tone),
+        a1, a3 = twotone.coefficients(source, amplitude("v(x1)", tone),
                                         amplitude("v(x1)", product))
-        first, gain = linearity.intercept(a1, a3), a1
+        first, gain = twotone.intercept(a1, a3), a1
         # stage 2 from x to rfout
         x_level = amplitude("v(x2)", tone)
-        b1, b3 = linearity.coefficients(x_level, amplitude("v(o2)", tone),
+        b1, b3 = twotone.coefficients(x_level, amplitude("v(o2)", tone),
                                         amplitude("v(o2)", product))
-        second = linearity.intercept(b1, b3)
+        second = twotone.intercept(b1, b3)
         total = linearity.cascade_intercept([first, second], [gain, b1])
         if worst is None or total < worst[0]:
             worst = (total, first, second, gain)
     total, first, second, gain = worst
     # each stage's intercept referred to the amplifier's input
-    return {"iip3_dbm": linearity.available_dbm(total),
-            "stage1_iip3_dbm": linearity.available_dbm(first),
-            "stage2_iip3_dbm": linearity.available_dbm(second / gain)}
+    return {"iip3_dbm": twotone.available_dbm(total),
+            "stage1_iip3_dbm": twotone.available_dbm(first),
+            "stage2_iip3_dbm": twotone.available_dbm(second / gain)}
 
 
 def gain_slopes(simulator, networks):
