@@ -34,7 +34,7 @@ module wake_seq (
 
   // Clock gate
   // The gate stays open while any output is high, or a sleep entry would freeze them high.
-  assign gate_enable = sync_first;
+  assign gate_enable = sync_first | bias_hold | en_s1 | en_s2 | settled;
 
   wake_seq_clock_gate clock_gate (
       .clk       (clk),
