@@ -9,9 +9,14 @@ Rchip vdd c1 1
 Cchip c1 0 500p
 .ends supply
 
-* the chip's reference: 50 uA into iref while en_b is high, with a 2 ns edge
-.subckt reference en_b iref supply
-Redge en_b e 2k
-Cedge e 0 1p
-Bref supply iref I = 50u * min(max((v(e) - 0.3*{vdd}) / (0.4*{vdd}), 0), 1)
+* the chip's reference: a PMOS mirror from a 50 uA bench current, on while en_b is high
+* In sleep the switch pulls the mirror's gate to the supply, so the output is off but for leakage.
+* Its 8 um by 1 um devices hold the current within 3% up to 0.6 V at the slow corners (0.5 V of
+* compliance). The gate's filter capacitor sets the turn-on, 1 ns with the default 10 um side.
+.subckt reference en_b iref supply filter=10u
+Ibench gate 0 50u
+XMA gate gate supply supply sg13_lv_pmos w=8u l=1u ng=2 m=1 as=1.2p ad=0.6p ps=9.2u pd=4.6u
+XMB iref gate supply supply sg13_lv_pmos w=8u l=1u ng=2 m=1 as=1.2p ad=0.6p ps=9.2u pd=4.6u
+XMS gate en_b supply supply sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XCfilter gate supply cap_cmim w={filter} l={filter} m=1
 .ends reference

@@ -17,7 +17,8 @@ Rreset reset_source rst_n 50
 Ren en 0 50
 
 Xseq clk rst_n en en_b en_s1 en_s2 ready vddd 0 wake_seq
-Xref en_b iref refsupply reference
+Xref en_b iref_source refsupply reference
+Viref iref_source iref 0
 Xdut rfin rfout iref en_b en_s1 en_s2 vdd 0 schwake
 Rsource rfin 0 50
 Rload rfout 0 50
@@ -25,11 +26,11 @@ Rload rfout 0 50
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save i(Vsupply) i(Vsupplyd) i(Vreference) v(xdut.x) v(xdut.g) v(xdut.g2) v(xdut.xstage1.vdd1) v(xdut.xstage1.xcore.xkeep_xr) v(xdut.xstage1.xcore.xkeep_br)
+save i(Vsupply) i(Vsupplyd) i(Viref) v(xdut.x) v(xdut.g) v(xdut.g2) v(xdut.xstage1.vdd1) v(xdut.xstage1.xcore.xkeep_xr) v(xdut.xstage1.xcore.xkeep_br)
 tran 2n 7.5u
 meas tran i_vdd avg i(Vsupply) from=7u to=7.5u
 meas tran i_vddd avg i(Vsupplyd) from=7u to=7.5u
-meas tran i_ref avg i(Vreference) from=7u to=7.5u
+meas tran i_ref avg i(Viref) from=7u to=7.5u
 meas tran x_sleep find v(xdut.x) at=7.5u
 meas tran g_sleep find v(xdut.g) at=7.5u
 meas tran g2_sleep find v(xdut.g2) at=7.5u
@@ -42,7 +43,7 @@ let i_hold_ua = ((xr_sleep - g_sleep) + (xr_sleep - x_sleep)) / 20e3 * 1e6
 let i_hold_g2_ua = (br_sleep - g2_sleep) / 20e3 * 1e6
 let i_vdd_ua = -i_vdd * 1e6
 let i_vddd_ua = -i_vddd * 1e6
-let i_iref_ua = -i_ref * 1e6
+let i_iref_ua = i_ref * 1e6
 let i_sleep_ua = i_vdd_ua + i_vddd_ua + i_iref_ua
 print i_vdd_ua i_iref_ua i_vddd_ua i_sleep_ua i_hold_ua i_hold_g2_ua
 .endc

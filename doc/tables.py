@@ -44,6 +44,19 @@ class TableError(Exception):
     pass
 
 
+def ci_description(run):
+    """Words naming a run of .ci/run, from the record it writes beside the sign-off folders."""
+    record = run.parent / "ci.txt"
+    if not record.is_file():
+        raise TableError(f"{run}: no {record}, which .ci/run writes; only its runs go in the datasheet")
+    fields = dict(line.split(None, 1) for line in record.read_text().splitlines() if line.strip())
+    missing = [key for key in ("commit", "date") if key not in fields]
+    if missing:
+        raise TableError(f"{record}: no {' or '.join(missing)} line")
+    return (f"`signoff run signoff/{run.name}.toml` in .ci/run of commit {fields['commit'][:7]} "
+            f"({fields['date']})")
+
+
 def run_files(run):
     """RUN/spec/values.csv and RUN/netlists, as signoff sim and signoff run leave them."""
     spec = run / "spec" if (run / "spec").is_dir() else run
@@ -268,23 +281,22 @@ def generate(runs, corners, cells, locked, own):
 
 def main(argv=None):
     arguments = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    arguments.add_argument("--run", nargs=2, action="append", required=True,
-                           metavar=("FOLDER", "DESCRIPTION"),
-                           help="a signoff run or sim folder and the words that name its run")
-    arguments.add_argument("--model", nargs=2, metavar=("FOLDER", "DESCRIPTION"),
+    arguments.add_argument("--run", action="append", required=True, type=Path, metavar="FOLDER",
+                           help="a signoff run folder that .ci/run left")
+    arguments.add_argument("--model", type=Path, metavar="FOLDER",
                            help="a run whose model bench ran at every corner, for the model's table")
     arguments.add_argument("--doc", type=Path, default=ROOT / "doc" / "datasheet.md")
     options = arguments.parse_args(argv)
 
     try:
         corners, cells, locked, own = read_rows()
-        runs = [(Path(folder), description) for folder, description in options.run]
+        runs = [(folder, ci_description(folder)) for folder in options.run]
         text = generate(runs, corners, cells, locked, own)
         document = replace_between(options.doc.read_text(), BEGIN, END, text, options.doc)
         if options.model:
-            folder, description = options.model
             document = replace_between(document, MODEL_BEGIN, MODEL_END,
-                                       model_table(Path(folder), description, corners), options.doc)
+                                       model_table(options.model, ci_description(options.model),
+                                                   corners), options.doc)
     except (TableError, OSError) as error:
         print(f"tables: {error}", file=sys.stderr)
         return 1

@@ -6,8 +6,7 @@ plots: | build/venv/.installed
 	@test -n "$(RUN)" || { echo "usage: make plots RUN=<run folder> [RUN=\"<folder> <folder>\"]"; exit 1; }
 	$(PYTHON) doc/plots.py $(RUN)
 
-# SOURCE reaches the script through the environment, so backquotes in it stay text
-tables: export SOURCE := $(SOURCE)
+# the tables name their run from the record that .ci/run writes beside it (commit and date)
 tables: | build/venv/.installed
-	@test -n "$(RUN)" -a -n "$$SOURCE" || { echo "usage: make tables RUN=<run folder> SOURCE=\"<the run's name>\""; exit 1; }
-	$(PYTHON) doc/tables.py --run $(RUN) "$$SOURCE" --model $(RUN) "$$SOURCE"
+	@test -n "$(RUN)" || { echo "usage: make tables RUN=<run folder of .ci/run>"; exit 1; }
+	$(PYTHON) doc/tables.py --run $(RUN) --model $(RUN)

@@ -1,4 +1,7 @@
 * keeper replicas alone: held levels and supply current
+* lna_keep is drawn inside lna_core, so its schematic comes in here by name
+.include $ROOT/build/xschem/lna_keep.spice
+
 Vsupply vdd 0 {vdd}
 Xkeep held_g held_x held_g2 vdd 0 lna_keep
 
