@@ -194,3 +194,95 @@ proc finish {name} {
     gds write $name.gds
     quit -noprompt
 }
+
+# A matched row of fingers of w by l with one dummy at each end. roles names the strips from left
+# to right: "s" is a source on the metal1 rail, any other word a drain net on a metal2 strap of its
+# own, the first such net on the band's half of the row and a second on the rail's half. Every gate
+# joins one metal1 band. A dummy's gate and outer strip take the net of the strip beside it, so a
+# dummy is always shorted. Returns mosrow's dict, with straps as a dict of net to rectangle.
+proc matchrow {name type x0 y0 w l roles side tap} {
+    set nf [expr {[llength $roles] - 1}]
+    set total [expr {$nf + 2}]
+    set top [expr {$side > 0}]
+    set kind [expr {[string match *pmos $type] ? "n" : "p"}]
+    set cell [magic::gencell_makecell sg13g2::$type w $w l $l nf $total conn_gates 0 \
+        topc $top botc [expr {1 - $top}] viagate 0 viasrc 0 viadrn 0 doports 0]
+    set pitch [place $cell $name [expr {$kind eq "n" ? "pdc" : "ndc"}] $total $x0 $y0]
+
+    set hw [expr {$w / 2.0}]
+    set sm [expr {$hw - 0.07}]
+    set outer0 [expr {$x0 - $total / 2.0 * $pitch}]
+    set outer1 [expr {$outer0 + $total * $pitch}]
+    set s0 [expr {$outer0 + $pitch}]
+    set at [list apply {{y0 side d} {expr {$y0 + $side * $d}}} $y0 $side]
+    set row [dict create y0 $y0 left [expr {$outer0 - 0.13}] right [expr {$outer1 + 0.13}] pitch $pitch]
+
+    # strips with their nets, the outer ones taking their neighbours'
+    set nets [concat [lindex $roles 0] $roles [lindex $roles end]]
+    set drains {}
+    foreach net $nets {
+        if {$net ne "s" && $net ni $drains} {lappend drains $net}
+    }
+
+    # gate band
+    set b0 [expr {$s0 + $pitch / 2 - 0.13}]
+    set b1 [expr {$s0 + $nf * $pitch - $pitch / 2 + 0.13}]
+    rect m1 $b0 [{*}$at [expr {$hw + 0.14}]] $b1 [{*}$at [expr {$hw + 0.80}]]
+    dict set row band [list $b0 [{*}$at [expr {$hw + 0.50}]] $b1 [{*}$at [expr {$hw + 0.80}]]]
+
+    # dummy gates to their outer strips
+    foreach {xs xp} [list $outer0 [expr {$outer0 + $pitch / 2}] $outer1 [expr {$outer1 - $pitch / 2}]] {
+        rect m1 [expr {$xs - 0.13}] [{*}$at [expr {$sm - 0.05}]] [expr {$xs + 0.13}] [{*}$at [expr {$hw + 0.30}]]
+        rect m1 [expr {min($xs, $xp) - 0.13}] [{*}$at [expr {$hw + 0.14}]] [expr {max($xs, $xp) + 0.13}] [{*}$at [expr {$hw + 0.30}]]
+    }
+
+    # drain straps: one through the middle, or two, one on each half
+    set straps [dict create]
+    foreach net $drains k {0 1} {
+        if {$net eq ""} break
+        if {[llength $drains] == 1} {
+            set hs [expr {min($sm - 0.01, 0.25)}]
+            set lo [expr {$y0 - $hs}]
+            set hi [expr {$y0 + $hs}]
+        } else {
+            set near [expr {$k == 0 ? $side : -$side}]
+            set lo [expr {$y0 + min($near * 0.15, $near * ($sm - 0.18))}]
+            set hi [expr {$y0 + max($near * 0.15, $near * ($sm - 0.18))}]
+        }
+        set xs {}
+        for {set i 0} {$i < [llength $nets]} {incr i} {
+            if {[lindex $nets $i] ne $net} continue
+            set x [expr {$outer0 + $i * $pitch}]
+            lappend xs $x
+            rect via1 [expr {$x - 0.1}] [expr {$lo + 0.05}] [expr {$x + 0.1}] [expr {$hi - 0.05}]
+        }
+        set rect [list [expr {[lindex $xs 0] - 0.15}] $lo [expr {[lindex $xs end] + 0.15}] $hi]
+        rect m2 {*}$rect
+        dict set straps $net $rect
+    }
+    dict set row straps $straps
+
+    # sources to the rail
+    for {set i 0} {$i < [llength $nets]} {incr i} {
+        if {[lindex $nets $i] ne "s"} continue
+        set x [expr {$outer0 + $i * $pitch}]
+        rect m1 [expr {$x - 0.13}] [{*}$at -$sm] [expr {$x + 0.13}] [{*}$at [expr {-$hw - 0.11}]]
+    }
+    set depth [expr {$tap eq "apart" ? 0.81 : 0.70}]
+    rect m1 [expr {$outer0 - 0.13}] [{*}$at [expr {-$hw - 0.11}]] [expr {$outer1 + 0.13}] [{*}$at [expr {-$hw - $depth}]]
+    dict set row rail [list [{*}$at [expr {-$hw - 0.11}]] [{*}$at [expr {-$hw - $depth}]]]
+
+    # body tie
+    set edge [expr {$hw + $depth}]
+    if {$tap eq "rail"} {
+        tap $kind $outer0 [{*}$at [expr {-$hw - 0.40}]] $outer1 [{*}$at [expr {-$hw - 0.70}]]
+    } elseif {$tap eq "apart"} {
+        tap $kind $outer0 [{*}$at [expr {-$hw - 1.03}]] $outer1 [{*}$at [expr {-$hw - 1.33}]]
+        dict set row tap [list [{*}$at [expr {-$hw - 1.03}]] [{*}$at [expr {-$hw - 1.33}]]]
+        set edge [expr {$hw + 1.33}]
+    }
+    if {$kind eq "n"} {
+        rect nwell [expr {$outer0 - 0.46}] [{*}$at [expr {-$edge - 0.38}]] [expr {$outer1 + 0.46}] [{*}$at [expr {$hw + 0.80}]]
+    }
+    return $row
+}
