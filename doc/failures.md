@@ -190,3 +190,22 @@ now runs on a supply, reference and bias of its own, beside a quiet stage 1 that
 and x's real source impedance. The S-parameter and noise decks keep stage 1's g2 hold on a node of
 its own (g2_hold), as the stages bench does. Tying it to g2 moved the cascade's S21 0.03 dB further
 from the whole amplifier at 4 GHz.
+
+## The first drawn bias block did not match its schematic
+
+The first `signoff extract signoff/lna_bias.toml lna_bias` found 26 nets in the layout against 23
+in the schematic. Three metal3 tracks of the release logic stopped short of a via they were meant to
+reach: MPW2's drain was left off window_n, MPK's gate off late_b, and the via onto MPU's gate band
+sat 0.7 um below the band, so MPU's gate floated. In each case the track was drawn from the first
+two pins of its net only. Each track now runs over every via of its net, and the next extraction
+matched.
+
+## Magic refuses TopMetal1 drawn out of a MIM capacitor
+
+Cd's top plate was first brought out on a TopMetal1 tab that overlapped the plate and left the
+capacitor across its edge. Magic's full rules then reported MIM.e (TopMetal1 within 0.6 um of the
+MIM that is not the plate), because its check does not count the tab as part of the plate where it
+crosses the 0.2 um band of MIM outside the plate, and the finish procedure writes no GDS after a
+Magic DRC error. Flattening the capacitor into the cell gave the same error. The top plate is now
+reached from above instead: TopVia2 onto the plate, TopMetal2 out to a TopMetal1 island 1.5 um clear
+of the MIM, and TopVia1 down through Metal5 to Metal3. Magic and the kit's deck both pass it.
