@@ -1,0 +1,191 @@
+# schwake design
+
+schwake amplifies 3.1 to 4.8 GHz in two stages and sleeps between packets. The first stage is a
+current-reuse CMOS inverter (M1, M2) with shunt feedback through Rf1 and a series Rs1 to its output
+x. Its coil Lg sits at M1's gate only, behind Cgn, so the NMOS and PMOS gate capacitances are tuned
+apart and M1 gets its own bias. The second stage is a cascode (M3, M4) with shunt feedback (Rf2,
+Cf2) into an LC load (Lload, with Rd and Cd to lower its Q). A bias block (lna_bias) multiplies the
+chip's 50 uA reference by ten into the unit finger of M1 and M3. The whole amplifier is drawn
+except its coils, coupling capacitors and decaps, which the macro adds around the drawn blocks.
+
+This page explains how the amplifier works and how it is checked. The integrator's figures are in
+the datasheet, and every review case with its covering run is in the design review.
+
+## Operation
+
+Awake, every node sits at its operating point. g, d and x are equal (no DC flows in Rf1 or Rs1), gn
+and g2 sit at Vb, vdd1 is one header drop below vdd, and vcas is at vdd.
+
+In sleep the reference is off and Vb and gn are clamped to ground, so M1 and M3 are off. The bias
+resistors Rb1 and Rb2 are opened at their Vb ends by PMOS passes (MR1, MR2), so nothing that the
+keeper holds drains into the clamp. The header H1 is open, and a small gated NMOS diode (MDS, MDD)
+takes its off current from vdd1 to ground, so it does not flow through M2 into x. The keeper holds
+g and x at a replica of the active x, and g2 at a replica of Vb, each through 20 kohm. Both coupling
+capacitors behind a slow bias path, Cc2 and the g side of Cgn, therefore keep their active charge.
+vdd1 has no decap of its own, so its charge cannot empty into g and x at sleep entry. Only the
+sequencer's synchroniser and clock gate see the clock.
+
+When en rises, en_b requests the bias at once, and the reference and the mirror charge Vb while the
+stages are still off. At the second clock edge en_s1 and en_s2 rise together: H1 closes, the gn
+clamp lets go, and the cascode's gate vcas rises. For about 15 ns after en_s1 (an RC delay in
+lna_bias) the 40 um bypass MBY drives gn straight from Vb, because Rb1 alone would take 10 to 20 ns
+to recharge Cgn. MR2 closes only at the end of that delay, so g2 keeps its held charge while x
+settles, and then Rb2 (5 kohm, a g2 time constant near 20 ns) takes over. ready rises at the fourth
+edge. When en falls, ready drops with it, and the sequencer turns the stages off in reverse order:
+en_s2 first, then en_s1, then en_b.
+
+## The keeper
+
+The keeper is what sets the wake-up time. x returns to its active level within nanoseconds of the
+release, but g2 follows it through Cc2 and then relaxes only through Rb2, so a g2 that is tens of
+millivolts off Vb at release costs the tone about 1 dB per 30 mV for several g2 time constants. The
+keeper's x replica is a PMOS diode stack from vdd, sunk by a long NMOS stack, so it follows vdd as
+the active x does. It holds g and x 40 to 120 mV above the active x on purpose, which keeps the held
+g above 0.3 vdd at ss_cold. The Vb replica is an NMOS diode stack fed by a long PMOS stack. The
+replica is drawn beside M2, in M2's orientation and with dummies, since its tracking of M2's Vsg
+sets both the start-up level and the held x.
+
+With the hold resistors opened, the held nodes drift 80 to 400 mV off their active levels and the
+tone settles up to 52 ns later. The design review ("Keeper opened") gives the figures at every
+corner and for every sleep the benches cover.
+
+## Wake sequencer
+
+wake_seq is a synchroniser flop, a clock gate (sg13g2_lgcp_1) and a two-bit release counter, whose
+flops form the synchroniser's second stage. en_b follows en at once, since the bias needs no clock
+and has until the stages are released to settle. The gate opens from the synchroniser and stays open
+until every output is low. On the way down en_b is held by its own flop until an edge after en_s1
+has fallen, so the bias is the last to go. If en toggles mid-sequence the count restarts, and ready
+never rises sooner than four edges after the last rising en that the synchroniser has seen.
+
+The counter learns of a falling en one edge late, so its settled flag can still rise just after en
+has gone (en high across three edges and low just before the fourth, for example). ready is
+therefore the settled flag gated by en and by the synchroniser's latest sample of en. It rises only
+at an edge that found en high, and drops the moment en falls.
+
+| Output | Function | Clock edge after en | At the worst phase | Sleep entry, after en falls |
+|---|---|---|---|---|
+| en_b | bias request | none (follows en) | 0 ns | 98 ns |
+| en_s1 | input stage | 2 | 48 ns | 73 ns |
+| en_s2 | cascode | 2 | 48 ns | 48 ns |
+| ready | amplifier settled | 4 | 98 ns | 0 ns (with en) |
+
+The worst phase has en 2 ns after a clock edge, so the next edge comes 23 ns later.
+
+`make seq` synthesises rtl/wake_seq.sv with Yosys to the kit's cells (build/syn/wake_seq.spice, for
+the sleep bench) and compiles it for ngspice's d_cosim (build/seq/wake_seq.vvp, for the wake
+benches). The build stops unless iverilog is the Icarus version whose vvp runtime ngspice loads,
+because that runtime refuses an image from any other version. The testbench compares the RTL and the
+synthesised netlist with a cycle-count model at every clock edge. It runs a directed wake and sleep,
+en pulses of 20 to 120 ns at every nanosecond of clock phase, and 2500 random en segments with a
+fixed seed. It checks that only en_b and ready move between clock edges, and only with en or rst_n,
+and that ready never rises while en is low.
+
+`make flow` (flow/run.py) takes rtl/wake_seq.sv through the stock OpenROAD flow scripts under
+FLOW_HOME for ihp-sg13g2, from synthesis to the final GDS, in build/flow. Synthesis reads the
+SystemVerilog with slang and maps the clock-gate module onto sg13g2_lgcp_1 with
+syn/wake_seq_cells.v, as our own synthesis does. The kit's Liberty and the platform mark that cell
+dont_use, so flow/config.mk takes it off the platform's list. flow/wake_seq.sdc sets the 25 ns clock
+and a 5% derate, early and late. en and rst_n are asynchronous, so their paths are bounded to one
+period and get no hold check. The flow repairs and times the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) Liberty corners together, with a hold margin of 0.1 ns. The die is 140 um square around a
+100 um core, because the platform's power ring needs the room. The clock tree has clusters of at
+most 8 (Liberty's fanout limit), the routing tracks sit on the cells' 0.48 by 0.42 um grid, and the
+fill has no decap cells. The router's seed is fixed and the flow runs on two cores. The script
+prints the worst setup and hold slack over both corners, the derate read back from the SDC, and the
+router's violations, and exits non-zero if the flow fails or any figure cannot be read.
+
+## Benches
+
+Every bench feeds vdd through a bond wire and the chip's decap, and the RF ports through 50 ohm. The
+bench reference stands for the chip's reference. It is a PMOS mirror of 8 by 1 um devices from a
+50 uA bench current, switched off by a kit PMOS that pulls the mirror's gate to the supply while
+en_b is low, with a cap_cmim filter on that gate. It has finite output resistance (the current
+moves 3% up to 0.6 V at the slow corners) and comes within 5% of its current 6.4 ns after en_b at
+ss_hot. The sleep and power benches measure the current into the iref pin itself, not the
+reference's own supply.
+
+| Bench | What it runs | Figures | Time at tt |
+|---|---|---|---|
+| sp | S-parameters, 2 MHz to 20 GHz | s21_min_db, s11_max_db, mu_min | TIME |
+| stages | each stage alone between 50 ohm ports | mu1_min, mu2_min | TIME |
+| noise | .noise, 3.1 to 4.8 GHz | nf_max_db | TIME |
+| power | transient, all stages on | p_active_mw, v_iref | TIME |
+| keep | cold power-up with en low, 20 us | hold_frac, start-up time, g2 against its replica | TIME |
+| sleep | sequencer on kit cells, clock running | i_sleep_ua and its parts | TIME |
+| wake | sequencer in d_cosim, -40 dBm tone at 4 GHz, wakes after power-up and after a 500 ns sleep | t_settle_ns, t_ready_ns, tone_gain_db, held nodes | TIME |
+| rewake | as wake, wakes after an active period and a one-cycle sleep, and after a 16 us sleep | the same | TIME |
+| model | the Python model (see "Model") | s21_err_db, iip3_dbm and the model's own figures | TIME |
+| seq_bench, seq_reset | the sequencer's testbench and reset test in Icarus, no corners | failures, checks, unknown outputs | TIME |
+| flow | wake_seq through the stock OpenROAD flow, no corners | setup_slack_ns, hold_slack_ns, derate_pct, route_violations | TIME |
+| core | lna_core from 50 ohm through lna_match, Lg and Cgn, biased by lna_bias, into stage 2 | gain_db | TIME |
+| cas | lna_cas from stage 1's output impedance through Cc2 into Lload, Cout and 50 ohm | gain_db | TIME |
+| bias | lna_bias from the bench reference into Cgn and M1's gate, Cc2 and M3's gate | gn_settle_ns | TIME |
+
+The times come from `make typical`, which runs every bench at tt side by side, one ngspice thread
+each.
+
+The wake benches place every en edge 2 ns after a clock edge, the worst phase for the wake-up, and
+the settling script fits the known tone in windows of 2.5 ns. The rewake bench's first wake has no
+tone, because it only provides the active period before the one-cycle sleep, and the script passes
+over it. The measurement scripts (schwake/measure) turn the decks' Touchstone and wrdata files into
+figures. They are tested in tests/ against a matched resistive pad and an RC-shaped tone with known
+answers. The noise bench keeps its source resistor silent and the script adds the 290 K source
+noise, because an instance temperature does not set a resistor's noise temperature in ngspice.
+
+## Model
+
+The Python model (schwake/model) is the `model` bench in signoff/schwake.toml. It runs at each
+sign-off corner on the same netlists as the benches, so every drawn block comes in extracted. It
+splits the amplifier at g and x into three two-ports:
+
+| Block | Contents | Taken from |
+|---|---|---|
+| lna_match | Cin and Lin | S-parameters and noise |
+| lna_stage1 | Lg and Cgn, lna_core, the vcas decap | S-parameters, noise, two tones |
+| lna_stage2 | Cc2, lna_cas, Lload, Cout | S-parameters, noise, two tones |
+
+Each block is simulated between 50 ohm ports with its bias from its own lna_bias. The blocks are
+cascaded as ABCD matrices with their chain-form noise correlation (C = C1 + A1 C2 A1^H). Each block's
+noise correlation is fitted to .noise runs from four source impedances (50, 20 and 125 ohm, and
+50 ohm with 2 nH), since ngspice gives no noise parameters of its own. The intercept comes from a
+two-tone run at 3.9 and 4.1 GHz. For stage 1 the tones are -25 dBm from 50 ohm, with stage 2 as its
+load, and stage 2 is driven at x. Each stage's a1 and a3 then give its intercept, and the two
+intercepts are combined with 1/A^2 = 1/A1^2 + a1^2/A2^2.
+
+The wake-up part starts from a release transient without the tone. en_b rises at 0 and the stages
+are released at 48 ns, the worst clock phase. From it the model fits gn's and g2's decay to their
+active levels. Each decay is fitted where it still costs between 0.1 and 3 dB of gain, using the
+gain's slope against that node from two S-parameter runs with the node moved by +-20 mV. The tone
+is taken as settled once the summed gain error stays within 1 dB. The model leaves out the recovery
+of x and g and the rise of vcas, so it comes out earlier than the wake bench. The whole amplifier's
+S21 is simulated in the same run, and the bench prints the model's error at 4 GHz against it.
+
+The two-tone helpers live in schwake/measure/twotone.py and serve both the model and
+`make iip3`, which runs two tones through the whole amplifier at tt outside CI. The model depends
+on the measurement package, never the other way round.
+
+## Layout
+
+Each drawn block is one Magic script in layout/ that places the kit's device generators and wires
+them with the small procedures of layout/draw.tcl. `make layout` writes the GDS, adds the EXTBlock
+layer over each rppd with layout/extblock.py (Magic leaves it out), and takes signoff's extraction
+of each block. Each block has its own configuration of kind analog in signoff/, with zero DRC
+errors in the kit's deck, an LVS match against its leaves without their estimated wire loads, and
+one row on a bench of that block alone.
+
+lna_core (the inverter, the keeper and the header) has M1 (120 fingers) and M2 (80 fingers) as
+single rows with end dummies, M2 flipped above M1 so their gate bands face each other, with Metal2
+bars joining the drain straps into one short d node. H1 sits in five rows of 100 fingers directly
+above M2, sharing its n-tap, with seven Metal2 bars as the vdd1 strap and its driver beside the
+gate bar.
+
+![lna_core](lna_core.png)
+
+Magic writes each finger of a multi-finger device as a device of its own (787 MOS in lna_core), and
+the wake bench on such a netlist had not finished after 20 minutes. layout/merge_fingers.py
+therefore writes the fingers that share all their nets and sizes as one instance with m set to
+their number. The kit's model multiplies currents, charges and mismatch by m, and every wiring
+capacitance is copied unchanged, so the core bench gives the same gain on it as on Magic's netlist.
+For a netlist given in place of its own extraction, signoff requires an LVS match with the
+schematic and at least half of Magic's capacitance.
