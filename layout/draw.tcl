@@ -194,3 +194,13 @@ proc finish {name} {
     gds write $name.gds
     quit -noprompt
 }
+
+# Vias from metal FROM up to metal TO (at most 5) over one rect, every metal 0.05 um beyond it.
+proc vias {from to x1 y1 x2 y2} {
+    for {set k $from} {$k <= $to} {incr k} {
+        rect m$k [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    }
+    for {set k $from} {$k < $to} {incr k} {
+        rect via$k $x1 $y1 $x2 $y2
+    }
+}

@@ -1,0 +1,125 @@
+# lna_cas drawn from the kit's device generators; run by make layout, in build/layout
+
+source ../../layout/draw.tcl
+
+load lna_cas_draw
+
+# M3 and M4 in one row of 200 gates, ordered g2 vcas vcas g2, so the strips run vss m3 o m3 vss
+# and every m3 strip is M3's drain and M4's source at once; one dummy at each end
+set periods 50
+set total [expr {4 * $periods + 2}]
+set cell [magic::gencell_makecell sg13g2::sg13_lv_nmos w 1.0 l 0.13 nf $total conn_gates 0 \
+    topc 1 botc 0 viagate 0 viasrc 0 viadrn 0 doports 0]
+set pitch [place $cell XM ndc $total 0 0]
+set x0 [expr {-$total / 2.0 * $pitch}]
+set xend [expr {$x0 + $total * $pitch}]
+proc strip {k} {expr {$::x0 + $k * $::pitch}}
+
+# strips by net: vss on metal1 down to the rail, m3 and o up to straps on metal2
+set vss [list 0 $total]
+set m3 {}
+set o {}
+for {set k 1} {$k < $total} {incr k} {
+    lappend [lindex {vss m3 o m3} [expr {($k - 1) % 4}]] $k
+}
+foreach k $vss {
+    set x [strip $k]
+    rect m1 [expr {$x - 0.13}] -0.43 [expr {$x + 0.13}] -0.61
+}
+foreach k $m3 {
+    set x [strip $k]
+    rect via1 [expr {$x - 0.1}] -0.38 [expr {$x + 0.1}] -0.18
+}
+rect m2 [expr {[strip [lindex $m3 0]] - 0.15}] -0.43 [expr {[strip [lindex $m3 end]] + 0.15}] -0.13
+
+# o: metal2 strap with a wide metal3 bar over it
+foreach k $o {
+    set x [strip $k]
+    rect via1 [expr {$x - 0.1}] 0.18 [expr {$x + 0.1}] 0.38
+    rect via2 [expr {$x - 0.1}] 0.18 [expr {$x + 0.1}] 0.38
+}
+set o0 [expr {[strip [lindex $o 0]] - 0.15}]
+set o1 [expr {[strip [lindex $o end]] + 0.15}]
+rect m2 $o0 0.13 $o1 0.43
+rect m3 $o0 -0.45 $o1 0.55
+
+# vss rail with its tap, out to a bar at the right end that climbs to Cd
+set xv [expr {$xend + 1.0}]
+rect m1 [expr {$x0 - 0.13}] -0.61 [expr {$xv + 1.0}] -1.20
+tap p $x0 -0.90 $xend -1.20
+rect m1 $xv -1.20 [expr {$xv + 1.0}] 5.6
+pin vss m1 [expr {$x0 + 0.5}] -1.0
+
+# dummy gates to their outer strips
+foreach {xs xp} [list $x0 [expr {$x0 + $pitch / 2}] $xend [expr {$xend - $pitch / 2}]] {
+    rect m1 [expr {$xs - 0.13}] 0.38 [expr {$xs + 0.13}] 0.80
+    rect m1 [expr {min($xs, $xp) - 0.13}] 0.64 [expr {max($xs, $xp) + 0.13}] 0.80
+}
+
+# Gate pads in pairs over the strip they share: g2 pairs over vss strips go up on metal2 to a band
+# above, vcas pairs over o strips up on metal1 to a band below it. The end g2 gates have no partner.
+set g2 [list [list [expr {[strip 1] + $pitch / 2}] 0.13]]
+foreach k [lrange $vss 3 end-1] {lappend g2 [list [strip $k] [expr {$pitch / 2 + 0.13}]]}
+lappend g2 [list [expr {[strip [expr {$total - 1}]] - $pitch / 2}] 0.13]
+foreach item $g2 {
+    lassign $item x half
+    rect m1 [expr {$x - $half}] 0.64 [expr {$x + $half}] 1.0
+    rect via1 [expr {$x - 0.1}] 0.72 [expr {$x + 0.1}] 0.92
+    rect m2 [expr {$x - 0.15}] 0.67 [expr {$x + 0.15}] 2.7
+}
+foreach k $o {
+    set x [strip $k]
+    rect m1 [expr {$x - $pitch / 2 - 0.13}] 0.64 [expr {$x + $pitch / 2 + 0.13}] 0.80
+    rect m1 [expr {$x - 0.2}] 0.64 [expr {$x + 0.2}] 1.75
+}
+set xp [expr {$x0 - 1.5}]
+rect m1 $xp 1.25 [expr {[strip [lindex $o end]] + 0.2}] 1.75
+rect m2 $xp 2.1 [expr {[lindex $g2 end 0] + 0.15}] 2.7
+pin vcas m1 [expr {$xp + 0.3}] 1.5
+pin g2 m2 [expr {$xp + 0.3}] 2.4
+
+# Rf2 and Rd above the middle of the row, their lower contacts on o
+set yr 4.2
+set xf -1.6
+set xd 1.6
+lassign [rppd XRf2 $xf [expr {$yr + 7.4 / 2 + 0.28}] 1.0 7.4] - yft - yfb
+lassign [rppd XRd $xd [expr {$yr + 3.6 / 2 + 0.28}] 1.0 3.6] - ydt - ydb
+foreach {x y} [list $xf $yfb $xd $ydb] {
+    via13 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.03}]
+}
+rect m3 -2.1 0 2.1 [expr {$yr + 0.08}]
+pin o m3 0 1.0
+
+# Cf2 left of them, its bottom plate on g2 from the band below; Cd right, its bottom plate on vss.
+# The generator's metal5 reaches 0.6 um past the plate, whose contact stops 0.2 um inside it.
+set cap [magic::gencell_makecell sg13g2::cap_cmim w 26 l 26 doports 0]
+set xcf [expr {-6.0 - 13.6}]
+place $cap XCf2 mimcc 1 $xcf [expr {3.6 + 13.6}]
+rect m5 [expr {$xcf - 13.6}] 2.9 [expr {$xcf + 13.6}] 3.6
+foreach x {-28 -22 -16 -10} {
+    rect m2 [expr {$x - 0.5}] 2.1 [expr {$x + 0.5}] 3.4
+    vias 2 5 [expr {$x - 0.4}] 2.95 [expr {$x + 0.4}] 3.35
+}
+set cap [magic::gencell_makecell sg13g2::cap_cmim w 18 l 18 doports 0]
+set xcd [expr {6.0 + 9.6}]
+place $cap XCd mimcc 1 $xcd [expr {3.6 + 9.6}]
+rect m5 [expr {$xcd + 9.6}] 3.6 [expr {$xv + 1.0}] 5.6
+vias 1 5 [expr {$xv + 0.1}] 3.8 [expr {$xv + 0.9}] 5.4
+
+# f2 and d: each upper contact up to TopMetal1, then over the plate's edge on TopMetal2, because
+# Magic takes any TopMetal1 over the plate's rim for an unrelated wire (MIM.e)
+foreach {x y edge side} [list $xf $yft [expr {$xcf + 12.8}] -1 $xd $ydt [expr {$xcd - 8.8}] 1] {
+    vias 1 5 [expr {$x - 0.4}] [expr {$y - 0.03}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    rect m5 [expr {$x - 0.9}] [expr {$y - 0.08}] [expr {$x + 0.9}] [expr {$y + 2.2}]
+    rect via5 [expr {$x - 0.4}] [expr {$y + 1.0}] [expr {$x + 0.4}] [expr {$y + 1.8}]
+    set y1 [expr {$y + 0.45}]
+    set y2 [expr {$y1 + 1.9}]
+    set near [expr {$edge - $side * 1.64}]
+    set far [expr {$near - $side * 1.9}]
+    rect m6 $far $y1 [expr {$x - $side * 0.82}] $y2
+    rect via6 $far $y1 $near $y2
+    rect via6 [expr {$edge + $side * 0.1}] $y1 [expr {$edge + $side * 2.0}] $y2
+    rect m7 [expr {$far - $side * 0.05}] [expr {$y1 - 0.05}] [expr {$edge + $side * 2.05}] [expr {$y2 + 0.05}]
+}
+
+finish lna_cas
