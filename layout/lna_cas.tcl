@@ -32,16 +32,15 @@ foreach k $m3 {
 }
 rect m2 [expr {[strip [lindex $m3 0]] - 0.15}] -0.43 [expr {[strip [lindex $m3 end]] + 0.15}] -0.13
 
-# o: metal2 strap with a wide metal3 bar over it
+# o on metal3, with metal2 only on the o strips: a metal2 strap along the row would lie over every
+# g2 gate and couple it to o, where its Miller gain multiplies it
 foreach k $o {
     set x [strip $k]
+    rect m2 [expr {$x - 0.25}] 0.13 [expr {$x + 0.25}] 0.43
     rect via1 [expr {$x - 0.1}] 0.18 [expr {$x + 0.1}] 0.38
     rect via2 [expr {$x - 0.1}] 0.18 [expr {$x + 0.1}] 0.38
 }
-set o0 [expr {[strip [lindex $o 0]] - 0.15}]
-set o1 [expr {[strip [lindex $o end]] + 0.15}]
-rect m2 $o0 0.13 $o1 0.43
-rect m3 $o0 -0.45 $o1 0.55
+rect m3 [expr {[strip [lindex $o 0]] - 0.15}] 0.13 [expr {[strip [lindex $o end]] + 0.15}] 0.43
 
 # vss rail with its tap, out to a bar at the right end that climbs to Cd
 set xv [expr {$xend + 1.0}]
@@ -70,13 +69,13 @@ foreach item $g2 {
 foreach k $o {
     set x [strip $k]
     rect m1 [expr {$x - $pitch / 2 - 0.13}] 0.64 [expr {$x + $pitch / 2 + 0.13}] 0.80
-    rect m1 [expr {$x - 0.2}] 0.64 [expr {$x + 0.2}] 1.75
+    rect m1 [expr {$x - 0.2}] 0.64 [expr {$x + 0.2}] 1.55
 }
 set xp [expr {$x0 - 1.5}]
-rect m1 $xp 1.25 [expr {[strip [lindex $o end]] + 0.2}] 1.75
-rect m2 $xp 2.1 [expr {[lindex $g2 end 0] + 0.15}] 2.7
-pin vcas m1 [expr {$xp + 0.3}] 1.5
-pin g2 m2 [expr {$xp + 0.3}] 2.4
+rect m1 $xp 1.25 [expr {[strip [lindex $o end]] + 0.2}] 1.55
+rect m2 $xp 2.4 [expr {[lindex $g2 end 0] + 0.15}] 2.7
+pin vcas m1 [expr {$xp + 0.3}] 1.4
+pin g2 m2 [expr {$xp + 0.3}] 2.55
 
 # Rf2 and Rd above the middle of the row, their lower contacts on o
 set yr 4.2
@@ -87,8 +86,10 @@ lassign [rppd XRd $xd [expr {$yr + 3.6 / 2 + 0.28}] 1.0 3.6] - ydt - ydb
 foreach {x y} [list $xf $yfb $xd $ydb] {
     via13 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.03}]
 }
-rect m3 -2.1 0 2.1 [expr {$yr + 0.08}]
-pin o m3 0 1.0
+set xo [strip [lindex $o [expr {[llength $o] / 2}]]]
+rect m3 [expr {$xo - 0.6}] 0.13 [expr {$xo + 0.6}] $yr
+rect m3 [expr {$xf - 0.45}] [expr {$yr - 0.45}] [expr {$xd + 0.45}] [expr {$yr + 0.08}]
+pin o m3 $xo 1.0
 
 # Cf2 left of them, its bottom plate on g2 from the band below; Cd right, its bottom plate on vss.
 # The generator's metal5 reaches 0.6 um past the plate, whose contact stops 0.2 um inside it.
