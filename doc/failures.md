@@ -190,3 +190,27 @@ now runs on a supply, reference and bias of its own, beside a quiet stage 1 that
 and x's real source impedance. The S-parameter and noise decks keep stage 1's g2 hold on a node of
 its own (g2_hold), as the stages bench does. Tying it to g2 moved the cascade's S21 0.03 dB further
 from the whole amplifier at 4 GHz.
+
+## Layout of lna_cas: the capacitor plates, and g2 under the o strap
+
+Each of these was found by Magic's DRC in `make layout` or by the extraction of layout/lna_cas.tcl.
+
+- Magic's MIM.e takes any TopMetal1 over the 0.2 um rim between a cap_cmim's contact and the edge
+  of its plate for an unrelated wire, even TopMetal1 that only continues the top plate, so no
+  TopMetal1 can leave a top plate. Each top plate now goes up on TopVia2 and crosses the rim on
+  TopMetal2 to a TopMetal1 pad 1.64 um out.
+- Via4 must stay 0.81 um from the plate (MIM.i), so the g2 vias to Cf2's bottom plate sit under a
+  strip of Metal5 added below it.
+- Metal2 pads of 0.3 by 0.3 um on the o strips are under the Metal2 minimum area (M2.d); they are
+  0.5 um wide.
+- The first drawing ran o along the row on a Metal2 strap under a wide Metal3 bar. The strap lay
+  over every g2 gate, and the extraction gave 8.0 fF from g2 to o, which the stage's gain multiplies.
+  With those 8 fF deleted from a scratch copy of the netlist, `signoff sim signoff/schwake.toml sp
+  --corner ss_hot` gave 11.28 against 11.12 dB. o now runs on Metal3, with Metal2 only on its own
+  strips: g2 to o fell to 2.2 fF, o carries 37 instead of 61 fF, and S21 at ss_hot is 11.19 dB.
+
+Most of the 0.57 dB that the drawn cascode costs at ss_hot is not wiring. As in lna_core, the kit's
+model gives 100 single-finger devices more gate capacitance than one device of 100 fingers: the
+same extracted netlist with M3 and M4 rewritten as one 100-finger device each gave 11.79 dB. Of the
+wiring, g2 carries the most (52 fF, against the 15 fF estimated in the schematic), about 20 fF of
+it in the gate fingers' own poly and pads, 12 fF in the g2 band and 9 fF in Cf2's bottom plate.
