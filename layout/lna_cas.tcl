@@ -15,7 +15,7 @@ set x0 [expr {-$total / 2.0 * $pitch}]
 set xend [expr {$x0 + $total * $pitch}]
 proc strip {k} {expr {$::x0 + $k * $::pitch}}
 
-# strips by net: vss on metal1 down to the rail, m3 and o up to straps on metal2
+# strips by net: vss on metal1 down to the rail, m3 up to a strap on metal2
 set vss [list 0 $total]
 set m3 {}
 set o {}

@@ -211,6 +211,7 @@ Each of these was found by Magic's DRC in `make layout` or by the extraction of 
 
 Most of the 0.57 dB that the drawn cascode costs at ss_hot is not wiring. As in lna_core, the kit's
 model gives 100 single-finger devices more gate capacitance than one device of 100 fingers: the
-same extracted netlist with M3 and M4 rewritten as one 100-finger device each gave 11.79 dB. Of the
-wiring, g2 carries the most (52 fF, against the 15 fF estimated in the schematic), about 20 fF of
-it in the gate fingers' own poly and pads, 12 fF in the g2 band and 9 fF in Cf2's bottom plate.
+extracted netlist with M3 and M4 rewritten as one 100-finger device each gave 11.86 against
+11.19 dB. Of the wiring, g2 carries the most (52 fF, against the 15 fF estimated in the
+schematic). Magic's extractions of scratch copies of the drawing put about 20 fF of it in the gate
+fingers' own poly and pads, 12 fF in the g2 band and 9 fF in Cf2's bottom plate.
