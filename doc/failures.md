@@ -209,8 +209,8 @@ Each of these was found by Magic's DRC in `make layout` or by the extraction of 
   --corner ss_hot` gave 11.28 against 11.12 dB. o now runs on Metal3, with Metal2 only on its own
   strips: g2 to o fell to 2.2 fF, o carries 37 instead of 61 fF, and S21 at ss_hot is 11.19 dB.
 
-Most of the 0.57 dB that the drawn cascode costs at ss_hot is not wiring. As in lna_core, the kit's
-model gives 100 single-finger devices more gate capacitance than one device of 100 fingers: the
+The drawn cascode costs 0.57 dB of S21 at ss_hot against its schematic with wire loads, and much
+of that is not wiring. As in lna_core, the kit's model gives 100 single-finger devices more gate capacitance than one device of 100 fingers: the
 extracted netlist with M3 and M4 rewritten as one 100-finger device each gave 11.86 against
 11.19 dB. Of the wiring, g2 carries the most (52 fF, against the 15 fF estimated in the
 schematic). Magic's extractions of scratch copies of the drawing put about 20 fF of it in the gate
