@@ -1,26 +1,34 @@
-* lna_core alone: gain from the gates to x at 4.8 GHz, gn from a bench mirror, x into a capacitive load
-Vsupply vdd 0 {vdd}
+* lna_core alone: gain from g to x at 4.8 GHz, from 50 ohm through the input match, into stage 2
+.include $ROOT/spice/schwake.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/build/xschem/lna_bias.spice
+.include $ROOT/build/xschem/lna_cas.spice
+
+* supply, enables and the bench reference
+Vsupply source 0 {vdd}
+Xsupply source vdd supply
+XCvdd vdd 0 cap_cmim w=100u l=100u m=1
+Ven_b en_b 0 {vdd}
 Ven_s1 en_s1 0 {vdd}
 Ven_s2 en_s2 0 {vdd}
+Vreference refsupply 0 {vdd}
+Xref en_b iref refsupply reference
+Xbias iref en_b en_s1 en_s2 gn g2 vdd 0 lna_bias
 
-* gn as the bias block sets it: 0.5 mA into ten unit fingers, through Rb1's 5.5 kohm
-Iref vdd vb 0.5m
-Xmb0 vb vb 0 0 sg13_lv_nmos w=10u l=0.13u ng=10 m=1 as=1.8p ad=1.5p ps=15.6u pd=13u
-Rb1 vb gn 5.5k
-
-* Both gates in phase through large capacitors, as Lin and Lg drive them in band. The 150 fF at x
-* stands in for stage 2's input behind Cc2.
+* source, match, Lg and Cgn, the core and its vcas decap
 Vin in 0 dc 0 ac 1
-Cg in g 10p
-Cgn in gn 10p
-Cx x 0 150f
+Rsource in rfin 50
+Xmatch rfin g lna_match
+Xstage1 g x gn g2 vcas en_s1 en_s2 vdd 0 lna_stage1
 
-Xdut g gn x g2 vdd1 vcas en_s1 en_s2 vdd 0 lna_core
+* stage 2 as the load on x, into 50 ohm
+Xstage2 x g2 vcas rfout vdd 0 lna_stage2
+Rload rfout 0 50
 
 .control
 set num_threads=1
 ac lin 1 4.8g 4.8g
-let gain_db = db(v(x))
+let gain_db = db(v(x) / v(g))
 print gain_db
 op
 let x_active = v(x)

@@ -60,7 +60,7 @@ rect m2 $xh 1.55 [expr {$xh + 0.6}] [expr {[lindex $ybar end] + 0.25}]
 
 # g: M2's band out to the left, to Rf1's lower contact
 lassign [dict get $m2 band] gx0 g0 - g1
-set xf -28.0
+set xf -31.6
 lassign [rppd XRf1 $xf 4.3 2.0 4.35] - yft - yfb
 rect m1 -34.4 $g0 $gx0 $g1
 rect m1 [expr {$xf - 0.98}] [expr {$yfb - 0.08}] [expr {$xf + 0.98}] $g1
@@ -68,15 +68,44 @@ pin g m1 -24.0 [expr {($g0 + $g1) / 2}]
 
 # d to Rf1's upper contact: M2's strap out to the left on metal2
 lassign [dict get $m2 strap] sx0 s0 - s1
-rect m2 -26.9 $s0 $sx0 $s1
-rect m2 -26.9 $s0 -26.4 [expr {$yft + 0.3}]
-rect m2 [expr {$xf - 0.9}] [expr {$yft - 0.08}] -26.4 [expr {$yft + 0.3}]
+rect m2 -29.9 $s0 $sx0 $s1
+rect m2 -29.9 $s0 -29.4 [expr {$yft + 0.3}]
+rect m2 [expr {$xf - 0.9}] [expr {$yft - 0.08}] -29.4 [expr {$yft + 0.3}]
 via1 [expr {$xf - 0.9}] [expr {$yft - 0.03}] [expr {$xf + 0.9}] [expr {$yft + 0.25}]
 
 # gn: M1's band out to the left
 lassign [dict get $m1 band] nx0 n0 - n1
 rect m1 -33.4 $n0 $nx0 $n1
 pin gn m1 -33.0 [expr {($n0 + $n1) / 2}]
+
+# x replica left of M2, in its row and orientation: nine devices in one diffusion with a shorted
+# dummy at each end, xr at the left end and vdd at the right
+set cell [magic::gencell_makecell sg13g2::sg13_lv_pmos w 0.15 l 0.13 nf 11 conn_gates 0 \
+    topc 0 botc 1 viagate 0 viasrc 0 viadrn 0 doports 0]
+set rpitch [place $cell XMPX pdc 11 -25.0 3.4]
+set rx0 [expr {-25.0 - 5.5 * $rpitch}]
+set rx11 [expr {$rx0 + 11 * $rpitch}]
+for {set k 0} {$k <= 11} {incr k} {
+    set x [expr {$rx0 + $k * $rpitch}]
+    rect m1 [expr {$x - 0.13}] 3.32 [expr {$x + 0.13}] 3.75
+}
+rect m1 [expr {$rx0 - 0.13}] 3.59 [expr {$rx0 + $rpitch + 0.13}] 3.75
+rect m1 [expr {$rx11 - $rpitch - 0.13}] 3.59 [expr {$rx11 + 0.13}] 3.75
+rect nwell [expr {$rx0 - 0.6}] 2.7 -21.0 5.5
+
+# gates: the diode band with the xr-end dummy, the vdd-end dummy to its own strips
+rect m1 [expr {$rx0 - 0.13}] 2.94 [expr {$rx0 + 9.5 * $rpitch + 0.16}] 3.11
+rect m1 [expr {$rx0 - 0.13}] 2.94 [expr {$rx0 + 0.06}] 3.48
+rect m1 [expr {$rx11 - 0.5 * $rpitch - 0.13}] 2.94 [expr {$rx11 + 0.13}] 3.11
+rect m1 [expr {$rx11 - 0.06}] 2.94 [expr {$rx11 + 0.13}] 3.48
+
+# vdd up to the header's first rail
+rect m1 [expr {$rx11 - 0.13}] 3.75 [expr {$rx11 + 0.13}] 5.6
+
+# xr down on metal3, under Rs1 and across to the keeper's xr bus
+via13 [expr {$rx0 - 0.05}] 2.4 [expr {$rx0 + 0.35}] 2.8
+rect m1 [expr {$rx0 - 0.13}] 2.35 [expr {$rx0 + 0.4}] 3.10
+rect m3 [expr {$rx0 - 0.1}] -6.55 [expr {$rx0 + 0.4}] 2.85
 
 # vss: M1's rail, out to the right to a bar up the drivers' side and to the left down the keeper's
 lassign [dict get $m1 rail] v0 v1
@@ -155,25 +184,27 @@ via1 -34.35 [expr {min($g0, $g1) + 0.05}] -34.05 [expr {max($g0, $g1) - 0.05}]
 rect m1 [expr {$xl + 0.08}] -9.68 -29.8 -9.52
 pin g2 m1 -29.6 -9.6
 
-# keeper rows, outputs at the right end: xr from NS and PX, br from PS and NB
+# keeper rows, outputs at the right end: xr from MND over the sink NS, br from PS and NB
 set xe 22.0
-lassign [stack XMNS sg13_lv_nmos [expr {$xe - 1.5 * 16.44}] -11.5 0.15 16 3 1] ka pa
-lassign [stack XMPX sg13_lv_pmos [expr {$xe - 4.5 * 0.57}] -14.5 0.15 0.13 9 -1] kb pb
+lassign [stack XMND sg13_lv_nmos [expr {$xe - 0.49}] -11.5 0.3 0.6 1 1] kn pn
+set xn [expr {$kn - 1.0}]
+lassign [stack XMNS sg13_lv_nmos [expr {$xn - 1.5 * 5.44}] -11.5 0.15 5 3 1] ka pa
+rect m1 [expr {$xn - 0.13}] -11.58 [expr {$kn + 0.13}] -11.42
 lassign [stack XMPS sg13_lv_pmos [expr {$xe - 1.5 * 4.44}] -17.5 0.15 4 3 -1] kc pc
 lassign [stack XMNB sg13_lv_nmos [expr {$xe - 20 * 0.57}] -20.5 0.15 0.13 40 1] kd pd
 
 # xr and br buses on metal2, right of the rows
 set bx 23.0
 set bb 24.5
-foreach y {-11.5 -14.5} {
-    rect m1 [expr {$xe - 0.13}] [expr {$y - 0.08}] [expr {$bx + 0.5}] [expr {$y + 0.08}]
-}
+rect m1 [expr {$xe - 0.13}] -11.58 [expr {$bx + 0.5}] -11.42
 foreach y {-17.5 -20.5} {
     rect m1 [expr {$xe - 0.13}] [expr {$y - 0.08}] [expr {$bb + 0.5}] [expr {$y + 0.08}]
 }
-foreach y {-11.5 -14.5} {via1 [expr {$bx + 0.05}] [expr {$y - 0.2}] [expr {$bx + 0.45}] [expr {$y + 0.2}]}
+via1 [expr {$bx + 0.05}] -11.7 [expr {$bx + 0.45}] -11.3
 foreach y {-17.5 -20.5} {via1 [expr {$bb + 0.05}] [expr {$y - 0.2}] [expr {$bb + 0.45}] [expr {$y + 0.2}]}
-rect m2 $bx -14.75 [expr {$bx + 0.5}] -6.75
+rect m2 $bx -11.75 [expr {$bx + 0.5}] -6.05
+via13 [expr {$bx + 0.05}] -6.5 [expr {$bx + 0.45}] -6.1
+rect m3 [expr {$rx0 - 0.1}] -6.55 [expr {$bx + 0.5}] -6.05
 rect m2 $bb -20.75 [expr {$bb + 0.5}] -9.35
 foreach y {-7.0 -8.3} {
     rect m1 [expr {$xr - 0.2}] [expr {$y - 0.08}] [expr {$bx + 0.5}] [expr {$y + 0.08}]
@@ -182,8 +213,8 @@ foreach y {-7.0 -8.3} {
 rect m1 [expr {$xr - 0.2}] -9.68 [expr {$bb + 0.5}] -9.52
 via1 [expr {$bb + 0.05}] -9.8 [expr {$bb + 0.45}] -9.4
 
-# diode bands: PX's gate (below) and NB's gate (above) to their output strips
-foreach y {-14.5 -20.5} side {-1 1} {
+# diode bands: MND's and NB's gates to their output strips
+foreach y {-11.5 -20.5} side {1 1} {
     rect m1 [expr {$xe + 0.4}] $y [expr {$xe + 0.66}] [expr {$y + $side * 0.46}]
     rect m1 [expr {$xe - 0.2}] [expr {$y + $side * 0.30}] [expr {$xe + 0.66}] [expr {$y + $side * 0.46}]
 }
@@ -196,7 +227,7 @@ tap p [expr {$ka}] -12.35 $xe -12.05
 rect m1 -31.0 -12.35 $ka -12.05
 tap p [expr {$kd}] -21.35 $xe -21.05
 rect m1 -31.0 -21.35 $kd -21.05
-foreach k [list $kb $kc] y {-14.5 -17.5} {
+foreach k [list $kc] y {-17.5} {
     tap n [expr {$k - 0.3}] [expr {$y + 0.6}] [expr {$xe + 0.3}] [expr {$y + 0.9}]
     rect m1 [expr {$k - 0.13}] $y [expr {$k + 0.13}] [expr {$y + 0.6}]
     rect nwell [expr {$k - 0.7}] [expr {$y - 0.9}] [expr {$xe + 0.7}] [expr {$y + 1.28}]

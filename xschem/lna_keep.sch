@@ -7,9 +7,9 @@ E {}
 T {sleep keeper: replicas of the active x (holds g and x) and of Vb (holds g2)} 0 -700 0 0 0.4 0.4 {}
 T {x replica: 9 stacked 0.15 / 0.13 um PMOS as a diode from vdd, drawn beside M2 with dummies.
 Its current per square is near M2's, so xr follows vdd and M2's Vsg as x does} 0 -520 0 0 0.25 0.25 {}
-T {sink: 0.15 / 6 um each, gates at vdd, about 0.5 uA at tt and 0.9 uA at ff_hot. Its current falls
+T {sink: 0.15 / 5 um each, gates at vdd, about 0.5 uA at tt and 0.9 uA at ff_hot. Its current falls
 by 40% from -40 to 85 C, which alone would hold x 60 mV higher hot than cold} 0 -300 0 0 0.25 0.25 {}
-T {MND: 0.6 / 0.6 um NMOS diode over the sink. xr stays at least one NMOS threshold above the sink,
+T {MND: 0.3 / 0.6 um NMOS diode over the sink. xr stays at least one NMOS threshold above the sink,
 which lifts the hold where that threshold is high (slow and cold) and leaves the other corners near
 where the sink puts them. xr then sits 20 to 110 mV above the active x at every corner} 540 -230 0 0 0.25 0.25 {}
 T {0.15 / 4 um each, gates at vss: about 0.4 uA into the Vb replica} 0 -100 0 0 0.25 0.25 {}
@@ -84,29 +84,29 @@ C {lab_pin.sym} 1300 -370 0 1 {name=l33 lab=xr}
 C {lab_pin.sym} 1260 -400 0 0 {name=l34 lab=xr}
 C {lab_pin.sym} 1300 -430 0 1 {name=l35 lab=p8}
 C {lab_pin.sym} 1300 -400 0 1 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MNS1 l=6u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MNS1 l=5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 ad=0.045p pd=0.9u as=0.045p ps=0.9u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -230 0 1 {name=l37 lab=n1}
 C {lab_pin.sym} -20 -200 0 0 {name=l38 lab=vdd}
 C {lab_pin.sym} 20 -170 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 20 -200 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 -200 0 0 {name=MNS2 l=6u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 -200 0 0 {name=MNS2 l=5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 ad=0.045p pd=0.9u as=0.045p ps=0.9u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 180 -230 0 1 {name=l41 lab=n2}
 C {lab_pin.sym} 140 -200 0 0 {name=l42 lab=vdd}
 C {lab_pin.sym} 180 -170 0 1 {name=l43 lab=n1}
 C {lab_pin.sym} 180 -200 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -200 0 0 {name=MNS3 l=6u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -200 0 0 {name=MNS3 l=5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 ad=0.045p pd=0.9u as=0.045p ps=0.9u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 -230 0 1 {name=l45 lab=m}
 C {lab_pin.sym} 300 -200 0 0 {name=l46 lab=vdd}
 C {lab_pin.sym} 340 -170 0 1 {name=l47 lab=n2}
 C {lab_pin.sym} 340 -200 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 -200 0 0 {name=MND l=0.6u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-ad=0.18p pd=1.8u as=0.18p ps=1.8u
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 -200 0 0 {name=MND l=0.6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+ad=0.09p pd=1.2u as=0.09p ps=1.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 500 -230 0 1 {name=l231 lab=xr}
 C {lab_pin.sym} 460 -200 0 0 {name=l232 lab=xr}
