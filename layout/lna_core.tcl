@@ -227,13 +227,11 @@ tap p [expr {$ka}] -12.35 $xe -12.05
 rect m1 -31.0 -12.35 $ka -12.05
 tap p [expr {$kd}] -21.35 $xe -21.05
 rect m1 -31.0 -21.35 $kd -21.05
-foreach k [list $kc] y {-17.5} {
-    tap n [expr {$k - 0.3}] [expr {$y + 0.6}] [expr {$xe + 0.3}] [expr {$y + 0.9}]
-    rect m1 [expr {$k - 0.13}] $y [expr {$k + 0.13}] [expr {$y + 0.6}]
-    rect nwell [expr {$k - 0.7}] [expr {$y - 0.9}] [expr {$xe + 0.7}] [expr {$y + 1.28}]
-    rect m1 [expr {$xe + 0.3}] [expr {$y + 0.6}] [expr {$xv + 0.75}] [expr {$y + 0.9}]
-    via13 [expr {$xv - 0.1}] [expr {$y + 0.65}] [expr {$xv + 0.7}] [expr {$y + 0.85}]
-}
+tap n [expr {$kc - 0.3}] -16.9 [expr {$xe + 0.3}] -16.6
+rect m1 [expr {$kc - 0.13}] -17.5 [expr {$kc + 0.13}] -16.9
+rect nwell [expr {$kc - 0.7}] -18.4 [expr {$xe + 0.7}] -16.22
+rect m1 [expr {$xe + 0.3}] -16.9 [expr {$xv + 0.75}] -16.6
+via13 [expr {$xv - 0.1}] -16.85 [expr {$xv + 0.7}] -16.65
 via13 [expr {$xv - 0.1}] [expr {$yv0 + 0.05}] [expr {$xv + 0.7}] [expr {$yv0 + 0.55}]
 rect m3 [expr {$xv - 0.15}] -17.0 [expr {$xv + 0.75}] [expr {$yv0 + 0.6}]
 
