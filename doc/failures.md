@@ -190,3 +190,33 @@ now runs on a supply, reference and bias of its own, beside a quiet stage 1 that
 and x's real source impedance. The S-parameter and noise decks keep stage 1's g2 hold on a node of
 its own (g2_hold), as the stages bench does. Tying it to g2 moved the cascade's S21 0.03 dB further
 from the whole amplifier at 4 GHz.
+
+## The keeper's hold rose 60 mV from cold to hot
+
+keeper_start was 0.313 at ss_cold, 14 mV above its limit, and under 30 mismatch samples at ss_cold
+its worst sample was 0.304 (`signoff sim signoff/schwake.toml keep`). Widening or shortening the
+x replica moves every corner by the same amount, so it could not raise ss_cold without taking the
+held x at ss_hot (98 mV above the active x) towards its 160 mV limit. The cause was the sink: three
+long NMOS with their gates at vdd run at a large overdrive, where mobility sets their current, and
+it fell from 0.36 uA at ss_cold to 0.21 uA at ss_hot. The replica's Vsg followed, and the hold sat
+42 mV above the active x at ss_cold and 99 mV at ss_hot (operating points of the keeper alone).
+
+An NMOS diode (MND, 0.3 / 0.6 um) now sits between xr and a shorter sink (three of 0.15 / 5 um), so
+xr stays at least one NMOS threshold above the sink. That threshold is highest at ss_cold, which is
+where the hold needed lifting. On the extracted core keeper_start is 0.381 at ss_cold and 0.366 on
+its worst sample there, the held x is 115 mV above the active x at ss_cold and 102 mV at ss_hot,
+and the tone settles in 77.5 ns at ss_cold (67.5 before) and 85 ns at ss_hot (unchanged). The
+sleep current at ff_hot rose from 5.87 to 6.24 uA.
+
+## Dummies of the replica stack against the generator's gate pads
+
+The x replica's end dummies are tied by Metal1 from the gate band up to their outer strips. The
+generator's gate pads stand 0.01 um above a band drawn to the usual 0.46 um, and Magic reported
+M1.b between that step and the tie. The replica's band is drawn up to the pads' top edge (0.21 um
+from the strips), and the ties are 0.19 um wide.
+
+## lna_bias and lna_cas were not found by the core bench
+
+Listing their schematics in the [library] of signoff/lna_core.toml did not put them in the bench's
+netlist ("unknown subckt" for lna_bias). benches/core.sp includes the two leaf netlists from
+build/xschem itself, and lna_core stays the one cell that signoff/lna_core.toml lists and judges.
