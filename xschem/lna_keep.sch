@@ -11,7 +11,7 @@ T {sink: 0.15 / 5 um each, gates at vdd, about 0.5 uA at tt and 0.9 uA at ff_hot
 by 40% from -40 to 85 C, which alone would hold x 60 mV higher hot than cold} 0 -300 0 0 0.25 0.25 {}
 T {MND: 0.3 / 0.6 um NMOS diode over the sink. xr stays at least one NMOS threshold above the sink,
 which lifts the hold where that threshold is high (slow and cold) and leaves the other corners near
-where the sink puts them. xr then sits 10 to 120 mV above the active x at every corner} 540 -230 0 0 0.25 0.25 {}
+where the sink puts them. xr then sits 20 to 120 mV above the active x at every corner} 540 -230 0 0 0.25 0.25 {}
 T {0.15 / 4 um each, gates at vss: about 0.4 uA into the Vb replica} 0 -100 0 0 0.25 0.25 {}
 T {Vb replica: 40 stacked minimum NMOS as a diode. br sits 0 to 100 mV above Vb, because g2 lands
 0.6 times the x hold error lower, and a high g2 costs the tone less than a low one} 0 100 0 0 0.25 0.25 {}
