@@ -12,7 +12,8 @@ Cchip c1 0 500p
 * the chip's reference: a PMOS mirror from a 50 uA bench current, on while en_b is high
 * In sleep the switch pulls the mirror's gate to the supply, so the output is off but for leakage.
 * Its 8 um by 1 um devices hold the current within 3% up to 0.6 V at the slow corners (0.5 V of
-* compliance). The gate's filter capacitor sets the turn-on, 1 ns with the default 10 um side.
+* compliance). The gate's filter capacitor sets the turn-on, 6 ns to within 5% with the default
+* 10 um side.
 .subckt reference en_b iref supply filter=10u
 Ibench gate 0 50u
 XMA gate gate supply supply sg13_lv_pmos w=8u l=1u ng=2 m=1 as=1.2p ad=0.6p ps=9.2u pd=4.6u

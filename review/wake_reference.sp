@@ -1,7 +1,8 @@
 * schwake wake-up with the chip's reference at its start-up limit, en 1 ns before a clock edge
 
 * The stages are released 26 ns after en_b at this phase, the least time the bias ever gets. The
-* reference's filter is sized so iref comes within 5% of its final current 20 ns after en_b.
+* reference's filter is sized so that iref comes within 5% of its final current about 32 ns after
+* en_b, a little past the 30 ns that the datasheet allows the chip's reference.
 .param t_clock = 23u
 .param t_reset = 24u
 .param t_en = {25u + 24n}
@@ -11,7 +12,7 @@ Vgate gate 0 pwl(0 0 {t_en - 10n} 0 {t_en - 9.9n} 1)
 
 .include $ROOT/benches/wake_circuit.spice
 Vreference refsupply 0 {vdd}
-Xref en_b iref_source refsupply reference filter=FILTER
+Xref en_b iref_source refsupply reference filter=28u
 Viref iref_source iref 0
 
 .options method=gear reltol=1e-4
