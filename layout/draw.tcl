@@ -285,6 +285,7 @@ proc matchrow {name type x0 y0 w l roles side tap} {
         rect nwell [expr {$outer0 - 0.46}] [{*}$at [expr {-$edge - 0.38}]] [expr {$outer1 + 0.46}] [{*}$at [expr {$hw + 0.80}]]
     }
     return $row
+}
 
 # Vias from metal FROM up to metal TO (at most 5) over one rect, every metal 0.05 um beyond it.
 proc vias {from to x1 y1 x2 y2} {
