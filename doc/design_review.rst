@@ -1,21 +1,19 @@
 Design review
 =============
 
-The plan in the schwake architecture was reviewed before design work began, by readers who had only
-the specification and the plan and looked for faults they could show with a concrete case. A second
-review of the plan added two cases about the release order and the sleep entry (S1 and S2 below).
-The table keeps each failing case with its fix and the run that covers it. Figures come from
-``signoff run signoff/schwake.toml`` on the schematic (leaves from xschem, estimated wire loads,
-no extracted layout), unless a row names another run. The review configuration
-``review/schwake_review.toml`` is kept outside signoff/, so CI does not run it, and adds three corner
-crossings: ss_cold_bcs (slow devices, fast passives), ff_hot_wcs (fast devices, slow passives) and
-ff_hot_low (fast and hot at 1.08 V).
+Each design review worked concrete failing cases through the design before it was built: headroom,
+range, stability and start-up at the worst corner, the sequencer's sequences and the CPU time of the
+longest runs. The table keeps each failing case with its fix and the run that covers it. The review
+configuration ``review/schwake_review.toml`` is kept outside signoff/, so CI does not run it, and
+adds three corner crossings: ss_cold_bcs (slow devices, fast passives), ff_hot_wcs (fast devices,
+slow passives) and ff_hot_low (fast and hot at 1.08 V).
 
-Rows R1 to S2 keep the figures of the first circuit's sign-off run, and some of their fixes have
-since changed with the second round (the release schedule of S1 and S2, the vdd1 decap of R6 and
-R17, the bias resistors of R12). Rows R14 to R23 cover the second round on the current circuit.
-Their figures come from ``signoff run signoff/schwake.toml`` with the drawn core extracted (lna_core
-from its layout, lna_cas and lna_bias from their schematics), unless a row names another run.
+Rows R1 to S2 keep the figures of the first circuit's sign-off run on the schematic (leaves from
+xschem, estimated wire loads, no extracted layout). Rows R4, R9 and R12 are superseded by later
+rows and say so. Rows R14 to R25 cover the second round, with the drawn core extracted and the
+cascode and bias from their schematics. Rows R26 to R34 cover the third round, with every block
+drawn and extracted, and their figures come from the sign-off run of .ci/run named in the datasheet
+unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -55,14 +53,15 @@ from its layout, lna_cas and lna_bias from their schematics), unless a row names
      - high
      - clock gate on the counter and output flops; vddd counted in i_sleep with the synthesised
        sequencer on kit cells
-     - sleep at ff_hot: i_vddd_ua = 2.57 (1.72 at tt). The planted fault that removes the clock
-       gate is not built yet and is on the pending list
+     - superseded by S2 and R22: sleep at ff_hot then gave i_vddd_ua = 2.57 (1.72 at tt); the
+       clock gate's planted fault is R22's
    * - R5
      - a 4 mA cascode loads x, so S21 at 4.8 GHz was about 10 dB at the slow corners
      - medium
      - budget redone with loading; Lload (2.5 nH) peaks near the top of the band
      - sp at ss_cold and ss_hot: s21_min_db = 12.11 and 10.78 dB, both at 4.8 GHz. The limit of
-       10 dB is met; the plan's 12 dB target is not, at ss_hot. stages at the same corners:
+       10 dB is met; the 12 dB target set for the slow corners is not, at ss_hot. stages at the
+       same corners:
        mu1_min = 1.188 and 1.220, mu2_min = 1.00001
    * - R6
      - header and footer resistance in the RF return costs 1.3 to 1.6 dB
@@ -87,9 +86,10 @@ from its layout, lna_cas and lna_bias from their schematics), unless a row names
      - a g2 hold fighting the bias at ff_hot
      - medium
      - no hold on g2: g2 follows Vb, clamped in sleep, and charges through Rb2 from en_b
-     - wake: v(g2) - Vb at en_s2 = -23.3 mV at ff_hot, -36.0 mV at ss_cold, -34.6 mV at tt
+     - superseded by R16 and R20, which hold g2 at a Vb replica in sleep; the first circuit gave
+       v(g2) - Vb at en_s2 = -23.3 mV at ff_hot, -36.0 mV at ss_cold, -34.6 mV at tt
    * - R10
-     - CPU time of the plan's runs
+     - CPU time of the longest runs
      - medium
      - no global step limit; the settling script fits the known tone per window; the keeper has its
        own bench; each bench's time is measured
@@ -105,7 +105,8 @@ from its layout, lna_cas and lna_bias from their schematics), unless a row names
      - gn and g2 charged by 50 uA alone take about 80 ns
      - high
      - the mirror multiplies the reference to 0.5 mA into MB0; Rb1 and Rb2 are 1.5 kohm
-     - wake: v(gn) - Vb at en_s1 is -480 mV (ff_hot), -588 mV (ss_cold) and -529 mV (tt) by design,
+     - superseded by R14 and R21 (Rb2 is now 5 kohm and gn has the bypass MBY); the first
+       circuit gave, in wake: v(gn) - Vb at en_s1 -480 mV (ff_hot), -588 mV (ss_cold) and -529 mV (tt) by design,
        since gn stays clamped until en_s1 (case S1); one cycle later, at en_s2, it is -24.9, -94.4
        and -46.2 mV. The tone settles by 100 to 117.5 ns at every corner
    * - R13
@@ -158,7 +159,7 @@ from its layout, lna_cas and lna_bias from their schematics), unless a row names
      - no vdd1 decap (the RF return goes through H1 into the vdd decap, with no gain lost: S21 at
        ss_hot 13.50 against 13.49 dB in a scratch run), and a gated NMOS diode drains H1's off
        current from vdd1 in sleep
-     - the wake bench's second wake (after 250 ns active, a sleep entry and 400 ns of sleep) at
+     - the wake bench's second wake (after 250 ns active, a sleep entry and 500 ns of sleep) at
        every corner, with the held-node rows taken before each release
    * - R18
      - S21 at ss_hot 10.78 dB on the schematic, 10.29 dB on the worst mismatch sample
@@ -267,7 +268,7 @@ Each cell gives the worse of the two wakes; the held figures are against the act
      - +45.4 mV
 
 With the holds opened the slow wake is always the first, after power-up; after an active period
-and 400 ns of sleep the opened nodes have not yet drifted, and the second wake settles in 60 to
+and 500 ns of sleep the opened nodes have not yet drifted, and the second wake settles in 60 to
 70 ns. Opened, the held nodes miss the held-node rows at every corner, and the tone misses the
 design's 100 ns at ss_cold and ss_hot. At tt the inverter pulls g and x back within a few
 nanoseconds of release and the g2 error costs little, so the keeper shortens the wake-up there by

@@ -1,8 +1,9 @@
-# Generates doc/lna_core.png (a generated file) from build/layout/lna_core.gds with KLayout: make png
-# Only the layers that show the floor plan are drawn: well, diffusion, poly, resistor bodies, metal1 to metal3, via1.
+# Generates the layout pictures in doc/ (generated files) from build/layout/CELL.gds with KLayout: make png
+# Only the layers that show the floor plan are drawn: well, diffusion, poly, resistor bodies, metal1 to metal3, via1
+# and the MIM plates.
 import pya
 
-shown = {(31, 0), (1, 0), (5, 0), (128, 0), (8, 0), (19, 0), (10, 0), (30, 0)}
+shown = {(31, 0), (1, 0), (5, 0), (128, 0), (8, 0), (19, 0), (10, 0), (30, 0), (36, 0)}
 
 view = pya.LayoutView()
 view.load_layout(gds, 0)

@@ -1,36 +1,21 @@
 # schwake datasheet
 
 schwake is a duty-cycled low-noise amplifier for 3.1 to 4.8 GHz, a hard macro on IHP SG13G2 built
-from sg13_lv devices. It is meant as the first stage of an always-listening ultra-wideband
-receiver. Awake it gives at least 11.8 dB of gain across the band at every corner and takes
-12.5 mW at tt. Asleep it draws 1.4 to 5.9 uA, and a tone is back within 1 dB at most 85 ns after
-the enable edge.
+from sg13_lv devices, for the first stage of an always-listening ultra-wideband receiver. Awake it
+gives at least S21MIN dB of gain across the band at every corner and takes PACTIVE mW at tt. Asleep it
+draws ISLEEPMIN to ISLEEPMAX uA, and a tone is back within 1 dB at most TSETTLE ns after the enable edge,
+whatever the sleep before it. The README has its block diagram, and the design document explains how
+it works.
 
-The input stage is a current-reuse CMOS inverter with resistive shunt feedback, whose coil Lg sits
-at the NMOS gate only. A cascode with shunt feedback into an LC tank drives the 50 ohm output.
-While asleep, a keeper of about a microamp holds the input and interstage coupling nodes at
-replicas of their active levels, so the coupling capacitors keep their charge and a wake-up starts
-at the operating point. The sequencer wake_seq requests the bias, releases both stages together and
-then raises ready.
+The drawn blocks are lna_core (the inverter, the keeper and the header), lna_cas (the cascode) and
+lna_bias (the bias). The macro adds the coils Lin (1.0 nH), Lg (2.2 nH) and Lload (2.8 nH), the
+coupling capacitors and the decaps around them.
 
-```
-                       +---------------------- lna_core ----------------------+
- rfin -|Cin|- Lin --- g -+- M2 gate          lna_inv: M1, M2, Rf1, Rs1 to x   |
-                        +- Lg -|Cgn|- gn -- M1 gate                      x ----+-|Cc2|- g2 --+
-                        |  lna_keep: x replica -- 20 kohm --> g, x             |            |
-                        |            Vb replica -- 20 kohm --> g2 -------------+            |
-                        |  lna_hdr: header H1 (vdd to vdd1), vdd1 drain, vcas  |   lna_cas: M3 (g2),
-                        +-------------------------------------------------------+   M4 (vcas), Rf2/Cf2
- iref -> lna_bias: mirror x10 -> MB0 -> Vb -- MR1, Rb1 --> gn, Vb -- MR2, Rb2 --> g2     o -- Lload -- vdd
-                   clamps: Vb in sleep, gn until en_s1; MBY bypass, release delay       o -|Cout|- rfout
- wake_seq (40 MHz): en -> en_b at once; synchroniser -> en_s1, en_s2, ready
-```
-
-Lin (1.0 nH), Lg (2.2 nH) and Lload (2.8 nH) are coils outside the drawn core, as are the coupling
-capacitors and the decaps. lna_core (the inverter, the keeper and the header) is drawn and measures
-73.0 by 45.1 um. lna_cas and lna_bias are not drawn yet.
-
-![lna_core](lna_core.png)
+| Block | Size | Picture |
+|---|---|---|
+| lna_core | CORESIZE | ![lna_core](lna_core.png) |
+| lna_cas | CASSIZE | ![lna_cas](lna_cas.png) |
+| lna_bias | BIASSIZE | ![lna_bias](lna_bias.png) |
 
 ## Ports
 
@@ -47,7 +32,7 @@ capacitors and the decaps. lna_core (the inverter, the keeper and the header) is
 | clk | input | wake_seq's 40 MHz clock |
 | rst_n | input | wake_seq's reset, asynchronous, active low |
 | en | input | wake_seq's enable, asynchronous |
-| ready | output | wake_seq, high once the amplifier has settled |
+| ready | output | wake_seq, high while en is high and the amplifier has settled |
 | vddd | supply | wake_seq's supply, equal to vdd |
 
 wake_seq's outputs en_b, en_s1 and en_s2 are wired to the amplifier's inputs of the same names, and
@@ -82,11 +67,22 @@ wire of 1 nH with 0.3 ohm, and puts 500 pF with 1 ohm in series at the macro, be
 chip's decap the bond wire resonates with the 15 pF near 1.4 GHz, where the amplifier is then only
 conditionally stable, so an integration with another supply network must show its own stability.
 
-The bias reference must deliver 50 uA into iref while en_b is high. The testbenches model it as a
-source that follows en_b with a 2 ns edge (an RC of 2 ns, the current ramping between 0.3 and 0.7
-of vdd on en_b). The reference must be settled by the time the stages are released, which is one
-clock edge after en_b at the earliest (about 25 ns). In sleep lna_bias clamps iref low and asks
-nothing of the reference.
+The chip's reference must meet the following, and en_b is its request:
+
+| Reference parameter | Requirement |
+|---|---|
+| Current while en_b is high | 50 uA into iref |
+| iref pin voltage it must drive | VIREF (ff_cold to ss_hot) |
+| Compliance below vdd | at least 0.5 V at vdd = 1.08 V |
+| Start-up, en_b high to within 5% of 50 uA | at most 30 ns |
+| Current while en_b is low | none needed; lna_bias clamps iref low and its leakage counts in the power-down current |
+
+The stages are released at the second clock edge after en, so the bias gets as little as 26 ns
+when en arrives just before an edge. A review run woke the amplifier at that phase with a reference
+that takes REFSTART ns to come within 5% of its current (`signoff sim review/schwake_review.toml
+wake_reference`): REFRUN. The testbenches use a reference of kit devices, a PMOS mirror from a 50 uA
+bench current switched by en_b, which comes within 5% in about 6 ns and holds its current within 3%
+up to 0.6 V at the slow corners.
 
 clk is the 40 MHz clock (the testbenches drive it through 50 ohm with 200 ps edges). rst_n and en
 are asynchronous: wake_seq synchronises en itself, and en_b follows en at once without the clock.
@@ -94,51 +90,36 @@ Only wake_seq's synchroniser and clock gate see the clock in sleep.
 
 ## Wake-up and sleep entry
 
-When en rises, en_b requests the bias at once, and the reference and the mirror charge Vb while the
-stages are still off. At the second clock edge after en, en_s1 and en_s2 rise together: H1 closes,
-the gn clamp lets go and the cascode's gate rises. ready rises at the fourth edge. Sleep entry runs
-the other way, and en_b is the last to fall.
+When en rises, en_b requests the bias at once. At the second clock edge after en, en_s1 and en_s2
+release both stages together, and ready rises at the fourth edge. ready is high only while en is
+high: it drops the moment en falls, and it never rises after en has fallen, however short the en
+pulse. The stages then turn off one edge apart, and en_b is the last to fall.
 
 | Output | Function | Clock edge after en | At the worst phase | Sleep entry, after en falls |
 |---|---|---|---|---|
 | en_b | bias request | none (follows en) | 0 ns | 98 ns |
 | en_s1 | input stage | 2 | 48 ns | 73 ns |
 | en_s2 | cascode | 2 | 48 ns | 48 ns |
-| ready | amplifier settled | 4 | 98 ns | 48 ns |
+| ready | amplifier settled | 4 | 98 ns | 0 ns |
 
 The worst phase has en 2 ns after a clock edge, so the next edge comes 23 ns later. At any other
 phase each output comes up to one clock period sooner. If en toggles during a wake-up the count
 restarts, and ready never rises sooner than four edges after the last rising en that the
 synchroniser has seen.
 
-The wake testbench runs the amplifier with wake_seq in cosimulation at the worst phase. It wakes
-twice, first after power-up and a long sleep, then after 250 ns awake and 500 ns asleep, with a
--40 dBm tone at 4 GHz at the input. At tt the tone is within 1 dB of its settled amplitude 65 ns
-after the enable edge (62.5 ns in the second wake), 17 ns after the release at 48 ns, and ready
-rises at 98.3 ns (the sign-off run under "Figures at each corner"). The figure shows the output tone's
-amplitude, fitted in windows of 2.5 ns as the settling script does, with the controls of the first
-wake. The testbench writes only rfout, en and ready as
-waveforms. en_b follows en, and en_s2 rises with en_s1, whose rising edge the testbench measures.
+Two testbenches run the amplifier with wake_seq in cosimulation at the worst phase, with a -40 dBm
+tone at 4 GHz at the input. Between them they wake it from every state that duty cycling leaves:
+after power-up, and after 250 ns awake followed by a sleep of one clock cycle, of 500 ns and of
+16 us (longer than the keeper takes to settle). WAKETEXT The figure shows the output tone's
+amplitude at tt, fitted in windows of 2.5 ns as the settling script does, with the controls of the
+first wake.
 
 ![Wake-up at tt](wake.png)
 
-The keeper is what keeps the wake-up short. With its three hold resistors taken out of a scratch
-copy of the extracted core, the held g and x sit 80 to 400 mV below their active levels and the tone
-settles later at four of the five corners (`signoff sim signoff/schwake.toml wake` at each corner,
-against the same testbench in the sign-off run of 23 December 2026):
-
-| Tone within 1 dB after en | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| Keeper as designed | 65 ns | 67.5 ns | 85 ns | 70 ns | 60 ns |
-| Holds opened | 67.5 ns | 120 ns | 110 ns | 82.5 ns | 90 ns |
-
-At tt the inverter pulls g and x back within a few nanoseconds of release, so the keeper gains only
-2.5 ns there. The slow wake with the holds opened is always the first, after power-up.
-
 ## Power
 
-The active supply power at tt is 12.46 mW, with 30 mismatch samples at most 13.72 mW. It counts vdd
-and the 50 uA reference.
+The active supply power at tt is PACTIVE mW, with 30 mismatch samples at most PMISMATCH mW. It counts vdd
+and the current into iref at the supply voltage.
 
 The power-down current is the current into vdd, iref and vddd together, with en low and the clock
 running. The sleep testbench simulates the sequencer as its synthesised netlist on the kit's cells
@@ -154,8 +135,8 @@ and ff_hot (design review, "Long sleep").
 | ff_hot | 4.192 uA | 0 | 1.676 uA | 5.868 uA |
 
 These figures come from the sleep testbench's own printout (i_vdd_ua, i_iref_ua, i_vddd_ua) in the
-sign-off run under "Figures at each corner". The reference in the testbench is ideal when off, so the iref
-column shows that the macro asks nothing of it, not the reference's own leakage.
+sign-off run under "Figures at each corner". The iref column is the leakage of the testbench's
+reference into the clamped pin.
 
 ## RF performance
 
@@ -175,11 +156,10 @@ corner" left (`make plots RUN=build/signoff/schwake`).
 
 ## Figures at each corner
 
-Every row below holds at each of its corners, except the stretch row iip3_model at ss_cold, which
-gates nothing. The transistor rows simulate lna_core from its
-layout (Magic's extraction, capacitance only, with each multi-finger device written as one instance
-with m) and lna_cas and lna_bias from their xschem schematics with estimated wire loads, so signoff
-prints each of them as "met on the schematic". The sequencer rows come from its RTL and its
+Every row below holds at each of its corners, except where a stretch row says otherwise; stretch
+rows gate nothing. The transistor rows simulate lna_core, lna_cas and lna_bias from their layouts
+(Magic's extraction, capacitance only, with each multi-finger device written as one instance with
+m). SCHEMLABEL The sequencer rows come from its RTL and its
 netlist on the kit's cells in Icarus, and the flow rows from the stock OpenROAD flow. The model's
 rows come from the Python model, whose blocks are simulated on the same netlists. A blank cell is a corner at
 which the row is not judged, and a row with samples gives its worst of 30 mismatch samples.
@@ -281,14 +261,14 @@ its worst slacks, the derate it applied and the router's violations.
   devices are silent in a transient, so the noise figure is an estimate from .noise at the awake
   operating point.
 - The model's wake-up follows gn and g2 alone. It leaves out the recovery of x and g and the rise of
-  vcas, so it comes out 0.5 to 14 ns earlier than the wake testbench.
+  vcas, so it comes out earlier than the wake testbench.
 - The coils are lumped models, a series L and R for Q = 10 at 4 GHz.
-- The extraction of lna_core is capacitance only, with no wiring resistance.
-- lna_cas and lna_bias are not drawn. They are simulated from their schematics with estimated wire
-  loads.
-- wake_seq is simulated as RTL in the wake testbench and as its synthesised netlist, without
+- The extraction of the drawn blocks is capacitance only, with no wiring resistance. The coupling
+  capacitors and decaps are kit devices outside every drawn block, with no wiring between them.
+- wake_seq is simulated as RTL in the wake testbenches and as its synthesised netlist, without
   layout, in the sleep testbench.
-- Mismatch is run on S21 (at tt, ss_cold and ss_hot) and on the active power (at tt), 30 samples
-  each, and not on the wake-up or the power-down current.
+- Mismatch is run on S21 (at tt, ss_cold and ss_hot), on the active power (at tt) and on the
+  keeper's start-up and g2 hold (at ss_cold and ff_hot), 30 samples each, and not on the wake-up or
+  the power-down current.
 - The crossings of the corners (slow devices with fast passives, fast with slow, fast and hot at
   1.08 V) were run once outside the sign-off and are in the design review.

@@ -38,12 +38,14 @@ en_s2 first, then en_s1, then en_b.
 
 The keeper is what sets the wake-up time. x returns to its active level within nanoseconds of the
 release, but g2 follows it through Cc2 and then relaxes only through Rb2, so a g2 that is tens of
-millivolts off Vb at release costs the tone about 1 dB per 30 mV for several g2 time constants. The
-keeper's x replica is a PMOS diode stack from vdd, sunk by a long NMOS stack, so it follows vdd as
-the active x does. It holds g and x 40 to 120 mV above the active x on purpose, which keeps the held
-g above 0.3 vdd at ss_cold. The Vb replica is an NMOS diode stack fed by a long PMOS stack. The
-replica is drawn beside M2, in M2's orientation and with dummies, since its tracking of M2's Vsg
-sets both the start-up level and the held x.
+millivolts off Vb at release costs the tone about 1 dB per 30 mV for several g2 time constants. The keeper's x replica is a stack of nine minimum PMOS diodes from vdd, so it follows
+vdd and M2's threshold as the active x does. Below it an NMOS diode (MND, 0.3 by 0.6 um) sits over a
+sink of three long NMOS with their gates at vdd. The diode keeps the replica's output at least one
+NMOS threshold above the sink, and that threshold is highest at ss_cold, where the held g is
+nearest its lower limit of 0.3 vdd. Without it the sink, which passes less current when hot, let
+the hold rise 60 mV from ss_cold to ss_hot. The Vb replica is an NMOS diode stack fed by a long
+PMOS stack. The x replica is drawn in M2's row, in M2's orientation, with a shorted dummy at each
+end, since its tracking of M2's Vsg sets both the start-up level and the held x.
 
 With the hold resistors opened, the held nodes drift 80 to 400 mV off their active levels and the
 tone settles up to 52 ns later. The design review ("Keeper opened") gives the figures at every
@@ -63,14 +65,7 @@ has gone (en high across three edges and low just before the fourth, for example
 therefore the settled flag gated by en and by the synchroniser's latest sample of en. It rises only
 at an edge that found en high, and drops the moment en falls.
 
-| Output | Function | Clock edge after en | At the worst phase | Sleep entry, after en falls |
-|---|---|---|---|---|
-| en_b | bias request | none (follows en) | 0 ns | 98 ns |
-| en_s1 | input stage | 2 | 48 ns | 73 ns |
-| en_s2 | cascode | 2 | 48 ns | 48 ns |
-| ready | amplifier settled | 4 | 98 ns | 0 ns (with en) |
-
-The worst phase has en 2 ns after a clock edge, so the next edge comes 23 ns later.
+The datasheet gives each output's timing after en rises and after it falls.
 
 `make seq` synthesises rtl/wake_seq.sv with Yosys to the kit's cells (build/syn/wake_seq.spice, for
 the sleep bench) and compiles it for ngspice's d_cosim (build/seq/wake_seq.vvp, for the wake
@@ -181,6 +176,23 @@ above M2, sharing its n-tap, with seven Metal2 bars as the vdd1 strap and its dr
 gate bar.
 
 ![lna_core](lna_core.png)
+
+lna_cas draws M3 and M4 as one row of 200 gates in the order g2, vcas, vcas, g2, so the strips run
+vss, m3, o, m3, vss and each m3 strip is both M3's drain and M4's source. o runs on Metal3 and
+touches Metal2 only on its own strips, because an o strap on Metal2 over the g2 gates put 8 fF
+between g2 and o, where the stage's gain multiplies it. Rf2 and Rd sit above the row's middle tap,
+with Cf2 and Cd on either side. Each MIM top plate is reached through TopVia2 and a short TopMetal2
+hop, because Magic flags any TopMetal1 wire leaving a top plate.
+
+![lna_cas](lna_cas.png)
+
+lna_bias draws MP1:MP2 as one L = 0.5 um row of 44 fingers with end dummies, MP1's two drains
+placed symmetrically among MP2's twenty, and MB1:MB2 as an ABBA common-centroid row at L = 1 um.
+MB0 is ten unit fingers of 1 by 0.13 um with dummies, as in M1 and M3, so Vb tracks both stages.
+The clamps, the passes MR1 and MR2 and the bypass MBY share a Vb rail, and the release logic sits in
+one row beside Rd and Cd.
+
+![lna_bias](lna_bias.png)
 
 Magic writes each finger of a multi-finger device as a device of its own (787 MOS in lna_core), and
 the wake bench on such a netlist had not finished after 20 minutes. layout/merge_fingers.py

@@ -264,3 +264,30 @@ from the strips), and the ties are 0.19 um wide.
 Listing their schematics in the [library] of signoff/lna_core.toml did not put them in the bench's
 netlist ("unknown subckt" for lna_bias). benches/core.sp includes the two leaf netlists from
 build/xschem itself, and lna_core stays the one cell that signoff/lna_core.toml lists and judges.
+
+## ready rose after en had fallen
+
+With en high from 24.992 to 25.052 us and clock edges at 25.000, 25.025 and 25.050 us, the
+synchroniser sampled en high at three edges and ready rose at 25.075 us, 23 ns after en had fallen,
+and stayed high for a period. The counter flops see en through the synchroniser, so they learn of a
+falling en one edge late, and the edge that completes the count can be the one that first sees en
+low. The testbench's model counted the same way, so the bench agreed with the RTL. ready is now the
+counter's settled flag gated by en and by the synchroniser's latest sample of en, so it rises only
+at an edge that found en high and drops the moment en falls. The bench's model follows, and the
+bench gained a check that ready never rises while en is low and en pulses of 20 to 120 ns at every
+nanosecond of clock phase. The old RTL fails both the new check and the model on those pulses.
+
+## A planted fault's line reached the RTL
+
+While the logic fault's patch was remade for the new ready gate, `git apply -3` applied it to the
+index as well as to a scratch copy, and the next commit carried the faulty clock-gate enable
+(gate_enable = sync_first) into rtl/wake_seq.sv. The wake bench caught it at once: in cosimulation
+the sequencer never left the awake state after the first wake, so the second wake found ready high
+23 ns after en. Planted faults are now tried only with `git apply --check` in the work tree and
+applied in scratch copies outside it.
+
+## The review decks stopped running once the core was drawn
+
+review/keep_op.sp instantiated lna_keep by name, and review/inv_op.sp probed M1 and M2 by their
+schematic names. With lna_core simulated from its extraction, neither subcircuit nor names exist
+any more. keep_op now includes the keeper's schematic itself, and inv_op runs with --schematic.
