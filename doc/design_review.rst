@@ -212,6 +212,72 @@ unless a row names another run.
        power-up, -20 to +20 mV), which judges the fault in 8 s a corner; held_g2 still misses too
      - keep at each corner: -0.010 to +0.005 mV (``signoff sim signoff/schwake.toml keep --corner
        C``)
+   * - R26
+     - ready rose after en had fallen: en high from 24.992 to 25.052 us across edges at 25.000,
+       25.025 and 25.050 us gave ready from 25.075 to 25.100 us, and the bench's model did the same
+     - medium
+     - ready is the counter's settled flag gated by en and by the synchroniser's latest sample of
+       en, so it rises only at an edge that found en high and drops with en; the model follows
+     - seq_bench on the RTL and the synthesised netlist: 0 failures in 1203232 checks, with a check
+       that ready never rises while en is low and en pulses of 20 to 120 ns at every nanosecond of
+       phase. The old RTL fails that check and the model on those pulses
+   * - R27
+     - the drawn core's own bench was idealised (ideal 10 pF drive, an ideal 5.5 kohm bias, 150 fF
+       at x)
+     - medium
+     - benches/core.sp drives the core from 50 ohm through lna_match, Lg and Cgn, biases it from
+       lna_bias and the bench reference, and loads x with stage 2 into 50 ohm; cas.sp and bias.sp
+       follow the same rule
+     - core_gain CORE27; cas_gain CAS27; gn_release BIAS27 (``signoff run`` of each block's
+       configuration)
+   * - R28
+     - keeper_start had 0.013 vdd of margin at ss_cold and was never run under mismatch; the
+       replica was drawn 18 um from M2
+     - medium
+     - an NMOS diode (MND) between the x replica and a shorter sink, so the hold no longer rises
+       60 mV from cold to hot; the replica redrawn in M2's row and orientation with dummies; rows
+       keeper_start_mismatch and held_g2_sleep_mismatch, 30 samples at ss_cold and ff_hot
+     - keeper_start KEEP28; worst of 30 samples SAMPLE28, at least 0.066 vdd inside either limit
+   * - R29
+     - the bench reference was a behavioural source with unlimited compliance and an ideal turn-on
+     - medium
+     - a PMOS mirror of kit devices from a 50 uA bench current, switched by a kit PMOS on en_b; the
+       datasheet asks the chip's reference for 50 uA within 5% by 30 ns after en_b, into 0.47 to
+       0.58 V
+     - REF29
+   * - R30
+     - the wake bench woke only after power-up and after 500 ns of sleep
+     - medium
+     - the rewake bench wakes after 250 ns awake and a one-cycle sleep, and after a 16 us sleep,
+       with its own copies of the wake-up and held-node rows; the two benches run side by side
+     - t_settle WAKE30 at ss_hot, the worst corner, in both benches; the one-cycle sleep settles in
+       50 to 52.5 ns and the 16 us sleep as the first wake after power-up
+   * - R31
+     - Icarus 12 ahead of 13 on PATH built an image that ngspice's d_cosim refused, and the
+       gate-level bench gave 758441 failures
+     - medium
+     - the build compares iverilog's version with the vvp runtime beside ngspice's code models and
+       stops with a message naming both; the README names the versions
+     - ``make build/seq/wake_seq.vvp`` with /usr/bin's Icarus 12 first on PATH stops: "iverilog
+       ... is Icarus 12.0, but ngspice loads the vvp runtime ... of Icarus 13.0"
+   * - R32
+     - 48 ns of the wake-up is the wait for the second clock edge
+     - low
+     - none in the schedule; the settling after the release is what the design can shorten
+     - settling after the release at 48 ns: SETTLE32
+   * - R33
+     - ``make typical`` hid the rows of passing benches on a failure, left out model, seq_bench and
+       seq_reset, and did not say how long it takes
+     - low
+     - every bench of every configuration at tt side by side, each one's rows as it ends, failing
+       logs after them, one verdict line; the time in the README
+     - TYPICAL33
+   * - R34
+     - documents referred to the plan, repeated facts, and named runs from typed words
+     - low
+     - README, datasheet and design document each hold their own facts; superseded rows marked;
+       tables and the README's results are generated from the record that .ci/run writes
+     - reading the documents; ``make tables RUN=build/signoff/schwake`` after .ci/run
 
 Keeper opened
 -------------

@@ -56,7 +56,8 @@ SOURCES = {
     "model": "Python model",
     "flow": "stock OpenROAD flow",
 }
-EXTRACTED = "transistors, extracted"
+EXTRACTED = "transistors, blocks extracted"
+KIT_CELLS = "transistors, blocks extracted, the kit's logic cells from their SPICE netlists"
 PART_SCHEMATIC = "transistors, some blocks from schematics"
 
 
@@ -90,8 +91,8 @@ def read_rows():
     limits = tomllib.loads((ROOT / "signoff" / "schwake.limits.toml").read_text())
     config = tomllib.loads((ROOT / "signoff" / "schwake.toml").read_text())
     corners = [corner["name"] for corner in limits["corner"]]
-    cells = config["library"]["cells"]
-    return corners, cells, limits["spec"], config.get("spec", [])
+    cells = config["library"]["cells"] + [cell["name"] for cell in config.get("cell", [])]
+    return corners, sorted(set(cells)), limits["spec"], config.get("spec", [])
 
 
 def read_pending():
@@ -129,6 +130,10 @@ def read_values(path, run, corners):
     return values, netlists
 
 
+def listed(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
 def netlist_note(folder, cells):
     """Which library cells a run simulated from layout and which from schematic."""
     if not folder.is_dir():
@@ -138,10 +143,10 @@ def netlist_note(folder, cells):
     parts = []
     if layout:
         owner = "its" if len(layout) == 1 else "their"
-        parts.append(f"{' and '.join(layout)} from {owner} extraction")
+        parts.append(f"{listed(layout)} from {owner} extraction")
     if schematic:
         owner, plural = ("its", "") if len(schematic) == 1 else ("their", "s")
-        parts.append(f"{' and '.join(schematic)} from {owner} schematic{plural}")
+        parts.append(f"{listed(schematic)} from {owner} schematic{plural}")
     return ", ".join(parts) if parts else None
 
 
@@ -273,7 +278,7 @@ def cell(row, entries, several_runs, pending):
     return text
 
 
-def table(rows, corners, values, several_runs, pending):
+def table(rows, corners, values, several_runs, pending, blocks_extracted):
     lines = ["| Row | Limit | " + " | ".join(corners) + " | From |",
              "|---|---|" + "---|" * len(corners) + "---|"]
     for row in rows:
@@ -283,7 +288,10 @@ def table(rows, corners, values, several_runs, pending):
                  if corner in wanted else "" for corner in corners]
         bench = row["figure"].split(".")[0]
         kinds = {entry[3] for corner in corners for entry in values.get((row["name"], corner), [])}
-        source = SOURCES.get(bench, EXTRACTED if kinds == {"layout"} else PART_SCHEMATIC)
+        if kinds <= {"layout", "configured"}:
+            source = SOURCES.get(bench, EXTRACTED)
+        else:
+            source = SOURCES.get(bench, KIT_CELLS if blocks_extracted else PART_SCHEMATIC)
         lines.append(f"| {row['about']} (`{row['name']}`) | {limit_text(row)} | "
                      + " | ".join(cells) + f" | {source} |")
     return lines
@@ -292,8 +300,10 @@ def table(rows, corners, values, several_runs, pending):
 def generate(runs, corners, cells, locked, own):
     values = {}
     described = []
+    extracted = True
     for index, (folder, description) in enumerate(runs, 1):
         path, netlists = run_files(folder)
+        extracted &= all((netlists / f"{cell}.spice").is_file() for cell in cells)
         found, kinds = read_values(path, index, corners)
         for key, entries in found.items():
             if key in values:
@@ -321,9 +331,9 @@ def generate(runs, corners, cells, locked, own):
         lines.append(f"The figures come from {described[0]}.")
     lines += ["", "Rows of the schwake specification and of the sign-off:", ""]
     pending = read_pending()
-    lines += table(locked, corners, values, several, pending)
+    lines += table(locked, corners, values, several, pending, extracted)
     lines += ["", "The project's own rows:", ""]
-    lines += table(own, corners, values, several, pending)
+    lines += table(own, corners, values, several, pending, extracted)
     lines.append(END)
     return "\n".join(lines), values, described[0]
 
