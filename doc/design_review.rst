@@ -228,7 +228,7 @@ unless a row names another run.
      - benches/core.sp drives the core from 50 ohm through lna_match, Lg and Cgn, biases it from
        lna_bias and the bench reference, and loads x with stage 2 into 50 ohm; cas.sp and bias.sp
        follow the same rule
-     - core_gain CORE27; cas_gain CAS27; gn_release BIAS27 (``signoff run`` of each block's
+     - core_gain 13.71 dB at ss_hot, its least (11.83 dB on the old bench); cas_gain -2.80 dB at ss_hot (at least -2.9); gn_release 15.3 to 19.5 ns (at most 30) (``signoff run`` of each block's
        configuration)
    * - R28
      - keeper_start had 0.013 vdd of margin at ss_cold and was never run under mismatch; the
@@ -237,20 +237,22 @@ unless a row names another run.
      - an NMOS diode (MND) between the x replica and a shorter sink, so the hold no longer rises
        60 mV from cold to hot; the replica redrawn in M2's row and orientation with dummies; rows
        keeper_start_mismatch and held_g2_sleep_mismatch, 30 samples at ss_cold and ff_hot
-     - keeper_start KEEP28; worst of 30 samples SAMPLE28, at least 0.066 vdd inside either limit
+     - keeper_start 0.381 at ss_cold (0.313 before), 0.498 at ff_hot; worst of 30 samples 0.372 at ss_cold and 0.516 at ff_hot, at least 0.066 vdd inside either limit
    * - R29
      - the bench reference was a behavioural source with unlimited compliance and an ideal turn-on
      - medium
      - a PMOS mirror of kit devices from a 50 uA bench current, switched by a kit PMOS on en_b; the
        datasheet asks the chip's reference for 50 uA within 5% by 30 ns after en_b, into 0.47 to
        0.58 V
-     - REF29
+     - ``signoff sim review/schwake_review.toml wake_reference`` at the five corners, en 1 ns before
+       an edge and the reference 24 to 32.5 ns to within 5%: tone settled in 37.5 to 60 ns, ready
+       at 76.3 ns, 16.4 ns after the tone at worst (ss_hot)
    * - R30
      - the wake bench woke only after power-up and after 500 ns of sleep
      - medium
      - the rewake bench wakes after 250 ns awake and a one-cycle sleep, and after a 16 us sleep,
        with its own copies of the wake-up and held-node rows; the two benches run side by side
-     - t_settle WAKE30 at ss_hot, the worst corner, in both benches; the one-cycle sleep settles in
+     - t_settle 82.5 ns at ss_hot, the worst corner, in both benches; the one-cycle sleep settles in
        50 to 52.5 ns and the 16 us sleep as the first wake after power-up
    * - R31
      - Icarus 12 ahead of 13 on PATH built an image that ngspice's d_cosim refused, and the
@@ -264,14 +266,14 @@ unless a row names another run.
      - 48 ns of the wake-up is the wait for the second clock edge
      - low
      - none in the schedule; the settling after the release is what the design can shorten
-     - settling after the release at 48 ns: SETTLE32
+     - settling after the release at 48 ns: 12 ns at tt to 34.5 ns at ss_hot after power-up, 2 to 4.5 ns after a one-cycle sleep
    * - R33
      - ``make typical`` hid the rows of passing benches on a failure, left out model, seq_bench and
        seq_reset, and did not say how long it takes
      - low
      - every bench of every configuration at tt side by side, each one's rows as it ends, failing
        logs after them, one verdict line; the time in the README
-     - TYPICAL33
+     - ``make typical`` in this tree: every row met at tt in all 15 benches, 6 min 22 s after the build
    * - R34
      - documents referred to the plan, repeated facts, and named runs from typed words
      - low
@@ -283,70 +285,98 @@ Keeper opened
 -------------
 
 The keeper's three hold resistors (Rh1 to Rh3) were taken out of a scratch copy of the extracted
-core and of the leaf netlists, and the wake bench run once at each corner with
-``signoff sim signoff/schwake.toml wake --corner C``, beside the same bench in the sign-off run.
-Each cell gives the worse of the two wakes; the held figures are against the active level.
+core and of the keeper's leaf netlists, and the wake and rewake benches run once at each corner with
+``signoff sim signoff/schwake.toml wake rewake --samples 0``. The keeper as designed is the sign-off
+run of .ci/run named in the datasheet. Tone within 1 dB after the enable edge, at the worst phase:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Wake after
+     - Holds
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
      - ff_hot
-   * - Tone within 1 dB, keeper as designed
-     - 65 ns
+   * - power-up
+     - as designed
+     - 60 ns
+     - 75 ns
+     - 82.5 ns
+     - 80 ns
+     - 70 ns
+   * - power-up
+     - opened
      - 67.5 ns
+     - 122.5 ns
+     - 110 ns
      - 85 ns
+     - 90 ns
+   * - 250 ns awake, 500 ns asleep
+     - as designed
+     - 62.5 ns
+     - 65 ns
+     - 72.5 ns
+     - 67.5 ns
+     - 57.5 ns
+   * - 250 ns awake, 500 ns asleep
+     - opened
+     - 65 ns
+     - 72.5 ns
      - 70 ns
      - 60 ns
-   * - Tone within 1 dB, holds opened
-     - 67.5 ns
-     - 120 ns
-     - 110 ns
+     - 60 ns
+   * - 250 ns awake, one cycle asleep
+     - as designed
+     - 50 ns
+     - 52.5 ns
+     - 52.5 ns
+     - 50 ns
+     - 50 ns
+   * - 250 ns awake, one cycle asleep
+     - opened
+     - 50 ns
+     - 52.5 ns
+     - 52.5 ns
+     - 50 ns
+     - 50 ns
+   * - 250 ns awake, 16 us asleep
+     - as designed
+     - 60 ns
+     - 75 ns
      - 82.5 ns
-     - 90 ns
-   * - x held, as designed
-     - +77.2 mV
-     - +41.7 mV
-     - +97.6 mV
-     - +61.9 mV
-     - +84.5 mV
-   * - x held, holds opened
-     - -246.0 mV
-     - -116.0 mV
-     - -80.4 mV
-     - -399.2 mV
-     - -321.3 mV
-   * - g2 held, as designed
-     - +49.2 mV
-     - +35.9 mV
-     - +31.2 mV
-     - +97.7 mV
-     - +63.3 mV
-   * - g2 held, holds opened
-     - -179.3 mV
-     - -308.2 mV
-     - -229.1 mV
-     - -125.8 mV
-     - +45.4 mV
+     - 80 ns
+     - 70 ns
+   * - 250 ns awake, 16 us asleep
+     - opened
+     - 65 ns
+     - 72.5 ns
+     - 70 ns
+     - 62.5 ns
+     - 57.5 ns
 
-With the holds opened the slow wake is always the first, after power-up; after an active period
-and 500 ns of sleep the opened nodes have not yet drifted, and the second wake settles in 60 to
-70 ns. Opened, the held nodes miss the held-node rows at every corner, and the tone misses the
-design's 100 ns at ss_cold and ss_hot. At tt the inverter pulls g and x back within a few
-nanoseconds of release and the g2 error costs little, so the keeper shortens the wake-up there by
-only 2.5 ns. The planted fault (Rh3 to the x replica in the schematic and the layout) was caught
-in the sign-off run by held_g2: -360.7 mV at ss_cold, three corners outside the row.
+With the keeper, the wake after 16 us of sleep equals the wake after power-up at every corner, with
+the same held levels (x 10 to 113 mV and g2 5 to 97 mV above their active levels), so the keeper
+sets the wake-up once it has settled, whatever came before the sleep. With the holds opened the
+result depends on the history. After power-up the floating nodes sit far off (x 84 to 399 mV and g2
+14 to 310 mV below their active levels) and the tone misses the design's 100 ns at ss_cold and
+ss_hot. After an active period they keep most of their active charge for 16 us (x within 44 mV of
+its active level but for ff_hot, where it falls 282 mV), and the tone then settles up to 17.5 ns
+sooner than with the keeper, whose held levels sit above the active ones on purpose: x so that the
+held g stays above 0.3 vdd at ss_cold, g2 where an error costs the tone least. A keeper that held
+exactly the active levels at every corner would lose nothing after an active period, but the active
+x at ss_cold (0.28 vdd) is below the start-up row's 0.3 vdd. After a one-cycle sleep stage 1 never
+turns off, and both give the same figure. The planted fault (Rh3 to the x replica in the schematic
+and the layout) is caught by held_g2_sleep in the sign-off run.
 
 Long sleep
 ----------
 
 The sleep bench holds en low from power-up and measures over its last 0.5 us, at 7.5 us. A scratch
 copy of it ran to 50 us (clock and reset moved to 49 us, the same averaging window at the end),
-with the extracted core, once at each of two corners with ``signoff sim signoff/schwake.toml sleep``:
+with every block extracted and the third round's keeper, once at each of two corners with
+``signoff sim`` of that copy:
 
 .. list-table::
    :header-rows: 1
@@ -355,11 +385,11 @@ with the extracted core, once at each of two corners with ``signoff sim signoff/
      - Sleep bench, 7.5 us
      - 50 us of sleep
    * - ff_hot
-     - 5.868 uA
-     - 5.852 uA
+     - 6.239 uA
+     - 6.233 uA
    * - tt
-     - 1.976 uA
-     - 1.957 uA
+     - 2.055 uA
+     - 2.050 uA
 
 The current has settled by 7.5 us to within 1%, so the sleep bench's figure stands for a long sleep.
 

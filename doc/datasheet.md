@@ -2,8 +2,8 @@
 
 schwake is a duty-cycled low-noise amplifier for 3.1 to 4.8 GHz, a hard macro on IHP SG13G2 built
 from sg13_lv devices, for the first stage of an always-listening ultra-wideband receiver. Awake it
-gives at least S21MIN dB of gain across the band at every corner and takes PACTIVE mW at tt. Asleep it
-draws ISLEEPMIN to ISLEEPMAX uA, and a tone is back within 1 dB at most TSETTLE ns after the enable edge,
+gives at least 11.2 dB of gain across the band at every corner and takes 12.4 mW at tt. Asleep it
+draws 1.4 to 6.2 uA, and a tone is back within 1 dB at most 82.5 ns after the enable edge,
 whatever the sleep before it. The README has its block diagram, and the design document explains how
 it works.
 
@@ -13,9 +13,9 @@ coupling capacitors and the decaps around them.
 
 | Block | Size | Picture |
 |---|---|---|
-| lna_core | CORESIZE | ![lna_core](lna_core.png) |
-| lna_cas | CASSIZE | ![lna_cas](lna_cas.png) |
-| lna_bias | BIASSIZE | ![lna_bias](lna_bias.png) |
+| lna_core | 3291 um2 | ![lna_core](lna_core.png) |
+| lna_cas | 3419 um2 | ![lna_cas](lna_cas.png) |
+| lna_bias | 2173 um2 | ![lna_bias](lna_bias.png) |
 
 ## Ports
 
@@ -72,15 +72,15 @@ The chip's reference must meet the following, and en_b is its request:
 | Reference parameter | Requirement |
 |---|---|
 | Current while en_b is high | 50 uA into iref |
-| iref pin voltage it must drive | VIREF (ff_cold to ss_hot) |
+| iref pin voltage it must drive | 0.48 to 0.58 V (ff_cold to ss_hot) |
 | Compliance below vdd | at least 0.5 V at vdd = 1.08 V |
 | Start-up, en_b high to within 5% of 50 uA | at most 30 ns |
 | Current while en_b is low | none needed; lna_bias clamps iref low and its leakage counts in the power-down current |
 
 The stages are released at the second clock edge after en, so the bias gets as little as 26 ns
 when en arrives just before an edge. A review run woke the amplifier at that phase with a reference
-that takes REFSTART ns to come within 5% of its current (`signoff sim review/schwake_review.toml
-wake_reference`): REFRUN. The testbenches use a reference of kit devices, a PMOS mirror from a 50 uA
+that takes 24 to 32.5 ns to come within 5% of its current (`signoff sim review/schwake_review.toml
+wake_reference`): the tone settled 37.5 to 60 ns after en at the five corners, and ready rose at 76.3 ns, at least 16.4 ns after it (ss_hot). The testbenches use a reference of kit devices, a PMOS mirror from a 50 uA
 bench current switched by en_b, which comes within 5% in about 6 ns and holds its current within 3%
 up to 0.6 V at the slow corners.
 
@@ -110,7 +110,9 @@ synchroniser has seen.
 Two testbenches run the amplifier with wake_seq in cosimulation at the worst phase, with a -40 dBm
 tone at 4 GHz at the input. Between them they wake it from every state that duty cycling leaves:
 after power-up, and after 250 ns awake followed by a sleep of one clock cycle, of 500 ns and of
-16 us (longer than the keeper takes to settle). WAKETEXT The figure shows the output tone's
+16 us (longer than the keeper takes to settle). At ss_hot, the slowest corner, the tone is within 1 dB 82.5 ns after the enable edge after
+power-up and after the 16 us sleep, 72.5 ns after the 500 ns sleep and 52.5 ns after the one-cycle
+sleep, and ready rises at 98.4 ns. At tt the same wakes take 60, 60, 62.5 and 50 ns. The figure shows the output tone's
 amplitude at tt, fitted in windows of 2.5 ns as the settling script does, with the controls of the
 first wake.
 
@@ -118,7 +120,7 @@ first wake.
 
 ## Power
 
-The active supply power at tt is PACTIVE mW, with 30 mismatch samples at most PMISMATCH mW. It counts vdd
+The active supply power at tt is 12.4 mW, with 30 mismatch samples at most 13.15 mW. It counts vdd
 and the current into iref at the supply voltage.
 
 The power-down current is the current into vdd, iref and vddd together, with en low and the clock
@@ -128,11 +130,11 @@ and ff_hot (design review, "Long sleep").
 
 | Corner | vdd | iref | vddd | Total |
 |---|---|---|---|---|
-| tt | 0.877 uA | 0 | 1.099 uA | 1.976 uA |
-| ss_cold | 0.588 uA | 0 | 0.954 uA | 1.542 uA |
-| ss_hot | 0.485 uA | 0 | 0.949 uA | 1.434 uA |
-| ff_cold | 1.564 uA | 0 | 1.339 uA | 2.904 uA |
-| ff_hot | 4.192 uA | 0 | 1.676 uA | 5.868 uA |
+| tt | 0.958 uA | 0.0004 uA | 1.096 uA | 2.055 uA |
+| ss_cold | 0.396 uA | 0.0000 uA | 0.955 uA | 1.351 uA |
+| ss_hot | 0.467 uA | 0.006 uA | 0.948 uA | 1.420 uA |
+| ff_cold | 1.915 uA | 0.0000 uA | 1.339 uA | 3.254 uA |
+| ff_hot | 4.559 uA | 0.008 uA | 1.672 uA | 6.239 uA |
 
 These figures come from the sleep testbench's own printout (i_vdd_ua, i_iref_ua, i_vddd_ua) in the
 sign-off run under "Figures at each corner". The iref column is the leakage of the testbench's
@@ -159,7 +161,11 @@ corner" left (`make plots RUN=build/signoff/schwake`).
 Every row below holds at each of its corners, except where a stretch row says otherwise; stretch
 rows gate nothing. The transistor rows simulate lna_core, lna_cas and lna_bias from their layouts
 (Magic's extraction, capacitance only, with each multi-finger device written as one instance with
-m). SCHEMLABEL The sequencer rows come from its RTL and its
+m). signoff still prints the rows of the sleep and wake testbenches as "met on the schematic",
+because their netlists hold kit logic cells without a layout of their own: the sequencer on kit
+cells in the sleep testbench, and the kit buffers that drive the enables from the cosimulated
+sequencer in the wake testbenches. Every analog device in those rows is extracted or a kit device
+outside the drawn blocks (coils, coupling capacitors, decaps). The sequencer rows come from its RTL and its
 netlist on the kit's cells in Icarus, and the flow rows from the stock OpenROAD flow. The model's
 rows come from the Python model, whose blocks are simulated on the same netlists. A blank cell is a corner at
 which the row is not judged, and a row with samples gives its worst of 30 mismatch samples.

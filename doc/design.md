@@ -102,23 +102,24 @@ reference's own supply.
 
 | Bench | What it runs | Figures | Time at tt |
 |---|---|---|---|
-| sp | S-parameters, 2 MHz to 20 GHz | s21_min_db, s11_max_db, mu_min | TIME |
-| stages | each stage alone between 50 ohm ports | mu1_min, mu2_min | TIME |
-| noise | .noise, 3.1 to 4.8 GHz | nf_max_db | TIME |
-| power | transient, all stages on | p_active_mw, v_iref | TIME |
-| keep | cold power-up with en low, 20 us | hold_frac, start-up time, g2 against its replica | TIME |
-| sleep | sequencer on kit cells, clock running | i_sleep_ua and its parts | TIME |
-| wake | sequencer in d_cosim, -40 dBm tone at 4 GHz, wakes after power-up and after a 500 ns sleep | t_settle_ns, t_ready_ns, tone_gain_db, held nodes | TIME |
-| rewake | as wake, wakes after an active period and a one-cycle sleep, and after a 16 us sleep | the same | TIME |
-| model | the Python model (see "Model") | s21_err_db, iip3_dbm and the model's own figures | TIME |
-| seq_bench, seq_reset | the sequencer's testbench and reset test in Icarus, no corners | failures, checks, unknown outputs | TIME |
-| flow | wake_seq through the stock OpenROAD flow, no corners | setup_slack_ns, hold_slack_ns, derate_pct, route_violations | TIME |
-| core | lna_core from 50 ohm through lna_match, Lg and Cgn, biased by lna_bias, into stage 2 | gain_db | TIME |
-| cas | lna_cas from stage 1's output impedance through Cc2 into Lload, Cout and 50 ohm | gain_db | TIME |
-| bias | lna_bias from the bench reference into Cgn and M1's gate, Cc2 and M3's gate | gn_settle_ns | TIME |
+| sp | S-parameters, 2 MHz to 20 GHz | s21_min_db, s11_max_db, mu_min | 4 s |
+| stages | each stage alone between 50 ohm ports | mu1_min, mu2_min | 5 s |
+| noise | .noise, 3.1 to 4.8 GHz | nf_max_db | 4 s |
+| power | transient, all stages on | p_active_mw, v_iref | 5 s |
+| keep | cold power-up with en low, 20 us | hold_frac, start-up time, g2 against its replica | 8 s |
+| sleep | sequencer on kit cells, clock running | i_sleep_ua and its parts | 42 s |
+| wake | sequencer in d_cosim, -40 dBm tone at 4 GHz, wakes after power-up and after a 500 ns sleep | t_settle_ns, t_ready_ns, tone_gain_db, held nodes | 304 s |
+| rewake | as wake, wakes after an active period and a one-cycle sleep, and after a 16 us sleep | the same | 378 s |
+| model | the Python model (see "Model") | s21_err_db, iip3_dbm and the model's own figures | 35 s |
+| seq_bench, seq_reset | the sequencer's testbench and reset test in Icarus, no corners | failures, checks, unknown outputs | 7 s and 1 s |
+| flow | wake_seq through the stock OpenROAD flow, no corners | setup_slack_ns, hold_slack_ns, derate_pct, route_violations | 43 s |
+| core | lna_core from 50 ohm through lna_match, Lg and Cgn, biased by lna_bias, into stage 2 | gain_db | 6 s |
+| cas | lna_cas from stage 1's output impedance through Cc2 into Lload, Cout and 50 ohm | gain_db | 3 s |
+| bias | lna_bias from the bench reference into Cgn and M1's gate, Cc2 and M3's gate | gn_settle_ns | 6 s |
 
-The times come from `make typical`, which runs every bench at tt side by side, one ngspice thread
-each.
+The times are each bench's wall-clock time in one `make typical` at tt on this 8-core machine,
+where every bench runs side by side with one ngspice thread; the whole run took 6 minutes 22
+seconds after the build.
 
 The wake benches place every en edge 2 ns after a clock edge, the worst phase for the wake-up, and
 the settling script fits the known tone in windows of 2.5 ns. The rewake bench's first wake has no
