@@ -56,6 +56,29 @@ proc tap {kind x1 y1 x2 y2} {
     rect m1 [expr {$x1 - 0.05}] $y1 [expr {$x2 + 0.05}] $y2
 }
 
+# The source rail of a row whose strips span outer0 to outer1, its body tie and, for a pmos row, its
+# n-well; returns the rail's and the tie's y extents.
+proc rail {kind outer0 outer1 y0 hw side tap} {
+    set at [list apply {{y0 side d} {expr {$y0 + $side * $d}}} $y0 $side]
+    set depth [expr {$tap eq "apart" ? 0.81 : 0.70}]
+    rect m1 [expr {$outer0 - 0.13}] [{*}$at [expr {-$hw - 0.11}]] [expr {$outer1 + 0.13}] [{*}$at [expr {-$hw - $depth}]]
+    set row [dict create rail [list [{*}$at [expr {-$hw - 0.11}]] [{*}$at [expr {-$hw - $depth}]]]]
+
+    # body tie
+    set edge [expr {$hw + $depth}]
+    if {$tap eq "rail"} {
+        tap $kind $outer0 [{*}$at [expr {-$hw - 0.40}]] $outer1 [{*}$at [expr {-$hw - 0.70}]]
+    } elseif {$tap eq "apart"} {
+        tap $kind $outer0 [{*}$at [expr {-$hw - 1.03}]] $outer1 [{*}$at [expr {-$hw - 1.33}]]
+        dict set row tap [list [{*}$at [expr {-$hw - 1.03}]] [{*}$at [expr {-$hw - 1.33}]]]
+        set edge [expr {$hw + 1.33}]
+    }
+    if {$kind eq "n"} {
+        rect nwell [expr {$outer0 - 0.46}] [{*}$at [expr {-$edge - 0.38}]] [expr {$outer1 + 0.46}] [{*}$at [expr {$hw + 0.80}]]
+    }
+    return $row
+}
+
 # A row of nf fingers of width w (0.3 um or more) centred on (x0, y0). Sources are the even strips
 # and go to a metal1 rail, drains the odd ones and go up to a metal2 strap, gates to a metal1 band.
 # side 1 puts the band above and the rail below, side -1 the other way round. tap is "rail" (body
@@ -110,23 +133,7 @@ proc mosrow {name type x0 y0 w nf side tap {dummy 1}} {
     foreach x $strips {
         rect m1 [expr {$x - 0.13}] [{*}$at -$sm] [expr {$x + 0.13}] [{*}$at [expr {-$hw - 0.11}]]
     }
-    set depth [expr {$tap eq "apart" ? 0.81 : 0.70}]
-    rect m1 [expr {$outer0 - 0.13}] [{*}$at [expr {-$hw - 0.11}]] [expr {$outer1 + 0.13}] [{*}$at [expr {-$hw - $depth}]]
-    dict set row rail [list [{*}$at [expr {-$hw - 0.11}]] [{*}$at [expr {-$hw - $depth}]]]
-
-    # body tie
-    set edge [expr {$hw + $depth}]
-    if {$tap eq "rail"} {
-        tap $kind $outer0 [{*}$at [expr {-$hw - 0.40}]] $outer1 [{*}$at [expr {-$hw - 0.70}]]
-    } elseif {$tap eq "apart"} {
-        tap $kind $outer0 [{*}$at [expr {-$hw - 1.03}]] $outer1 [{*}$at [expr {-$hw - 1.33}]]
-        dict set row tap [list [{*}$at [expr {-$hw - 1.03}]] [{*}$at [expr {-$hw - 1.33}]]]
-        set edge [expr {$hw + 1.33}]
-    }
-    if {$kind eq "n"} {
-        rect nwell [expr {$outer0 - 0.46}] [{*}$at [expr {-$edge - 0.38}]] [expr {$outer1 + 0.46}] [{*}$at [expr {$hw + 0.80}]]
-    }
-    return $row
+    dict merge $row [rail $kind $outer0 $outer1 $y0 $hw $side $tap]
 }
 
 # Series stack of nf devices of w by l in one diffusion, gates joined on a metal1 band above
@@ -268,23 +275,7 @@ proc matchrow {name type x0 y0 w l roles side tap} {
         set x [expr {$outer0 + $i * $pitch}]
         rect m1 [expr {$x - 0.13}] [{*}$at -$sm] [expr {$x + 0.13}] [{*}$at [expr {-$hw - 0.11}]]
     }
-    set depth [expr {$tap eq "apart" ? 0.81 : 0.70}]
-    rect m1 [expr {$outer0 - 0.13}] [{*}$at [expr {-$hw - 0.11}]] [expr {$outer1 + 0.13}] [{*}$at [expr {-$hw - $depth}]]
-    dict set row rail [list [{*}$at [expr {-$hw - 0.11}]] [{*}$at [expr {-$hw - $depth}]]]
-
-    # body tie
-    set edge [expr {$hw + $depth}]
-    if {$tap eq "rail"} {
-        tap $kind $outer0 [{*}$at [expr {-$hw - 0.40}]] $outer1 [{*}$at [expr {-$hw - 0.70}]]
-    } elseif {$tap eq "apart"} {
-        tap $kind $outer0 [{*}$at [expr {-$hw - 1.03}]] $outer1 [{*}$at [expr {-$hw - 1.33}]]
-        dict set row tap [list [{*}$at [expr {-$hw - 1.03}]] [{*}$at [expr {-$hw - 1.33}]]]
-        set edge [expr {$hw + 1.33}]
-    }
-    if {$kind eq "n"} {
-        rect nwell [expr {$outer0 - 0.46}] [{*}$at [expr {-$edge - 0.38}]] [expr {$outer1 + 0.46}] [{*}$at [expr {$hw + 0.80}]]
-    }
-    return $row
+    dict merge $row [rail $kind $outer0 $outer1 $y0 $hw $side $tap]
 }
 
 # Vias from metal FROM up to metal TO (at most 5) over one rect, every metal 0.05 um beyond it.
