@@ -36,20 +36,28 @@ en_s2 first, then en_s1, then en_b.
 
 ## The keeper
 
-The keeper is what sets the wake-up time. x returns to its active level within nanoseconds of the
-release, but g2 follows it through Cc2 and then relaxes only through Rb2, so a g2 that is tens of
-millivolts off Vb at release costs the tone about 1 dB per 30 mV for several g2 time constants. The keeper's x replica is a stack of nine minimum PMOS diodes from vdd, so it follows
-vdd and M2's threshold as the active x does. Below it an NMOS diode (MND, 0.3 by 0.6 um) sits over a
-sink of three long NMOS with their gates at vdd. The diode keeps the replica's output at least one
-NMOS threshold above the sink, and that threshold is highest at ss_cold, where the held g is
-nearest its lower limit of 0.3 vdd. Without it the sink, which passes less current when hot, let
-the hold rise 60 mV from ss_cold to ss_hot. The Vb replica is an NMOS diode stack fed by a long
-PMOS stack. The x replica is drawn in M2's row, in M2's orientation, with a shorted dummy at each
-end, since its tracking of M2's Vsg sets both the start-up level and the held x.
+The keeper is what sets the wake-up time once it has settled, whatever came before the sleep. x
+returns to its active level within nanoseconds of the release, but g2 follows it through Cc2 and
+then relaxes only through Rb2, so a g2 that is tens of millivolts off Vb at release costs the tone
+about 1 dB per 30 mV for several g2 time constants.
 
-With the hold resistors opened, the held nodes drift 80 to 400 mV off their active levels and the
-tone settles up to 52 ns later. The design review ("Keeper opened") gives the figures at every
-corner and for every sleep the benches cover.
+The keeper's x replica is a stack of nine minimum PMOS diodes from vdd, so it follows vdd and M2's
+threshold as the active x does. Below it an NMOS diode (MND, 0.3 by 0.6 um) sits over a sink of
+three long NMOS with their gates at vdd. The diode keeps the replica's output at least one NMOS
+threshold above the sink, and that threshold is highest at ss_cold, where the held g is nearest its
+lower limit of 0.3 vdd. Without it the sink, which passes less current when hot, let the hold rise
+60 mV from ss_cold to ss_hot. The Vb replica is an NMOS diode stack fed by a long PMOS stack. The x
+replica is drawn in M2's row, in M2's orientation, with a shorted dummy at each end, since its
+tracking of M2's Vsg sets both the start-up level and the held x.
+
+The held levels sit above the active ones on purpose: x by 10 to 113 mV, so the held g stays above
+0.3 vdd at ss_cold, where the active x is only 0.28 vdd, and g2 by 5 to 97 mV, where an error costs
+the tone least. With the hold resistors opened, the nodes left by a power-up sit 84 to 399 mV below
+their active levels and the tone settles up to 47.5 ns later, past 100 ns at the slow corners. After
+an active period the opened nodes keep most of their charge for many microseconds, and the tone
+then settles up to 17.5 ns sooner than with the keeper, which has pulled them to its offset levels.
+The design review ("Keeper opened") gives the figures at every corner and for every sleep the
+benches cover.
 
 ## Wake sequencer
 
