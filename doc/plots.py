@@ -88,10 +88,10 @@ def read_noise(runs, corner):
 
 
 def read_release_times(path):
-    """en_s1's rising edges, which the wake bench measures but does not write to wake.dat."""
+    """en_s2's rising edges, the releases that the wake bench measures but does not write to wake.dat."""
     times = {}
     for line in read_lines(path):
-        match = re.match(r"\s*(t_s1_first|t_s1_second)\s*=\s*(\S+)", line)
+        match = re.match(r"\s*(t_release_first|t_release_second)\s*=\s*(\S+)", line)
         if match:
             if match.group(1) in times:
                 raise PlotError(f"{path}: {match.group(1)} printed twice")
@@ -99,10 +99,10 @@ def read_release_times(path):
                 times[match.group(1)] = float(match.group(2))
             except ValueError:
                 raise PlotError(f"{path}: cannot read {match.group(0).strip()!r}") from None
-    missing = {"t_s1_first", "t_s1_second"} - times.keys()
+    missing = {"t_release_first", "t_release_second"} - times.keys()
     if missing:
         raise PlotError(f"{path}: no {', '.join(sorted(missing))}")
-    return [times["t_s1_first"], times["t_s1_second"]]
+    return [times["t_release_first"], times["t_release_second"]]
 
 
 def read_wake(runs):
@@ -211,8 +211,8 @@ def plot_wake(wakes, figures, path):
     tone.legend(fontsize=7, loc="center right")
     tone.grid(True, color="0.85", linewidth=0.5)
 
-    # en_b and en_s2 are not written by the bench: en_b follows en at once and en_s2 rises
-    # with en_s1, whose edge the bench measures
+    # en_b and en_s1 are not written by the bench: en_b follows en at once and en_s1 rises
+    # with en_s2, whose edge the bench measures
     first = wakes[0]
     time_ns = first["signal_time"] * 1e9
     release = np.where(first["signal_time"] >= first["release"], 1.0, 0.0)
