@@ -461,7 +461,9 @@ and transistors alike.
 The model's S21 at 4 GHz stays within 0.25 dB of the whole amplifier simulated beside it, and its
 noise figure within 0.01 dB of the noise bench. Two tones of -30 dBm at 3.9 and 4.1 GHz through the
 whole amplifier at tt (``make iip3``, 23 December 2026) gave an IIP3 of -5.93 dBm, against the
-model's -6.23 dBm. The model's IIP3 misses the stretch row's -10 dBm at ss_cold, where both
+model's -6.23 dBm. With every block drawn and extracted, ``make iip3`` on 24 December 2026 gave
+-5.49 dBm against the model's -5.82 dBm in the sign-off run of .ci/run named in the datasheet. The
+model's IIP3 misses the stretch row's -10 dBm at ss_cold, where both
 stages' intercepts are lowest (-6.45 and -8.71 dBm referred to the input). Its wake-up comes out
 0.5 to 14 ns earlier than the wake bench's, because it follows only gn and g2 and not the recovery
 of x and g or the rise of vcas.

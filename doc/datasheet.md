@@ -259,7 +259,8 @@ From the model bench in `signoff run signoff/schwake.toml` in .ci/run of commit 
 <!-- model: end -->
 
 Two tones of -30 dBm at 3.9 and 4.1 GHz through the whole amplifier on transistors at tt (`make
-iip3`, outside CI) give an IIP3 of -5.93 dBm, against the model's figure at tt above.
+iip3`, outside CI, on the circuit of the run above) give an IIP3 of -5.49 dBm, against the model's
+-5.82 dBm at tt above.
 The model's wake-up leaves out the recovery of x and g and the rise of vcas after the release, so
 it comes out earlier than the wake testbench's figure.
 
