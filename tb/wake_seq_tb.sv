@@ -107,8 +107,8 @@ module wake_seq_tb;
   always @(posedge ready) if (rst_n) check(en === 1'b1, "ready rose while en low");
 
   // Glitches
-  // Outputs may change only at a rising clock edge, once, and en_b and ready also with en or rst_n. The clock
-  // starts low, so its rising edges fall at half a period past every multiple of the period.
+  // Outputs may change only at a rising clock edge, once, and en_b and ready also with en or rst_n.
+  // The clock starts low, so its rising edges fall at half a period past every multiple of the period.
   realtime change_en = -1.0;
   always @(en or rst_n) change_en = $realtime;
 

@@ -72,7 +72,7 @@ The chip's reference must meet the following, and en_b is its request:
 | Reference parameter | Requirement |
 |---|---|
 | Current while en_b is high | 50 uA into iref |
-| iref pin voltage it must drive | 0.48 to 0.58 V (ff_cold to ss_hot) |
+| iref pin voltage it must drive | 0.48 to 0.58 V (ff_cold to ss_hot, power testbench of the sign-off run) |
 | Compliance below vdd | at least 0.5 V at vdd = 1.08 V |
 | Start-up, en_b high to within 5% of 50 uA | at most 30 ns |
 | Current while en_b is low | none needed; lna_bias clamps iref low and its leakage counts in the power-down current |
@@ -80,9 +80,10 @@ The chip's reference must meet the following, and en_b is its request:
 The stages are released at the second clock edge after en, so the bias gets as little as 26 ns
 when en arrives just before an edge. A review run woke the amplifier at that phase with a reference
 that takes 24 to 32.5 ns to come within 5% of its current (`signoff sim review/schwake_review.toml
-wake_reference`): the tone settled 37.5 to 60 ns after en at the five corners, and ready rose at 76.3 ns, at least 16.4 ns after it (ss_hot). The testbenches use a reference of kit devices, a PMOS mirror from a 50 uA
-bench current switched by en_b, which comes within 5% in about 6 ns and holds its current within 3%
-up to 0.6 V at the slow corners.
+wake_reference`): the tone settled 37.5 to 60 ns after en at the five corners, and ready rose at
+76.3 ns, at least 16.4 ns after it (ss_hot). The testbenches use a reference of kit devices, a PMOS
+mirror from a 50 uA bench current switched by en_b. In the power testbench of the sign-off run it
+delivers 49.0 to 50.4 uA into the pin over the five corners.
 
 clk is the 40 MHz clock (the testbenches drive it through 50 ohm with 200 ps edges). rst_n and en
 are asynchronous: wake_seq synchronises en itself, and en_b follows en at once without the clock.

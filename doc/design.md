@@ -103,9 +103,11 @@ router's violations, and exits non-zero if the flow fails or any figure cannot b
 Every bench feeds vdd through a bond wire and the chip's decap, and the RF ports through 50 ohm. The
 bench reference stands for the chip's reference. It is a PMOS mirror of 8 by 1 um devices from a
 50 uA bench current, switched off by a kit PMOS that pulls the mirror's gate to the supply while
-en_b is low, with a cap_cmim filter on that gate. It has finite output resistance (the current
-moves 3% up to 0.6 V at the slow corners) and comes within 5% of its current 6.4 ns after en_b at
-ss_hot. The sleep and power benches measure the current into the iref pin itself, not the
+en_b is low, with a cap_cmim filter on that gate. It has finite output resistance: a DC sweep of
+the mirror alone in a scratch deck, not kept, moved its current 3% between 0.3 and 0.6 V at the slow
+corners, and in the power bench it delivers 49.0 to 50.4 uA over the five corners. With the default
+filter it came within 5% of its current 6.4 ns after en_b in a scratch copy of the review run
+wake_reference at ss_hot. The sleep and power benches measure the current into the iref pin itself, not the
 reference's own supply.
 
 | Bench | What it runs | Figures | Time at tt |

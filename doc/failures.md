@@ -291,3 +291,11 @@ applied in scratch copies outside it.
 review/keep_op.sp instantiated lna_keep by name, and review/inv_op.sp probed M1 and M2 by their
 schematic names. With lna_core simulated from its extraction, neither subcircuit nor names exist
 any more. keep_op now includes the keeper's schematic itself, and inv_op runs with --schematic.
+
+## A merge cut a drawing procedure short
+
+Two layout branches each added a procedure at the end of layout/draw.tcl, and both new procedures
+ended in the same lines. The merge kept one copy of that shared tail, so matchrow lost its closing
+brace and Magic stopped on lna_bias.tcl with "missing close-brace". The brace is back, and the rail,
+tie and n-well that both row procedures drew now sit in one procedure, rail, which they share; the
+three extracted netlists came out byte for byte as before.
