@@ -2,7 +2,7 @@
 
 export PDK := ihp-sg13g2
 
-LEAVES := lna_inv lna_keep lna_hdr lna_cas lna_bias
+LEAVES := lna_inv lna_keep lna_hdr lna_step lna_cas lna_bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 # xschem needs its own HOME with a .xschem folder, or it can exit 1 with no netlist.

@@ -2,10 +2,10 @@
 .include $ROOT/spice/coil.spice
 .include $ROOT/spice/lna_core.spice
 
-.subckt schwake rfin rfout iref en_b en_s1 en_s2 vdd vss
+.subckt schwake rfin rfout iref en_b en_s1 en_s2 step vdd vss
 Xmatch rfin g lna_match
-Xstage1 g x gn g2 vcas en_s1 en_s2 vdd vss lna_stage1
-Xstage2 x g2 vcas rfout vdd vss lna_stage2
+Xstage1 g x gn g2 vcas en_s1 en_s2 step shunt_n vdd vss lna_stage1
+Xstage2 x g2 vcas shunt_n rfout vdd vss lna_stage2
 Xbias iref en_b en_s1 en_s2 gn g2 vdd vss lna_bias
 XCvdd vdd vss cap_cmim w=100u l=100u m=1
 .ends schwake
@@ -17,21 +17,21 @@ XCin rfin a cap_cmim w=36.5u l=36.5u m=1
 Xlin a g coil l=1.0n
 .ends lna_match
 
-* NMOS gate coil, inverter, keeper and header; vcas decap
+* NMOS gate coil, inverter, gain step, keeper and header; vcas decap
 * g2 passes through only for the keeper's hold on it
-.subckt lna_stage1 g x gn g2 vcas en_s1 en_s2 vdd vss
+.subckt lna_stage1 g x gn g2 vcas en_s1 en_s2 step shunt_n vdd vss
 Xlg g n1 coil l=2.2n
 XCgn n1 gn cap_cmim w=44.7u l=44.7u m=1
 * No decap on vdd1. Its charge would empty through M2 into g and x when the header opens, and the
 * RF return through H1 into the vdd decap costs no gain.
-Xcore g gn x g2 vdd1 vcas en_s1 en_s2 vdd vss lna_core
+Xcore g gn x g2 vdd1 vcas en_s1 en_s2 step shunt_n vdd vss lna_core
 XCvcas vcas vss cap_cmim w=36.5u l=36.5u m=1
 .ends lna_stage1
 
 * interstage coupling, cascode and output tank
-.subckt lna_stage2 x g2 vcas rfout vdd vss
+.subckt lna_stage2 x g2 vcas shunt_n rfout vdd vss
 XCc2 x g2 cap_cmim w=36.5u l=36.5u m=1
-Xcas g2 vcas o vss lna_cas
+Xcas g2 vcas o vss shunt_n vdd lna_cas
 * Lload at 2.8 nH raises the load across the band, about 0.15 dB more than 2.5 nH at ss_hot
 Xll vdd o coil l=2.8n
 XCout o rfout cap_cmim w=36.5u l=36.5u m=1
