@@ -6,7 +6,7 @@ import json
 import re
 import sys
 
-TOP_PINS = ["clk", "rst_n", "en", "en_b", "en_s1", "en_s2", "ready"]
+TOP_PINS = ["clk", "rst_n", "en", "gain_low", "en_b", "en_s1", "en_s2", "step", "ready"]
 SUPPLY_NODES = {"VDD": "vddd", "VSS": "vss"}
 
 
