@@ -15,8 +15,9 @@ Cclock clk 0 20f
 Vreset reset_source 0 pwl(0 0 6.5u 0 6.5002u {vddd})
 Rreset reset_source rst_n 50
 Ren en 0 50
+Rgain gain_low 0 50
 
-Xseq clk rst_n en en_b en_s1 en_s2 ready vddd 0 wake_seq
+Xseq clk rst_n en gain_low en_b en_s1 en_s2 step ready vddd 0 wake_seq
 Xref en_b iref_source refsupply reference
 Viref iref_source iref 0
 Xdut rfin rfout iref en_b en_s1 en_s2 vdd 0 schwake

@@ -15,8 +15,9 @@ Cclock clk 0 20f
 Vreset reset_source 0 pwl(0 0 {t_reset} 0 {t_reset + 200p} {vddd})
 Rreset reset_source rst_n 50
 Ren en_source en 50
+Rgain gain_low 0 50
 
-Xseq clk rst_n en en_b en_s1 en_s2 ready vddd 0 wake_seq_cosim
+Xseq clk rst_n en gain_low en_b en_s1 en_s2 step ready vddd 0 wake_seq_cosim
 Xdut rfin rfout iref en_b en_s1 en_s2 vdd 0 schwake
 
 * -40 dBm available at 4 GHz from 50 ohm while the gate is high

@@ -6,14 +6,15 @@ create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty 0.2 [get_clocks clk]
 
 # Ports
-set asynchronous [get_ports {en rst_n}]
+set asynchronous [get_ports {en gain_low rst_n}]
 set outputs [all_outputs]
 
 set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]
 set_load 0.010 $outputs
 
-# en and rst_n are asynchronous to clk. en passes the synchroniser and rst_n is released while the
-# gated clock is stopped, so only their delay is bounded and no hold check applies to them.
+# en, gain_low and rst_n are asynchronous to clk. en and gain_low each pass a synchroniser flop and
+# rst_n is released while the gated clock is stopped, so only their delay is bounded and no hold
+# check applies to them.
 set_input_delay 0.0 -clock clk $asynchronous
 set_max_delay $clk_period -ignore_clock_latency -from $asynchronous
 set_false_path -hold -from $asynchronous
