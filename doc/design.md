@@ -61,12 +61,13 @@ benches cover.
 
 ## Wake sequencer
 
-wake_seq is a synchroniser flop, a clock gate (sg13g2_lgcp_1) and a two-bit release counter, whose
-flops form the synchroniser's second stage. en_b follows en at once, since the bias needs no clock
-and has until the stages are released to settle. The gate opens from the synchroniser and stays open
-until every output is low. On the way down en_b is held by its own flop until an edge after en_s1
-has fallen, so the bias is the last to go. If en toggles mid-sequence the count restarts, and ready
-never rises sooner than four edges after the last rising en that the synchroniser has seen.
+wake_seq is a synchroniser flop for en and one for gain_low, a clock gate (sg13g2_lgcp_1) and a two-
+bit release counter, whose flops form the synchronisers' second stage. en_b follows en at once,
+since the bias needs no clock and has until the stages are released to settle. The gate opens from
+en's synchroniser and stays open until every output is low. On the way down en_b is held by its own
+flop until an edge after en_s1 has fallen, so the bias is the last to go. If en toggles mid-sequence
+the count restarts, and ready never rises sooner than four edges after the last rising en that the
+synchroniser has seen.
 
 The counter learns of a falling en one edge late, so its settled flag can still rise just after en
 has gone (en high across three edges and low just before the fourth, for example). ready is
@@ -75,28 +76,71 @@ at an edge that found en high, and drops the moment en falls.
 
 The datasheet gives each output's timing after en rises and after it falls.
 
+The ports are placed in this order:
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 40 MHz clock, free running |
+| rst_n | input | reset, active low, asynchronous |
+| en | input | wake request, asynchronous |
+| gain_low | input | gain request, asynchronous, high asks for the low gain |
+| en_b | output | bias request |
+| en_s1, en_s2 | output | stage enables |
+| step | output | gain mode to the amplifier's step switches, high selects the low gain |
+| ready | output | the amplifier has settled in the requested gain |
+
+gain_low passes its own synchroniser flop on the free clock, beside en's, and step is a flop of
+the gated clock loaded from that synchroniser. step is low in reset and holds its value while
+asleep. It is loaded at the release edge together with en_s1 and en_s2, so a wake lands in the
+gain that was sampled with en and the amplifier never switches mode after its release. While
+awake, step follows the synchroniser at every edge, so a change of gain_low reaches step at the
+second edge after it. ready falls at the first edge, where the synchroniser disagrees with step,
+and the edge at which step moves starts the settling count again just as a release edge does. For
+example, with gain_low falling 2 ns after a clock edge while awake, ready falls 23 ns later, step
+moves at 48 ns and ready rises again at 98 ns, the same 98 ns that a wake takes from en. During a
+sleep entry step holds, whatever gain_low does, and the next release loads it afresh.
+
+The synchronisers run on the free clock and so change ahead of the gated flops at every edge. Two
+races follow from this. After a one-edge en low pulse, sync_first rises at the same edge where
+settled falls, and after a gain change the compare of the synchroniser with step turns true again
+(step takes the change, or gain_low has gone back) at the same edge where settled falls. Either
+race would let ready glitch high for a moment. A flop on the falling edge of the gated clock
+(ready_block) therefore records a low sync_first or a disagreement half a period earlier, and holds
+ready low across that edge. It sits behind the clock gate, so it costs nothing in sleep. The gain
+synchroniser is the one flop that the mode adds on the free clock, and it raises the sleep bench's
+vddd current at ff_hot from 1.67 to 2.59 uA, with the whole amplifier's sleep current at 7.16 uA
+against the limit of 10 uA (`signoff sim signoff/schwake.toml sleep --corner ff_hot`, before and
+after the mode).
+
 `make seq` synthesises rtl/wake_seq.sv with Yosys to the kit's cells (build/syn/wake_seq.spice, for
 the sleep bench) and compiles it for ngspice's d_cosim (build/seq/wake_seq.vvp, for the wake
 benches). The build stops unless iverilog is the Icarus version whose vvp runtime ngspice loads,
 because that runtime refuses an image from any other version. The testbench compares the RTL and the
 synthesised netlist with a cycle-count model at every clock edge. It runs a directed wake and sleep,
-en pulses of 20 to 120 ns at every nanosecond of clock phase, and 2500 random en segments with a
-fixed seed. It checks that only en_b and ready move between clock edges, and only with en or rst_n,
-and that ready never rises while en is low.
+a directed wake into low gain with an awake change back, en pulses of 20 to 120 ns at every
+nanosecond of clock phase, and 2500 random en segments with a fixed seed while gain_low toggles on
+its own random schedule. Gain changes are swept at every nanosecond of clock phase from three
+periods before a rising or falling en to eight after it, which covers changes in sleep, at the
+release edge, while awake and during a sleep entry, each with a second toggle one to four periods
+later or none. The bench checks that only en_b and ready move between clock edges, and only with en
+or rst_n, that ready never rises while en is low or sooner than four edges after the last change of
+the gain synchroniser, and that ready is never high while step disagrees with that synchroniser.
+Every input edge sits at least a quarter of a nanosecond from both clock edges, so the model and the
+synchronisers sample the same value and no edge coincides with the checks on the falling clock.
 
 `make flow` (flow/run.py) takes rtl/wake_seq.sv through the stock OpenROAD flow scripts under
 FLOW_HOME for ihp-sg13g2, from synthesis to the final GDS, in build/flow. Synthesis reads the
 SystemVerilog with slang and maps the clock-gate module onto sg13g2_lgcp_1 with
 syn/wake_seq_cells.v, as our own synthesis does. The kit's Liberty and the platform mark that cell
 dont_use, so flow/config.mk takes it off the platform's list. flow/wake_seq.sdc sets the 25 ns clock
-and a 5% derate, early and late. en and rst_n are asynchronous, so their paths are bounded to one
-period and get no hold check. The flow repairs and times the slow (1.08 V, 125 C) and fast (1.32 V,
--40 C) Liberty corners together, with a hold margin of 0.1 ns. The die is 140 um square around a
-100 um core, because the platform's power ring needs the room. The clock tree has clusters of at
-most 8 (Liberty's fanout limit), the routing tracks sit on the cells' 0.48 by 0.42 um grid, and the
-fill has no decap cells. The router's seed is fixed and the flow runs on two cores. The script
-prints the worst setup and hold slack over both corners, the derate read back from the SDC, and the
-router's violations, and exits non-zero if the flow fails or any figure cannot be read.
+and a 5% derate, early and late. en, gain_low and rst_n are asynchronous, so their paths are bounded
+to one period and get no hold check. The flow repairs and times the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners together, with a hold margin of 0.1 ns. The die is 140 um square
+around a 100 um core, because the platform's power ring needs the room. The clock tree has clusters
+of at most 8 (Liberty's fanout limit), the routing tracks sit on the cells' 0.48 by 0.42 um grid,
+and the fill has no decap cells. The router's seed is fixed and the flow runs on two cores. The
+script prints the worst setup and hold slack over both corners, the derate read back from the SDC,
+and the router's violations, and exits non-zero if the flow fails or any figure cannot be read.
 
 ## Benches
 

@@ -299,3 +299,24 @@ ended in the same lines. The merge kept one copy of that shared tail, so matchro
 brace and Magic stopped on lna_bias.tcl with "missing close-brace". The brace is back, and the rail,
 tie and n-well that both row procedures drew now sit in one procedure, rail, which they share; the
 three extracted netlists came out byte for byte as before.
+
+## The sequencer bench raced its own checks
+
+The first gain-mode RTL failed the sequencer bench at 17 pulses of the short-pulse sweep with
+"ready high while en low", and the netlist with "ready 0, model 1", always at a falling clock edge.
+The sweep put en's edges at whole nanoseconds after a rising edge, so at a phase of 12 ns en fell
+exactly on the falling edge where the checks run, and the result hung on the simulator's order of
+events. The old RTL passed by that order alone. Every sweep edge now sits a quarter of a nanosecond
+off the grid, clear of both clock edges.
+
+## ready glitched at the edge after a gain change
+
+ready was first the settled flag gated by a compare of the gain synchroniser with step. At the edge
+where step took a change the compare turned true as settled fell, and the bench's RTL run reported
+"ready moved twice in one step" there. Comparing with step delayed by one edge cured the single
+change but not a gain_low pulse that went back after one edge: the synchroniser runs on the free
+clock and moved back before settled fell on the gated clock. The synthesised netlist then showed the
+same race after a one-edge en low pulse, where sync_first rises as settled falls. The old netlist
+had hidden it only by its gate order. A flop on the falling edge of the gated clock (ready_block)
+now records a low synchroniser or a gain disagreement half a period early and holds ready low across
+the racing edge. The bench runs clean on the RTL and the netlist.
