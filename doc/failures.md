@@ -302,12 +302,12 @@ three extracted netlists came out byte for byte as before.
 
 ## The sequencer bench raced its own checks
 
-The first gain-mode RTL failed the sequencer bench at 17 pulses of the short-pulse sweep with
-"ready high while en low", and the netlist with "ready 0, model 1", always at a falling clock edge.
-The sweep put en's edges at whole nanoseconds after a rising edge, so at a phase of 12 ns en fell
-exactly on the falling edge where the checks run, and the result hung on the simulator's order of
-events. The old RTL passed by that order alone. Every sweep edge now sits a quarter of a nanosecond
-off the grid, clear of both clock edges.
+The first gain-mode RTL failed the sequencer bench in the short-pulse sweep with "ready high while
+en low", and the netlist with "ready 0, model 1", always at a falling clock edge. The sweep put en's
+edges at whole nanoseconds after a rising edge, so at a phase of 12 ns en fell exactly on the
+falling edge where the checks run, and the result hung on the simulator's order of events. The old
+RTL passed by that order alone. Every sweep edge now sits a quarter of a nanosecond off the grid,
+clear of both clock edges.
 
 ## ready glitched at the edge after a gain change
 
