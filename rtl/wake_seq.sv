@@ -1,14 +1,12 @@
 `timescale 1ns / 1ps
 
-// wake_seq releases the amplifier after en rises. The bias request en_b follows en at once, because
-// the bias needs no clock and has until the stages are released to settle. Both stages (en_s1, en_s2)
-// are released at the second clock edge after en, and ready rises at the fourth. en passes one
-// synchroniser flop, and the counter and output flops are the second stage. They run on a gated clock
-// that opens from the synchroniser and stays open until every output is low, so in sleep only the
-// synchroniser and the clock gate toggle. Sleep entry runs in reverse: ready drops with en, then
-// en_s2, en_s1 and en_b follow one edge apart. gain_low has its own synchroniser flop on the same
-// edges, and step takes its value at the release and at every awake edge after it, so a change while
-// awake drops ready at once and restarts the count from the edge at which step moves.
+// wake_seq releases the amplifier after en rises. en_b follows en at once, both stages (en_s1, en_s2)
+// are released at the second clock edge after en and ready rises at the fourth, and sleep entry runs
+// in reverse, one edge apart. en and gain_low each pass a synchroniser flop on the free clock, and the
+// rest runs on a gated clock that stays open until every output is low, so in sleep only the two
+// synchronisers and the clock gate toggle. step takes the synchronised gain_low at the release edge
+// and at every awake edge after it, so a change while awake drops ready at once and restarts the
+// count from the edge at which step moves.
 
 module wake_seq (
     input  logic clk,
@@ -46,7 +44,8 @@ module wake_seq (
   end
 
   // Clock gate
-  // The gate stays open while any output is high, or a sleep entry would freeze them high.
+  // The gate stays open while any enable or ready is high, or a sleep entry would freeze them high.
+  // step holds through sleep in either mode, so it plays no part here.
   assign gate_enable = sync_first | bias_hold | en_s1 | en_s2 | settled;
 
   wake_seq_clock_gate clock_gate (
