@@ -140,7 +140,12 @@ around a 100 um core, because the platform's power ring needs the room. The cloc
 of at most 8 (Liberty's fanout limit), the routing tracks sit on the cells' 0.48 by 0.42 um grid,
 and the fill has no decap cells. The router's seed is fixed and the flow runs on two cores. The
 script prints the worst setup and hold slack over both corners, the derate read back from the SDC,
-and the router's violations, and exits non-zero if the flow fails or any figure cannot be read.
+and the router's violations, and exits non-zero if the flow fails or any figure cannot be read. The
+worst setup path starts at ready_block, which is launched on the falling edge and so has half a
+period less to reach the ready port than the other flops. It has 5.96 ns of slack at the slow
+corner, and the worst hold slack is 0.105 ns from step to the counter at the fast corner (`signoff
+sim signoff/schwake.toml flow --corner tt` on the gain-mode RTL). The path is timed as it stands,
+although ready_block only ever changes while ready is already held low.
 
 ## Benches
 
