@@ -6,7 +6,7 @@
 Xmatch rfin g lna_match
 Xstage1 g x gn g2 vcas en_s1 en_s2 step shunt_n vdd vss lna_stage1
 Xstage2 x g2 vcas shunt_n rfout vdd vss lna_stage2
-Xbias iref en_b en_s1 en_s2 gn g2 vdd vss lna_bias
+Xbias iref en_b en_s1 en_s2 gn g2 vdd vss step lna_bias
 XCvdd vdd vss cap_cmim w=100u l=100u m=1
 .ends schwake
 

@@ -15,6 +15,9 @@ Cgn from Vb during the delay, because Rb1 with Cgn and the inverter's gain is a 
 T {release delay: Rd (20 kohm) into Cd (1 pF) from en_s1, about 15 ns; discharged at once in sleep} 0 220 0 0 0.25 0.25 {}
 T {late_n opens MR2 as soon as en_s2 falls; window_n turns MBY on from en_s1 until the delay ends} 0 420 0 0 0.25 0.25 {}
 T {estimated wire loads} 0 650 0 0 0.25 0.25 {}
+T {low gain: one more unit finger MBS beside MB0, switched in through MSA (step) and MSB (en_s1) in
+series, so the mirror gives 10/11 of its current to M1 and M3 and the low gain draws less than the
+high gain. In sleep MCV holds Vb low and MSB is open} 0 850 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=iref}
 C {ipin.sym} -400 -170 0 0 {name=p2 lab=en_b}
 C {ipin.sym} -400 -140 0 0 {name=p3 lab=en_s1}
@@ -23,6 +26,7 @@ C {opin.sym} -400 -80 0 0 {name=p5 lab=gn}
 C {opin.sym} -400 -50 0 0 {name=p6 lab=g2}
 C {iopin.sym} -400 -20 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 10 0 0 {name=p8 lab=vss}
+C {ipin.sym} -400 40 0 0 {name=p9 lab=step}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPU l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 ad=0.3p pd=2.6u as=0.3p ps=2.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -274,3 +278,24 @@ C {lab_pin.sym} 480 730 0 0 {name=l144 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 640 700 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 640 670 0 0 {name=l145 lab=g2}
 C {lab_pin.sym} 640 730 0 0 {name=l146 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 950 0 0 {name=MBS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+ad=0.3p pd=2.6u as=0.3p ps=2.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 920 0 1 {name=l147 lab=vb}
+C {lab_pin.sym} -20 950 0 0 {name=l148 lab=vb}
+C {lab_pin.sym} 20 980 0 1 {name=l149 lab=bs}
+C {lab_pin.sym} 20 950 0 1 {name=l150 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 950 0 0 {name=MSA l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+ad=0.6p pd=4.6u as=0.6p ps=4.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 180 920 0 1 {name=l151 lab=bs}
+C {lab_pin.sym} 140 950 0 0 {name=l152 lab=step}
+C {lab_pin.sym} 180 980 0 1 {name=l153 lab=bs2}
+C {lab_pin.sym} 180 950 0 1 {name=l154 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 950 0 0 {name=MSB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+ad=0.6p pd=4.6u as=0.6p ps=4.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 340 920 0 1 {name=l155 lab=bs2}
+C {lab_pin.sym} 300 950 0 0 {name=l156 lab=en_s1}
+C {lab_pin.sym} 340 980 0 1 {name=l157 lab=vss}
+C {lab_pin.sym} 340 950 0 1 {name=l158 lab=vss}
