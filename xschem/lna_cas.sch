@@ -12,9 +12,8 @@ T {same fingers as M3; its gate is vcas, at vdd when awake and 0 V in sleep} 160
 T {2 kohm sets the stage gain and its match;
 Cf2 blocks the DC between o and g2} 500 80 0 0 0.25 0.25 {}
 T {1 kohm across the tank above 1 GHz lowers its Q for stability} 900 80 0 0 0.25 0.25 {}
-T {low gain: about 14 ohm here and 15 ohm in MO across the tank give 2 to 3 dB of the step.
-Off, MO's drain sits behind Co and Ro at o, so high gain loses nothing. Co (2.4 pF) keeps the
-shunt off o's DC: straight to vdd it lifted o by 30 mV, and the low gain drew more than the high} 500 -400 0 0 0.25 0.25 {}
+T {low gain: 14 ohm here and about 60 ohm in MO across the tank give 3 to 4 dB of the step.
+Off, MO's drain sits behind Ro at o, so high gain loses nothing} 500 -400 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=g2}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=vcas}
 C {iopin.sym} -400 -140 0 0 {name=p3 lab=o}
@@ -58,7 +57,7 @@ C {lab_pin.sym} 1400 -30 0 0 {name=l21 lab=m3}
 C {lab_pin.sym} 1400 30 0 0 {name=l22 lab=vss}
 C {sg13g2_pr/rppd.sym} 600 -250 0 0 {name=Ro w=22u l=1.05u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -280 0 0 {name=l23 lab=os}
-C {lab_pin.sym} 600 -220 0 0 {name=l24 lab=oc}
+C {lab_pin.sym} 600 -220 0 0 {name=l24 lab=o}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -250 0 0 {name=MO l=0.13u w=30u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X
 ad=4.2p pd=33.6u as=4.8p ps=38.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -66,6 +65,3 @@ C {lab_pin.sym} 820 -220 0 1 {name=l25 lab=os}
 C {lab_pin.sym} 780 -250 0 0 {name=l26 lab=shunt_n}
 C {lab_pin.sym} 820 -280 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 820 -250 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 400 -250 0 0 {name=Co w=40u l=40u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 400 -280 0 0 {name=l29 lab=oc}
-C {lab_pin.sym} 400 -220 0 0 {name=l30 lab=o}
