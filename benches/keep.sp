@@ -7,9 +7,10 @@ Xsupply source vdd supply
 Ven_b en_b 0 0
 Ven_s1 en_s1 0 0
 Ven_s2 en_s2 0 0
+Vstep step 0 0
 Vreference refsupply 0 {vdd}
 Xref en_b iref refsupply reference
-Xdut rfin rfout iref en_b en_s1 en_s2 vdd 0 schwake
+Xdut rfin rfout iref en_b en_s1 en_s2 step vdd 0 schwake
 Rsource rfin 0 50
 Rload rfout 0 50
 

@@ -14,6 +14,7 @@
 * the tone is on from 10 ns before the second and third wakes until en falls
 Ven en_source 0 pwl(0 0 {t_en1} 0 {t_en1 + 200p} {vddd} {t_off1} {vddd} {t_off1 + 200p} 0 {t_en2} 0 {t_en2 + 200p} {vddd} {t_off2} {vddd} {t_off2 + 200p} 0 {t_en3} 0 {t_en3 + 200p} {vddd})
 Vgate gate 0 pwl(0 0 {t_en2 - 10n} 0 {t_en2 - 9.9n} 1 {t_off2} 1 {t_off2 + 0.1n} 0 {t_en3 - 10n} 0 {t_en3 - 9.9n} 1)
+Vgain gain_source 0 0
 
 .include $ROOT/benches/wake_circuit.spice
 Vreference refsupply 0 {vdd}

@@ -4,8 +4,9 @@
 Vsupply vdd 0 {vdd}
 Ven en 0 {vdd}
 Iref 0 iref 50u
-Xbias iref en en en gn g2 vdd 0 lna_bias
-Xcore g gn x g2 vdd1 vcas en en vdd 0 lna_core
+Vstep step 0 0
+Xbias iref en en en gn g2 vdd 0 step lna_bias
+Xcore g gn x g2 vdd1 vcas en en step shunt_n vdd 0 lna_core
 Cg2 g2 0 2p
 
 .control

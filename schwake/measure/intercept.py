@@ -11,6 +11,7 @@ from schwake.measure import twotone
 def measure(argv=None):
     arguments = parser("input intercept of two equal tones from an ngspice wrdata file")
     arguments.add_argument("--column", default="v(rfout)", help="output voltage")
+    arguments.add_argument("--name", default="iip3_dbm", help="name of the printed figure")
     arguments.add_argument("--emf", type=float, required=True,
                            help="each tone's source EMF amplitude in V, behind --rs")
     arguments.add_argument("--rs", type=float, default=50.0, help="source resistance in ohm")
@@ -51,7 +52,7 @@ def measure(argv=None):
             raise MeasureError(f"{path}: {error}") from None
         amplitude = twotone.intercept(a1, a3)
         worst = amplitude if worst is None else min(worst, amplitude)
-    return {"iip3_dbm": float(twotone.available_dbm(worst, options.rs))}
+    return {options.name: float(twotone.available_dbm(worst, options.rs))}
 
 
 def main(argv=None):

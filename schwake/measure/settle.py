@@ -1,4 +1,4 @@
-"""Settling of a known tone after each enable edge, and the ready flag's timing."""
+"""Settling of a known tone after each enable edge and each gain change, and the ready flag's timing."""
 
 import math
 import sys
@@ -52,6 +52,8 @@ def measure(argv=None):
     arguments.add_argument("--out", default="v(rfout)", help="output column")
     arguments.add_argument("--en", default="v(en)", help="enable column")
     arguments.add_argument("--ready", default="v(ready)", help="ready column")
+    arguments.add_argument("--gain", default=None,
+                           help="gain-mode column: each of its edges while en is high starts a record")
     arguments.add_argument("--skip", type=int, default=0,
                            help="rising enable edges to pass over before the first wake measured")
     options = arguments.parse_args(argv)
@@ -64,7 +66,8 @@ def measure(argv=None):
         raise MeasureError("--window holds less than one period of --freq")
 
     path = resolve(options.file, options.dir)
-    table = read_table(path, ["time", options.out, options.en, options.ready])
+    columns = [options.out, options.en, options.ready] + ([options.gain] if options.gain else [])
+    table = read_table(path, ["time"] + columns)
     time = table["time"]
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time runs backwards")
@@ -85,6 +88,21 @@ def measure(argv=None):
     if ready_high < enable_high / 2:
         raise MeasureError(f"{path}: {options.ready} never rises (highest {ready_high:g})")
     ready_rises = rising_crossings(time, ready, ready_high / 2)
+    ready_falls = falling_crossings(time, ready, ready_high / 2)
+
+    # Gain changes
+    # Only an edge of the gain input while en is high changes the gain; one in sleep is taken at
+    # the next release. Every record ends at the next edge of either input.
+    changes = np.array([])
+    if options.gain:
+        gain = table[options.gain][keep]
+        changes = np.sort(np.concatenate([rising_crossings(time, gain, enable_high / 2),
+                                          falling_crossings(time, gain, enable_high / 2)]))
+        awake = np.interp(changes, time, enable) > enable_high / 2
+        changes = changes[awake]
+        if len(changes) == 0:
+            raise MeasureError(f"{path}: {options.gain} never changes while {options.en} is high")
+    boundaries = np.sort(np.concatenate([falls, changes]))
 
     # An edge passed over still numbers the wakes after it
     if len(edges) <= options.skip:
@@ -94,7 +112,7 @@ def measure(argv=None):
     for number, edge in enumerate(edges, 1):
         if number <= options.skip:
             continue
-        later = falls[falls > edge]
+        later = boundaries[boundaries > edge]
         stop = later[0] if len(later) else time[-1]
         where = f"wake {number} at {edge * 1e9:.4g} ns"
         wakes[number] = measure_wake(time, output, edge, stop, ready_rises, options, f"{path}: {where}")
@@ -112,6 +130,40 @@ def measure(argv=None):
         figures[f"t_settle_wake{number}_ns"] = wake["t_settle"] * 1e9
         figures[f"t_ready_wake{number}_ns"] = wake["t_ready"] * 1e9
         figures[f"tone_gain_wake{number}_db"] = 20 * math.log10(wake["settled"] / available)
+    if options.gain:
+        figures.update(measure_changes(time, output, changes, boundaries, ready_rises, ready_falls,
+                                       available, options, path))
+    return figures
+
+
+def measure_changes(time, output, changes, boundaries, ready_rises, ready_falls, available, options,
+                    path):
+    """The tone's settling to its new level after each gain change, and ready's drop and return."""
+    measured = {}
+    for number, edge in enumerate(changes, 1):
+        later = boundaries[boundaries > edge]
+        stop = later[0] if len(later) else time[-1]
+        where = f"{path}: gain change {number} at {edge * 1e9:.4g} ns"
+
+        # ready must drop before it can rise again for the new mode
+        drops = ready_falls[(ready_falls >= edge) & (ready_falls <= stop)]
+        if len(drops) == 0:
+            raise MeasureError(f"{where}: {options.ready} does not fall")
+        change = measure_wake(time, output, edge, stop, ready_rises[ready_rises > drops[0]],
+                              options, where)
+        change["t_drop"] = drops[0] - edge
+        measured[number] = change
+
+    every = list(measured.values())
+    figures = {
+        "t_change_ns": max(change["t_settle"] for change in every) * 1e9,
+        "t_change_ready_ns": max(change["t_ready"] for change in every) * 1e9,
+        "change_ready_margin_ns": min(change["t_ready"] - change["t_settle"] for change in every) * 1e9,
+        "change_ready_drop_ns": max(change["t_drop"] for change in every) * 1e9,
+    }
+    for number, change in measured.items():
+        figures[f"t_settle_change{number}_ns"] = change["t_settle"] * 1e9
+        figures[f"tone_gain_change{number}_db"] = 20 * math.log10(change["settled"] / available)
     return figures
 
 

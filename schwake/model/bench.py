@@ -28,6 +28,10 @@ DC_BLOCK = 10e-9
 TONES = (3.9e9, 4.1e9)
 TONE_DBM = -25.0
 STAGE2_DBM = -20.0
+
+# the tones in low gain, 10 dB up so that the third-order products stand as far above the floor
+TONE_DBM_LOW = -15.0
+STAGE2_DBM_LOW = -10.0
 TONE_SETTLE = 3e-9
 TONE_WINDOW = 10e-9
 TONE_STEP = 2e-12
@@ -81,7 +85,7 @@ class Simulator:
             f"osdi {kit / name}\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi",
                                                 "mosvar.osdi")))
 
-    def run(self, name, parameters, control, shared=True):
+    def run(self, name, parameters, control, shared=True, tag=""):
         body = (DECKS / f"{name}.sp").read_text().splitlines()
         lines = [body[0]] + self.preamble
         if shared:
@@ -90,10 +94,10 @@ class Simulator:
         lines += body[1:]
         lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
         lines += control + [".endc", ".end"]
-        deck = self.folder / f"{name}.cir"
+        deck = self.folder / f"{name}{tag}.cir"
         deck.write_text("\n".join(lines) + "\n")
 
-        log = self.folder / f"{name}.log"
+        log = self.folder / f"{name}{tag}.log"
         with open(log, "w") as handle:
             status = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle,
                                     stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
@@ -131,19 +135,21 @@ def sweep():
 
 # Blocks
 
-def two_ports(simulator):
-    """S-parameters of the match, stage 1, stage 2 and the whole amplifier."""
-    control = [f"sp {sweep()}", "let Rbase = 50", "wrs2p match.s2p"]
+def two_ports(simulator, low=0):
+    """S-parameters of the match, stage 1, stage 2 and the whole amplifier in one gain mode."""
+    tag = "_low" if low else ""
+    control = [f"sp {sweep()}", "let Rbase = 50", f"wrs2p match{tag}.s2p"]
     for name, (a, b) in {"stage1": (3, 4), "stage2": (5, 6), "amplifier": (7, 8)}.items():
         control += [f"let S_1_1 = S_{a}_{a}", f"let S_2_1 = S_{b}_{a}",
-                    f"let S_1_2 = S_{a}_{b}", f"let S_2_2 = S_{b}_{b}", f"wrs2p {name}.s2p"]
-    folder = simulator.run("sparam", {}, control)
-    return {name: read_network(folder / f"{name}.s2p")
+                    f"let S_1_2 = S_{a}_{b}", f"let S_2_2 = S_{b}_{b}", f"wrs2p {name}{tag}.s2p"]
+    folder = simulator.run("sparam", {"low": low}, control, tag=tag)
+    return {name: read_network(folder / f"{name}{tag}.s2p")
             for name in ("match", "stage1", "stage2", "amplifier")}
 
 
-def noise_correlations(simulator):
+def noise_correlations(simulator, low=0):
     """Chain-form noise of each block, fitted to its added noise from the four sources."""
+    tag = "_low" if low else ""
     control = []
     for block in (1, 2, 3):
         for case, (resistance, inductance) in enumerate(SOURCES, 1):
@@ -151,15 +157,15 @@ def noise_correlations(simulator):
                         f"alter lsource{block} = {inductance:g}",
                         f"noise v(o{block}) vsource{block} {sweep()}",
                         "setplot previous",
-                        f"wrdata noise_{block}_{case}.dat inoise_spectrum",
+                        f"wrdata noise{tag}_{block}_{case}.dat inoise_spectrum",
                         "destroy all"]
-    folder = simulator.run("noise", {}, control)
+    folder = simulator.run("noise", {"low": low}, control, tag=tag)
 
     correlations = {}
     for block, name in enumerate(("match", "stage1", "stage2"), 1):
         impedances, densities = [], []
         for case, (resistance, inductance) in enumerate(SOURCES, 1):
-            table = read_table(folder / f"noise_{block}_{case}.dat", ["frequency", "inoise_spectrum"])
+            table = read_table(folder / f"noise{tag}_{block}_{case}.dat", ["frequency", "inoise_spectrum"])
             omega = 2 * np.pi * table["frequency"]
             impedance = resistance + 1j * omega * inductance
             if name == "stage1":
@@ -181,22 +187,25 @@ def cascade(networks, correlations):
     return blocks[0] @ blocks[1] @ blocks[2]
 
 
-def intercepts(simulator):
+def intercepts(simulator, low=0):
     """Each stage's intercept from two tones, and the cascade's in available power."""
-    source = twotone.emf_amplitude(TONE_DBM)
-    drive = twotone.emf_amplitude(STAGE2_DBM)
+    tag = "_low" if low else ""
+    source = twotone.emf_amplitude(TONE_DBM_LOW if low else TONE_DBM)
+    drive = twotone.emf_amplitude(STAGE2_DBM_LOW if low else STAGE2_DBM)
     stop = TONE_SETTLE + TONE_WINDOW
-    parameters = {"f1": TONES[0], "f2": TONES[1], "amplitude1": source, "amplitude2": drive}
+    parameters = {"f1": TONES[0], "f2": TONES[1], "amplitude1": source, "amplitude2": drive,
+                  "low": low}
     control = [f"tran {TONE_STEP:g} {stop:g} 0 {TONE_STEP:g}",
                "linearize v(x1) v(o1) v(x2) v(o2)",
-               "wrdata twotone.dat v(x1) v(o1) v(x2) v(o2)"]
-    folder = simulator.run("twotone", parameters, control)
-    table = read_table(folder / "twotone.dat", ["time", "v(x1)", "v(o1)", "v(x2)", "v(o2)"])
+               f"wrdata twotone{tag}.dat v(x1) v(o1) v(x2) v(o2)"]
+    folder = simulator.run("twotone", parameters, control, tag=tag)
+    data = folder / f"twotone{tag}.dat"
+    table = read_table(data, ["time", "v(x1)", "v(o1)", "v(x2)", "v(o2)"])
 
     time = table["time"]
     window = (time >= TONE_SETTLE - 1e-15) & (time < stop - 1e-15)
     if np.count_nonzero(window) < 10 * TONE_WINDOW * max(TONES):
-        raise ModelError(f"{folder / 'twotone.dat'}: too few samples in the window")
+        raise ModelError(f"{data}: too few samples in the window")
 
     def amplitude(node, frequency):
         return abs(twotone.tone(time[window], table[node][window], frequency))
@@ -235,7 +244,7 @@ def gain_slopes(simulator, networks):
                     f"wrs2p stage1_{label}.s2p",
                     "let S_1_1 = S_3_3", "let S_2_1 = S_4_3", "let S_1_2 = S_3_4",
                     "let S_2_2 = S_4_4", f"wrs2p stage2_{label}.s2p"]
-    folder = simulator.run("sensitivity", {}, control)
+    folder = simulator.run("sensitivity", {"low": 0}, control)
 
     centre = frequency_index(networks["match"].f, CENTRE)
     slopes = {}
@@ -306,6 +315,21 @@ def measure():
     ]
     for name, value in intercepts(simulator).items():
         figures.append((name, value, "dBm", "model, at 4 GHz"))
+
+    # low gain from the same blocks with step high
+    networks_low = two_ports(simulator, low=1)
+    model_low = cascade(networks_low, noise_correlations(simulator, low=1))
+    s21_low = model_low.s21_db()
+    amplifier_low = networks_low["amplifier"].s_db[:, 1, 0]
+    figures += [
+        ("s21_low_err_db", abs(s21_low[centre] - amplifier_low[centre]), "dB",
+         "model's low-gain S21 at 4 GHz against the whole amplifier simulated here"),
+        ("s21_low_db", s21_low[centre], "dB", "model, low gain, at 4 GHz"),
+        ("s21_low_min_db", s21_low.min(), "dB", "model, low gain, least in band"),
+        ("nf_low_max_db", model_low.noise_figure_db().max(), "dB", "model, low gain, most in band"),
+    ]
+    for name, value in intercepts(simulator, low=1).items():
+        figures.append((name.replace("iip3", "iip3_low"), value, "dBm", "model, low gain, at 4 GHz"))
     slopes = gain_slopes(simulator, networks)
     for node, value in slopes.items():
         figures.append((f"slope_{node}_db_per_v", value, "dB/V", "model, gain against the bias node"))
@@ -313,7 +337,8 @@ def measure():
         unit = name.rsplit("_", 1)[-1]
         figures.append((name, value, unit, "model, wake-up at the worst clock phase"))
 
-    print(f"reference: whole amplifier on transistors, S21 at 4 GHz {amplifier[centre]:.3f} dB")
+    print(f"reference: whole amplifier on transistors, S21 at 4 GHz {amplifier[centre]:.3f} dB, "
+          f"{amplifier_low[centre]:.3f} dB in low gain")
     for name, value, unit, source in figures:
         if not np.isfinite(value):
             raise ModelError(f"{name} is not finite")
