@@ -11,6 +11,8 @@ XCvdd vdd 0 cap_cmim w=100u l=100u m=1
 Ven_b en_b 0 {vdd}
 Ven_s1 en_s1 0 {vdd}
 Ven_s2 en_s2 0 {vdd}
+.param gain_low=0
+Vstep step 0 {gain_low * vdd}
 Vreference refsupply 0 {vdd}
 Xref en_b iref refsupply reference
 Xbias iref en_b en_s1 en_s2 gn g2 vdd 0 lna_bias
@@ -19,10 +21,10 @@ Xbias iref en_b en_s1 en_s2 gn g2 vdd 0 lna_bias
 Vin in 0 dc 0 ac 1
 Rsource in rfin 50
 Xmatch rfin g lna_match
-Xstage1 g x gn g2 vcas en_s1 en_s2 vdd 0 lna_stage1
+Xstage1 g x gn g2 vcas en_s1 en_s2 step shunt_n vdd 0 lna_stage1
 
 * stage 2 as the load on x, into 50 ohm
-Xstage2 x g2 vcas rfout vdd 0 lna_stage2
+Xstage2 x g2 vcas shunt_n rfout vdd 0 lna_stage2
 Rload rfout 0 50
 
 .control

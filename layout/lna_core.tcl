@@ -244,4 +244,169 @@ via1 [expr {$kc + 2.05}] -18.35 [expr {$kc + 2.45}] -17.95
 rect m2 -30.9 -18.4 [expr {$kc + 2.5}] -17.9
 via1 -30.9 -18.35 -30.5 -17.95
 
+# gain step, the RF part left of g: MF beside g's bar, MX above it with the bands merged into on1,
+# Rp under MF from its rail down to x, Cx further left with its bottom plate on xs
+set xm -39.0
+set mf [mosrow XMF sg13_lv_nmos $xm 0 2.0 10 1 apart]
+set mx [matchrow XMX sg13_lv_nmos $xm 3.3 2.0 0.13 {s xs s xs s xs s xs} -1 rail]
+
+# g: MF's drains on metal2 into g's bar
+lassign [dict get $mf strap] - f0 - f1
+rect m2 [lindex [dict get $mf strap] 0] $f0 -34.0 $f1
+
+# vss: MX's rail and MF's tap joined at the right end, then across to the vss bar
+lassign [dict get $mf tap] t0 t1
+lassign [dict get $mx rail] u0 u1
+set xe [expr {[dict get $mf right] + 0.3}]
+rect m1 [dict get $mx right] [expr {min($u0, $u1)}] [expr {$xe + 0.26}] [expr {max($u0, $u1)}]
+rect m1 $xe [expr {min($t0, $t1)}] [expr {$xe + 0.26}] [expr {max($u0, $u1)}]
+rect m1 [dict get $mf left] [expr {min($t0, $t1)}] -30.4 [expr {max($t0, $t1)}]
+
+# rp: Rp's upper contact to MF's rail, over the tap
+lassign [rppd XRp $xm -4.6 6.0 1.02] - ypt - ypb
+lassign [dict get $mf rail] q0 q1
+foreach x {-41 -39 -37} {
+    via1 [expr {$x - 0.45}] [expr {$ypt - 0.03}] [expr {$x + 0.45}] [expr {$ypt + 0.25}]
+    rect m2 [expr {$x - 0.5}] [expr {$ypt - 0.08}] [expr {$x + 0.5}] [expr {max($q0, $q1) - 0.1}]
+    via1 [expr {$x - 0.45}] [expr {min($q0, $q1) + 0.1}] [expr {$x + 0.45}] [expr {max($q0, $q1) - 0.15}]
+}
+
+# x on metal4, from the inverter's x strip past Rp's lower contact to the island beside Cx
+vias 1 4 -15.3 [expr {$ysb - 0.2}] -14.9 [expr {$ysb + 0.2}]
+foreach x {-41 -39 -37} {
+    vias 1 4 [expr {$x - 0.4}] [expr {$ypb - 0.2}] [expr {$x + 0.4}] [expr {$ypb + 0.06}]
+}
+rect m4 -43.6 [expr {$ysb - 0.25}] -14.85 [expr {$ysb + 0.25}]
+
+# Cx: xs from MX's drains down to the bottom plate, beside the MIM (MIM.i). The top plate is
+# reached on TopMetal2 from an island of TopMetal1 1.64 um clear of the plate, because Magic takes
+# TopMetal1 drawn across the MIM's edge for an unrelated wire (MIM.e).
+set cap [magic::gencell_makecell sg13g2::cap_cmim w 40 l 40 doports 0]
+load $cap
+box values -19.9um -0.85um 16.8um 0.85um
+erase mimcc
+paint mimcap
+load lna_core_draw
+set xc -67.1
+place $cap XCx mimcc 1 $xc -1.0
+lassign [dict get [dict get $mx straps] xs] s0 s1 - s3
+rect m2 -46.3 $s1 $s0 $s3
+rect m5 -46.6 [expr {$s1 - 0.1}] -45.6 [expr {$s3 + 0.1}]
+vias 2 5 -46.2 [expr {$s1 + 0.05}] -45.8 [expr {$s3 - 0.05}]
+set edge [expr {$xc + 19.8}]
+set near [expr {$edge + 1.64}]
+set y1 [expr {$ysb - 0.95}]
+set y2 [expr {$ysb + 0.95}]
+rect m5 -43.9 [expr {$ysb - 0.6}] -42.7 [expr {$ysb + 0.6}]
+rect via4 -43.5 [expr {$ysb - 0.2}] -43.1 [expr {$ysb + 0.2}]
+rect via5 -43.7 [expr {$ysb - 0.4}] -42.9 [expr {$ysb + 0.4}]
+rect m6 $near $y1 -42.2 $y2
+rect via6 $near $y1 [expr {$near + 1.9}] $y2
+rect via6 [expr {$edge - 2.0}] $y1 [expr {$edge - 0.1}] $y2
+rect m7 [expr {$edge - 2.05}] [expr {$y1 - 0.05}] [expr {$near + 1.95}] [expr {$y2 + 0.05}]
+
+# gain step logic right of the drivers: NAND of step and en_s1 (columns A1, A2) into on1_n, its
+# inverter I into on1, NAND of step and en_s2 (B1, B2) into shunt_n
+set rn 16.16
+set rp [expr {$rn + 5.52}]
+set cols {}
+foreach name {A1 A2 I B1 B2} x {41.5 44.0 46.5 49.0 51.5} wn {1.0 1.0 1.0 2.0 2.0} wp {1.0 1.0 2.0 2.0 2.0} {
+    set n [mosrow XMN$name sg13_lv_nmos $x [expr {$rn + $wn / 2 + 0.11}] $wn 1 1 none 0]
+    set p [mosrow XMP$name sg13_lv_pmos $x [expr {$rp - $wp / 2 - 0.11}] $wp 1 -1 none 0]
+    lassign [dict get $n band] b0 - b1 -
+    rect m1 $b0 [expr {$rn + $wn + 0.25}] $b1 [expr {$rp - $wp - 0.25}]
+    dict set cols $name [dict create x $x n $n p $p b0 $b0]
+}
+tap p 39.9 [expr {$rn - 1.22}] 52.3 [expr {$rn - 0.92}]
+tap n 39.9 [expr {$rp + 0.92}] 52.3 [expr {$rp + 1.22}]
+rect nwell 39.5 [expr {$rp - 2.91}] 52.7 [expr {$rp + 1.6}]
+
+# supplies: vss rails to the tap and across to the vss bar, vdd rails to the tap and along the
+# driver's vdd rail
+foreach name {A2 I B2} {
+    set x [dict get $cols $name x]
+    rect m1 [expr {$x - 0.4}] [expr {$rn - 0.95}] [expr {$x + 0.4}] [expr {$rn - 0.5}]
+}
+foreach name {A1 A2 I B1 B2} {
+    set x [dict get $cols $name x]
+    rect m1 [expr {$x - 0.4}] [expr {$rp + 0.5}] [expr {$x + 0.4}] [expr {$rp + 0.95}]
+}
+rect m1 38.0 [expr {$rn - 1.22}] 40.0 [expr {$rn - 0.92}]
+rect m1 [dict get [dict get $dv p] right] [expr {$rp + 0.92}] 40.0 [expr {$rp + 1.22}]
+
+# gate pads left of each column, on metal3 for the inputs and metal2 for on1_n
+set levels {A1 2.5 A2 1.85 I 1.85 B1 2.5 B2 3.05}
+foreach {name level} $levels {
+    set x [dict get $cols $name x]
+    set y [expr {$rn + $level}]
+    rect m1 [expr {$x - 1.2}] [expr {$y - 0.2}] [dict get $cols $name b0] [expr {$y + 0.2}]
+    if {$name eq "I"} {
+        via1 [expr {$x - 1.15}] [expr {$y - 0.15}] [expr {$x - 0.85}] [expr {$y + 0.15}]
+    } else {
+        via13 [expr {$x - 1.15}] [expr {$y - 0.15}] [expr {$x - 0.85}] [expr {$y + 0.15}]
+    }
+}
+
+# drains: joined columns, then on1_n to I's gate and shunt_n out to its pin
+proc drain {column row} {
+    lassign [dict get [dict get $column $row] strap] x0 y0 x1 y1
+    list $x0 $y0 $x1 $y1
+}
+foreach name {A1 I B1} {
+    lassign [drain [dict get $cols $name] n] x0 y0 x1 -
+    lassign [drain [dict get $cols $name] p] - - - y1
+    rect m2 $x0 $y0 $x1 $y1
+}
+lassign [drain [dict get $cols A1] p] a0 ya0 - ya1
+lassign [drain [dict get $cols A2] p] c0 - c1 -
+rect m2 $a0 $ya0 $c1 $ya1
+set yi [expr {$rn + 1.85}]
+rect m2 $c0 [expr {$yi - 0.15}] $c1 $ya1
+rect m2 $c0 [expr {$yi - 0.15}] [expr {[dict get $cols I x] - 0.85}] [expr {$yi + 0.15}]
+lassign [drain [dict get $cols B1] p] a0 yb0 - yb1
+lassign [drain [dict get $cols B2] p] c0 - c1 -
+rect m2 $a0 $yb0 53.5 $yb1
+pin shunt_n m2 53.2 [expr {($yb0 + $yb1) / 2}]
+
+# a1 and a2: the upper NMOS's rail, which has no tap, to the lower one's drain
+foreach {upper lower} {A1 A2 B1 B2} {
+    set x [dict get $cols $upper x]
+    lassign [drain [dict get $cols $lower] n] c0 c1 c2 -
+    via1 [expr {$x - 0.15}] [expr {$rn - 0.45}] [expr {$x + 0.15}] [expr {$rn - 0.15}]
+    rect m2 [expr {$x - 0.2}] [expr {$rn - 0.5}] $c2 [expr {$rn - 0.1}]
+    rect m2 $c0 [expr {$rn - 0.5}] $c2 $c1
+}
+
+# inputs on metal3: step across A1 and B1 to its pin, en_s1 and en_s2 from the drivers' inputs
+set ys [expr {$rn + 2.5}]
+rect m3 [expr {[dict get $cols A1 x] - 1.2}] [expr {$ys - 0.1}] 53.5 [expr {$ys + 0.1}]
+pin step m3 53.2 $ys
+foreach inv [list $dh $dc] y {6.95 12.9} column {A2 B2} {
+    lassign [dict get $inv in] ix0 iy0 ix1 iy1
+    rect m1 [expr {$ix0 - 1.4}] $iy0 $ix0 $iy1
+    rect m1 [expr {$ix0 - 1.4}] [expr {$y - 0.05}] [expr {$ix0 - 1.1}] $iy1
+    via13 [expr {$ix0 - 1.4}] $y [expr {$ix0 - 1.1}] [expr {$y + 0.3}]
+    set target [expr {[dict get $cols $column x] - 1.0}]
+    set level [expr {$rn + [dict get $levels $column]}]
+    if {$column eq "A2"} {
+        rect m3 [expr {$ix0 - 1.45}] [expr {$y - 0.05}] [expr {$target + 0.1}] [expr {$y + 0.35}]
+        rect m3 [expr {$target - 0.1}] [expr {$y - 0.05}] [expr {$target + 0.1}] $level
+    } else {
+        rect m3 [expr {$ix0 - 1.45}] [expr {$y - 0.05}] 39.65 [expr {$y + 0.35}]
+        rect m3 39.35 [expr {$y - 0.05}] 39.65 [expr {$level + 0.1}]
+        rect m3 39.35 [expr {$level - 0.1}] $target [expr {$level + 0.1}]
+    }
+}
+
+# on1 over the top of the core on metal4 and down the far side of MF and MX, clear of g and x
+set xi [dict get $cols I x]
+lassign [drain [dict get $cols I] p] d0 - d1 d3
+rect m2 $d0 $d3 $d1 24.45
+vias 2 4 [expr {$d0 + 0.02}] 24.05 [expr {$d1 - 0.02}] 24.35
+rect m4 -44.25 24.0 $d1 24.4
+lassign [dict get $mf band] b0 - - -
+rect m1 -44.3 1.5 $b0 1.8
+vias 1 4 -44.2 1.35 -43.8 1.95
+rect m4 -44.25 1.3 -43.75 24.4
+
 finish lna_core
