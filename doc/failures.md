@@ -299,3 +299,11 @@ ended in the same lines. The merge kept one copy of that shared tail, so matchro
 brace and Magic stopped on lna_bias.tcl with "missing close-brace". The brace is back, and the rail,
 tie and n-well that both row procedures drew now sit in one procedure, rail, which they share; the
 three extracted netlists came out byte for byte as before.
+
+## The gain step's 40 um MIM stopped Magic's rules
+
+Cx is 40 um on a side, and Magic's rules flag TopMetal1 wider than 30 um without slots (Slt.c),
+although the kit needs no slot on a MIM. Magic's own check runs before the GDS is written, so the
+script wrote nothing. The generated cap now has a 1.7 um slot in its top-plate contact along most of
+its width, with the MIM kept under it, and extracts as the schematic's 40 by 40 um. The first xs
+vias also sat under the MIM (MIM.i). They moved to a strip of the bottom plate beside it.
