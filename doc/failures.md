@@ -320,3 +320,11 @@ same race after a one-edge en low pulse, where sync_first rises as settled falls
 had hidden it only by its gate order. A flop on the falling edge of the gated clock (ready_block)
 now records a low synchroniser or a gain disagreement half a period early and holds ready low across
 the racing edge. The bench runs clean on the RTL and the netlist.
+
+## The gain step's 40 um MIM stopped Magic's rules
+
+Cx is 40 um on a side, and Magic's rules flag TopMetal1 wider than 30 um without slots (Slt.c),
+although the kit needs no slot on a MIM. Magic's own check runs before the GDS is written, so the
+script wrote nothing. The generated cap now has a 1.7 um slot in its top-plate contact along most of
+its width, with the MIM kept under it, and extracts as the schematic's 40 by 40 um. The first xs
+vias also sat under the MIM (MIM.i). They moved to a strip of the bottom plate beside it.
