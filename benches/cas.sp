@@ -25,8 +25,13 @@ XMPC2 vcas 0 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=1 as=1.8p ad=1.2p ps=13.8u
 XMNC2 vcas 0 0 0 sg13_lv_nmos w=2u l=0.13u ng=2 m=1 as=0.6p ad=0.3p ps=5.2u pd=2.6u
 XCvcas vcas 0 cap_cmim w=36.5u l=36.5u m=1
 
+* shunt_n high is the high gain: MO is off, and Ro and MO load o with their capacitance alone.
+* Run with --at shunt=0 for the low gain.
+.param shunt = {vdd}
+Vshunt shunt_n 0 {shunt}
+
 * Cc2, lna_cas, Lload to vdd and Cout into the 50 ohm load
-Xstage2 x g2 vcas rfout vdd 0 lna_stage2
+Xstage2 x g2 vcas shunt_n rfout vdd 0 lna_stage2
 Rload rfout 0 50
 
 .control

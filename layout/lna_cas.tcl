@@ -123,4 +123,34 @@ foreach {x y edge side} [list $xf $yft [expr {$xcf + 12.8}] -1 $xd $ydt [expr {$
     rect m7 [expr {$far - $side * 0.05}] [expr {$y1 - 0.05}] [expr {$edge + $side * 2.05}] [expr {$y2 + 0.05}]
 }
 
+# Low-gain shunt below the row. Ro's upper contact takes o from the middle of the o strap, and MO
+# sits below Ro, so MO's drain and its wiring load os rather than o. The contact is strapped on
+# metal1 and metal2 only, with metal3 at the riser alone, to keep o's capacitance to the vss rail low.
+set yro -3.8
+lassign [rppd XRo $xo $yro 22.0 1.05] - yot - yob
+via1 [expr {$xo - 10.5}] [expr {$yot - 0.03}] [expr {$xo + 10.5}] [expr {$yot + 0.4}]
+via13 [expr {$xo - 0.3}] [expr {$yot - 0.03}] [expr {$xo + 0.3}] [expr {$yot + 0.4}]
+rect m3 [expr {$xo - 0.35}] $yot [expr {$xo + 0.35}] 0.43
+via1 [expr {$xo - 10.5}] [expr {$yob - 0.4}] [expr {$xo + 10.5}] [expr {$yob + 0.03}]
+
+# MO, 15 fingers. The odd count leaves a drain strip at one end, so that end's dummy is shorted on os.
+set roles [lrepeat 8 s os]
+set yo [expr {$yob - 0.45 - 0.25 - 1.8}]
+set mo [matchrow XMO sg13_lv_pmos $xo $yo 2.0 0.13 [concat {*}$roles] 1 rail]
+lassign [dict get $mo straps os] sx0 sy0 sx1 sy1
+foreach x [list [expr {$sx0 + 0.5}] $xo [expr {$sx1 - 0.5}]] {
+    rect m2 [expr {$x - 0.3}] $sy0 [expr {$x + 0.3}] [expr {$yob + 0.08}]
+}
+
+# vdd rail under MO, 1.8 um of metal1 for the shunt's current in low gain
+lassign [dict get $mo rail] r0 r1
+set left [dict get $mo left]
+set right [dict get $mo right]
+rect m1 [expr {$left - 2.0}] $r0 [expr {$right + 2.0}] [expr {$r1 - 1.2}]
+pin vdd m1 [expr {$left - 1.5}] [expr {$r1 - 0.6}]
+
+# shunt_n on MO's gate band
+lassign [dict get $mo band] bx0 by0 bx1 by1
+pin shunt_n m1 [expr {$bx0 + 0.3}] [expr {($by0 + $by1) / 2}]
+
 finish lna_cas

@@ -195,6 +195,16 @@ between g2 and o, where the stage's gain multiplies it. Rf2 and Rd sit above the
 with Cf2 and Cd on either side. Each MIM top plate is reached through TopVia2 and a short TopMetal2
 hop, because Magic flags any TopMetal1 wire leaving a top plate.
 
+The low-gain shunt is placed below the row's middle. Ro lies flat under the vss rail, and its upper
+contact takes o from the Metal3 strap through one narrow Metal3 riser. MO (15 fingers of 2 um) sits
+below Ro with its n-well tapped under a 1.8 um Metal1 vdd rail, so MO's drain and its wiring hang on
+os behind Ro. The contact on o is strapped on Metal1 and Metal2 only, which keeps what the shunt
+adds to o at about 6 fF of wiring capacitance (43.4 against 37.4 fF in the extracted netlist). In
+high gain the cascode's gain at 4.8 GHz rises slightly with the shunt present, because the tank
+resonates above the band. `signoff sim signoff/lna_cas.toml cas --corner ss_hot` gives -2.714 dB,
+against -2.800 dB for the cascode of commit 3077ec5, drawn without the shunt. Note that the odd finger count leaves a
+drain strip at one end of MO, so that end's dummy is shorted on os.
+
 ![lna_cas](lna_cas.png)
 
 lna_bias draws MP1:MP2 as one L = 0.5 um row of 44 fingers with end dummies, MP1's two drains
