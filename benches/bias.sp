@@ -3,6 +3,7 @@
 
 .param t_en = 100n
 .param t_release = {t_en + 48n}
+.param gain_low = 0
 
 
 Vsupply source 0 {vdd}
@@ -18,7 +19,11 @@ Ven_s en_s_source 0 pwl(0 0 {t_release} 0 {t_release + 200p} {vdd})
 Ren_s1 en_s_source en_s1 1k
 Ren_s2 en_s_source en_s2 1k
 
-Xdut iref en_b en_s1 en_s2 gn g2 vdd 0 lna_bias
+* step as the sequencer holds it through the wake: high gain unless gain_low = 1
+Vstep step_source 0 {gain_low * vdd}
+Rstep step_source step 1k
+
+Xdut iref en_b en_s1 en_s2 gn g2 vdd 0 step lna_bias
 
 * gn behind Cgn into M1's gate, g2 behind Cc2 into M3's gate; the far plates and the drains sit
 * near their active levels
@@ -41,6 +46,7 @@ let t_last = time[length(time) - 1]
 let t_tail = t_last - 10n
 meas tran gn_final avg v(gn) from=$&t_tail to=$&t_last
 meas tran g2_final avg v(g2) from=$&t_tail to=$&t_last
+meas tran vb_final avg v(xdut.vb) from=$&t_tail to=$&t_last
 let half = 0.5 * v(en_s1)[length(v(en_s1)) - 1]
 meas tran t_rel when v(en_s1)=$&half rise=1
 let gn_off = abs(v(gn) - gn_final)
@@ -49,6 +55,6 @@ meas tran t_gn when gn_off=5m cross=last
 meas tran t_g2 when g2_off=5m cross=last
 let gn_settle_ns = (t_gn - t_rel) * 1e9
 let g2_settle_ns = (t_g2 - t_rel) * 1e9
-print gn_final g2_final gn_settle_ns g2_settle_ns
+print gn_final g2_final vb_final gn_settle_ns g2_settle_ns
 .endc
 .end
