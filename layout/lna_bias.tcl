@@ -15,6 +15,12 @@ proc via13c {x y} {
     rect m3 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
 }
 
+proc via3c {x y} {
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+    rect m4 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
 # the centre x of a row's drain strap
 proc drain {row} {
     lassign [dict get $row strap] x1 - x2
@@ -26,12 +32,69 @@ load lna_bias_draw
 # mirror row: MB1:MB2 as ABBA with drains at the ends and the middle, MB0 in M1's unit finger, the
 # clamps beside them; every source on one vss rail
 set mb [matchrow XMB sg13_lv_nmos 0 0 2.0 1.0 {iref s pgate s iref} 1 rail]
-set mb0 [mosrow XMB0 sg13_lv_nmos 8.0 -0.5 1.0 10 1 rail]
 set mcv [mosrow XMCV sg13_lv_nmos 13.0 -0.5 1.0 2 1 rail 0]
 set mcr [mosrow XMCR sg13_lv_nmos -7.0 -0.5 1.0 1 1 rail 0]
 set mcg [mosrow XMCG sg13_lv_nmos -12.0 0 2.0 4 1 rail 0]
 rect m1 -13.2 -1.7 27.0 -1.11
 pin vss m1 -9.0 -1.4
+
+# MB0's ten fingers and MBS as an eleventh in one diffusion, with a dummy at each end. MB0's drains
+# are the odd strips 1 to 11, so MBS shares drain strip 11 and ends on its own source strip 12
+# (bs). The left dummy is tied to vb and the right one to bs.
+set x0 8.255
+set y0 -0.5
+set cell [magic::gencell_makecell sg13g2::sg13_lv_nmos w 1.0 l 0.13 nf 13 conn_gates 0 \
+    topc 1 botc 0 viagate 0 viasrc 0 viadrn 0 doports 0]
+set pitch [place $cell XMB0 ndc 13 $x0 $y0]
+set strips {}
+for {set k 0} {$k < 14} {incr k} {
+    lappend strips [expr {$x0 + ($k - 6.5) * $pitch}]
+}
+lassign [list [lindex $strips 0] [lindex $strips 11] [lindex $strips 12] [lindex $strips 13]] xl xd xs xr
+
+# Gate band over the left dummy and the eleven fingers. Strip 11 joins vb through the band rather
+# than the strap, because the strap reaching it would leave bs's pad at the bare metal2 spacing.
+rect m1 [expr {$xl - 0.13}] [expr {$y0 + 0.64}] [expr {$xs - $pitch / 2 + 0.13}] [expr {$y0 + 1.30}]
+foreach x [list $xl $xd] {
+    rect m1 [expr {$x - 0.13}] [expr {$y0 + 0.38}] [expr {$x + 0.13}] [expr {$y0 + 0.80}]
+}
+
+# right dummy's gate to its outer strip
+rect m1 [expr {$xr - 0.13}] [expr {$y0 + 0.38}] [expr {$xr + 0.13}] [expr {$y0 + 0.80}]
+rect m1 [expr {$xr - $pitch / 2 - 0.13}] [expr {$y0 + 0.64}] [expr {$xr + 0.13}] [expr {$y0 + 0.80}]
+
+# drains 1 to 9 on the vb strap, sources to the rail, bs out below the rail on metal2
+foreach k {1 3 5 7 9} {
+    set x [lindex $strips $k]
+    rect via1 [expr {$x - 0.1}] [expr {$y0 - 0.2}] [expr {$x + 0.1}] [expr {$y0 + 0.2}]
+}
+rect m2 [expr {[lindex $strips 1] - 0.15}] [expr {$y0 - 0.25}] [expr {[lindex $strips 9] + 0.15}] [expr {$y0 + 0.25}]
+foreach k {2 4 6 8 10} {
+    set x [lindex $strips $k]
+    rect m1 [expr {$x - 0.13}] [expr {$y0 - 0.43}] [expr {$x + 0.13}] [expr {$y0 - 0.61}]
+}
+rail p $xl $xr $y0 0.5 1 rail
+foreach x [list $xs $xr] {
+    rect via1 [expr {$x - 0.1}] [expr {$y0 - 0.2}] [expr {$x + 0.1}] [expr {$y0 + 0.2}]
+}
+rect m2 [expr {$xs - 0.15}] [expr {$y0 - 0.25}] [expr {$xr + 0.15}] [expr {$y0 + 0.25}]
+
+# MSA (step) and MSB (en_s1) in series from bs to the vss rail, sharing bs2 in one diffusion
+set xm 16.5
+set cell [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2.0 l 0.13 nf 2 conn_gates 0 \
+    topc 1 botc 0 viagate 0 viasrc 0 viadrn 0 doports 0]
+set pitch [place $cell XMS ndc 2 $xm 0]
+set xa [expr {$xm - $pitch / 2}]
+set xb [expr {$xm + $pitch / 2}]
+rect m1 15.3 1.14 [expr {$xa + 0.13}] 1.8
+rect m1 [expr {$xb - 0.13}] 1.14 17.7 1.8
+rect m1 [expr {$xm + $pitch - 0.13}] -0.93 [expr {$xm + $pitch + 0.13}] -1.11
+rail p [expr {$xm - $pitch}] [expr {$xm + $pitch}] 0 1.0 1 rail
+set x [expr {$xm - $pitch}]
+via1 [expr {$x - 0.1}] -0.2 [expr {$x + 0.1}] 0.2
+rect m2 [expr {$x - 0.15}] -2.45 [expr {$x + 0.15}] 0.25
+rect m2 [expr {$xr - 0.15}] -2.45 [expr {$x + 0.15}] -2.15
+rect m2 [expr {$xr - 0.15}] -2.45 [expr {$xr + 0.15}] $y0
 
 # MP1:MP2 above, MP1's two drains among MP2's twenty, symmetric about the middle
 set roles {}
@@ -59,10 +122,13 @@ via13c 0 4.5
 via2 0 6.45
 rect m2 9.7 6.25 23.4 6.75
 
-# vb: MB0's drain and band, MCV's drain, MP2's drains, and up to the passes' rail
+# vb: MB0's drain and band, MCV's drain, MP2's drains, and up to the passes' rail. MCV's drain is
+# reached on metal3, since bs leaves strip 12 on metal2 in between.
 rect m2 7.85 -0.75 8.15 5.85
 via1 7.9 0.25 8.1 0.7
-rect m2 8.0 -0.75 13.15 -0.25
+via2 9.3 $y0
+via2 13.0 $y0
+rect m3 9.3 [expr {$y0 - 0.15}] 13.0 [expr {$y0 + 0.15}]
 rect m2 -15.15 5.25 -14.85 8.59
 via1 -15.1 8.05 -14.9 8.54
 
@@ -202,6 +268,19 @@ input XMNS 17.8
 pin en_s1 m3 -16.0 17.8
 set x [input XMNN1 17.8]
 pin en_s2 m3 $x 17.8
+
+# step beside en_s1, and both over to MSA and MSB on metal4
+via3c -16.0 17.2
+pin step m3 -16.0 17.2
+rect m4 -16.0 17.05 15.7 17.35
+rect m4 15.4 1.47 15.7 17.35
+via3c -8.5 17.8
+rect m4 -8.5 17.65 17.6 17.95
+rect m4 17.3 1.47 17.6 17.95
+foreach x {15.55 17.45} {
+    via13c $x 1.47
+    via3c $x 1.47
+}
 
 # early_n, late_b, late
 track 17.8 [output XMNE 17.8] [input XMND 17.8]
