@@ -3,7 +3,7 @@
 
 .param t_en = 100n
 .param t_release = {t_en + 48n}
-.param gain_low = 0
+.param low = 0
 
 
 Vsupply source 0 {vdd}
@@ -19,8 +19,8 @@ Ven_s en_s_source 0 pwl(0 0 {t_release} 0 {t_release + 200p} {vdd})
 Ren_s1 en_s_source en_s1 1k
 Ren_s2 en_s_source en_s2 1k
 
-* step as the sequencer holds it through the wake: high gain unless gain_low = 1
-Vstep step_source 0 {gain_low * vdd}
+* step as the sequencer holds it through the wake: high gain unless low = 1
+Vstep step_source 0 {low * vdd}
 Rstep step_source step 1k
 
 Xdut iref en_b en_s1 en_s2 gn g2 vdd 0 step lna_bias

@@ -10,7 +10,8 @@ Ven_s1 en_s1 0 {vdd}
 Ven_s2 en_s2 0 {vdd}
 Vreference refsupply 0 {vdd}
 Xref en_b iref refsupply reference
-Xbias iref en_b en_s1 en_s2 gn g2 vdd 0 lna_bias
+Vstep step 0 0
+Xbias iref en_b en_s1 en_s2 gn g2 vdd 0 step lna_bias
 XCvdd vdd 0 cap_cmim w=100u l=100u m=1
 
 * Stage 1 as seen from x: 55.8 - j30.8 ohm at 4.8 GHz and tt, which is 72.8 ohm in parallel with

@@ -11,11 +11,11 @@ XCvdd vdd 0 cap_cmim w=100u l=100u m=1
 Ven_b en_b 0 {vdd}
 Ven_s1 en_s1 0 {vdd}
 Ven_s2 en_s2 0 {vdd}
-.param gain_low=0
-Vstep step 0 {gain_low * vdd}
+.param low=0
+Vstep step 0 {low * vddd}
 Vreference refsupply 0 {vdd}
 Xref en_b iref refsupply reference
-Xbias iref en_b en_s1 en_s2 gn g2 vdd 0 lna_bias
+Xbias iref en_b en_s1 en_s2 gn g2 vdd 0 step lna_bias
 
 * source, match, Lg and Cgn, the core and its vcas decap
 Vin in 0 dc 0 ac 1
