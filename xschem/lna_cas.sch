@@ -12,7 +12,7 @@ T {same fingers as M3; its gate is vcas, at vdd when awake and 0 V in sleep} 160
 T {2 kohm sets the stage gain and its match;
 Cf2 blocks the DC between o and g2} 500 80 0 0 0.25 0.25 {}
 T {1 kohm across the tank above 1 GHz lowers its Q for stability} 900 80 0 0 0.25 0.25 {}
-T {low gain: 14 ohm here and about 60 ohm in MO across the tank give 3 to 4 dB of the step.
+T {low gain: 10 ohm here and MO's on-resistance across the tank give 3 to 4 dB of the step.
 Off, MO's drain sits behind Ro at o, so high gain loses nothing} 500 -400 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=g2}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=vcas}
@@ -55,11 +55,11 @@ C {lab_pin.sym} 1300 30 0 0 {name=l20 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=Cwm3 model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=l21 lab=m3}
 C {lab_pin.sym} 1400 30 0 0 {name=l22 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 -250 0 0 {name=Ro w=22u l=1.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -250 0 0 {name=Ro w=30u l=1.02u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -280 0 0 {name=l23 lab=os}
 C {lab_pin.sym} 600 -220 0 0 {name=l24 lab=o}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -250 0 0 {name=MO l=0.13u w=30u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X
-ad=4.2p pd=33.6u as=4.8p ps=38.4u
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -250 0 0 {name=MO l=0.13u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
+ad=6p pd=46u as=6.3p ps=48.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 -220 0 1 {name=l25 lab=os}
 C {lab_pin.sym} 780 -250 0 0 {name=l26 lab=shunt_n}

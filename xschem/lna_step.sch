@@ -7,15 +7,17 @@ E {}
 T {gain step of stage 1: switched shunt at x and feedback from x to g, with the gates of both stages' switches} 0 -500 0 0 0.4 0.4 {}
 T {on1 = step and en_s1, shunt_n = not (step and en_s2): each stage's switches
 close only while that stage is released, so in sleep nothing conducts in either mode} 0 -300 0 0 0.25 0.25 {}
-T {40 um: 2.4 pF, 17 ohm at 4 GHz. It keeps x's DC off the switch} 0 80 0 0 0.25 0.25 {}
-T {14 um: its on-resistance alone is the shunt's resistor, about
-25 ohm at tt. An rppd in series had more capacitance at x
-than the switch it replaced, for a smaller step} 200 80 0 0 0.25 0.25 {}
-T {about 35 ohm here and 15 ohm in MF beside Rf1 (600 ohm):
+T {30 um: 1.35 pF, 29 ohm at 4 GHz. It keeps x's DC off the switch,
+and its bottom plate sits on xs, which is behind it in high gain} 0 80 0 0 0.25 0.25 {}
+T {12 um in 6 fingers, so both ends of its row are vss. Its
+on-resistance alone is the shunt's resistor: an rppd in series
+had more capacitance at x than the switch it replaced} 200 80 0 0 0.25 0.25 {}
+T {45 ohm here and MF's on-resistance beside Rf1 (600 ohm):
 lowers stage 1's gain and its input resistance, which the
 shunt at x raises, so the match holds in both modes} 500 80 0 0 0.25 0.25 {}
-T {20 um: its drain capacitance on g costs
-0.07 dB of high-gain S21 at ss_hot} 800 80 0 0 0.25 0.25 {}
+T {16 um: its drain capacitance on g and
+source capacitance behind Rp cost
+high-gain S21 at the top of the band} 800 80 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=x}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=g}
 C {ipin.sym} -400 -140 0 0 {name=p3 lab=step}
@@ -94,21 +96,21 @@ C {lab_pin.sym} 660 -130 0 1 {name=l37 lab=a2}
 C {lab_pin.sym} 620 -100 0 0 {name=l38 lab=en_s2}
 C {lab_pin.sym} 660 -70 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 660 -100 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cx w=40u l=40u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cx w=30u l=30u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l41 lab=x}
 C {lab_pin.sym} 0 30 0 0 {name=l42 lab=xs}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MX l=0.13u w=14u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
-ad=2.4p pd=16.4u as=2.7p ps=19.3u
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MX l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+ad=1.8p pd=13.8u as=2.4p ps=17.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 260 -30 0 1 {name=l43 lab=xs}
 C {lab_pin.sym} 220 0 0 0 {name=l44 lab=on1}
 C {lab_pin.sym} 260 30 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 260 0 0 1 {name=l46 lab=vss}
-C {sg13g2_pr/rppd.sym} 560 0 0 0 {name=Rp w=6u l=1.02u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 560 0 0 0 {name=Rp w=7u l=1.08u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 560 -30 0 0 {name=l47 lab=x}
 C {lab_pin.sym} 560 30 0 0 {name=l48 lab=rp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MF l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
-ad=3p pd=23u as=3.3p ps=25.6u
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MF l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+ad=2.4p pd=18.4u as=3p ps=22.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 860 -30 0 1 {name=l49 lab=rp}
 C {lab_pin.sym} 820 0 0 0 {name=l50 lab=on1}
