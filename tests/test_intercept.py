@@ -54,3 +54,13 @@ def test_missing_and_garbled_files_fail(tmp_path, cli):
 def test_linear_output_fails(tmp_path, cli):
     code, _, error = cli(intercept, *arguments(write_cubic(tmp_path / "iip3.dat", 2.0, 0.0)))
     assert code == 1
+
+
+def test_named_figure_and_column(tmp_path, cli):
+    path = write_cubic(tmp_path / "iip3.dat", 2.0, -5.0)
+    text = path.read_text().replace("v(rfout)", "v(rfout_low)", 1)
+    path.write_text(text)
+    code, figures, _ = cli(intercept, *arguments(path, "--column", "v(rfout_low)", "--name",
+                                                 "iip3_low_dbm"))
+    assert code == 0
+    assert list(figures) == ["iip3_low_dbm"]

@@ -202,3 +202,56 @@ def test_missing_and_empty(cli, tmp_path):
     (tmp_path / "empty.dat").write_text("")
     assert cli(settle, "--dir", tmp_path, "--file", "none.dat")[0] == 1
     assert cli(settle, "--dir", tmp_path, "--file", "empty.dat")[0] == 1
+
+
+# Gain changes while awake: each edge of the gain input starts a record of its own
+
+CHANGES = ["t_change_ns", "t_change_ready_ns", "change_ready_margin_ns", "change_ready_drop_ns"]
+
+
+def per_change(count):
+    return [f"{figure}_change{number}_{unit}" for number in range(1, count + 1)
+            for figure, unit in (("t_settle", "ns"), ("tone_gain", "db"))]
+
+
+@pytest.fixture(scope="module")
+def gain_changes(simulate):
+    return simulate("settle_gain.cir") / "settle_gain.dat"
+
+
+@pytest.mark.ngspice
+def test_gain_changes(cli, gain_changes):
+    code, figures, message = cli(settle, "--file", gain_changes, "--gain", "v(gain)")
+    assert code == 0, message
+    assert list(figures) == MAIN + per_wake(1) + CHANGES + per_change(2)
+
+    # the wake ends at the first change, and the edges in sleep start nothing
+    crossing = 20 * ONE_DB_BELOW
+    assert crossing <= figures["t_settle_wake1_ns"] < crossing + WINDOW_NS
+    assert figures["tone_gain_wake1_db"] == pytest.approx(20, abs=0.02)
+
+    # up 10 dB: within 1 dB once 2.162/3.162 exp(-t/5 ns) is below 1 - 10^(-1/20)
+    up = 40 + 5 * math.log(2.16228 / 3.16228 / (1 - 10 ** (-1 / 20)))
+    down = 40 + 5 * math.log(2.16228 / (10 ** (1 / 20) - 1))
+    assert up <= figures["t_settle_change1_ns"] < up + WINDOW_NS
+    assert down <= figures["t_settle_change2_ns"] < down + WINDOW_NS
+    assert figures["t_change_ns"] == figures["t_settle_change2_ns"]
+    assert figures["tone_gain_change1_db"] == pytest.approx(30, abs=0.02)
+    assert figures["tone_gain_change2_db"] == pytest.approx(20, abs=0.02)
+
+    # ready drops 20 and 15 ns after the changes and is back 100 ns after each
+    assert figures["change_ready_drop_ns"] == pytest.approx(20, abs=0.01)
+    assert figures["t_change_ready_ns"] == pytest.approx(100, abs=0.01)
+    assert figures["change_ready_margin_ns"] == pytest.approx(100 - figures["t_change_ns"], abs=1e-3)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("options, words", [
+    (["--gain", "v(flat)"], "never changes"),
+    (["--gain", "v(gain)", "--ready", "v(readyb)"], "does not fall"),
+    (["--gain", "v(none)"], "no column"),
+])
+def test_gain_changes_that_cannot_be_measured(cli, gain_changes, options, words):
+    code, _, message = cli(settle, "--file", gain_changes, *options)
+    assert code == 1
+    assert words in message
