@@ -244,66 +244,53 @@ via1 [expr {$kc + 2.05}] -18.35 [expr {$kc + 2.45}] -17.95
 rect m2 -30.9 -18.4 [expr {$kc + 2.5}] -17.9
 via1 -30.9 -18.35 -30.5 -17.95
 
-# gain step, the RF part left of g: MF beside g's bar, MX above it with the bands merged into on1,
-# Rp under MF from its rail down to x, Cx further left with its bottom plate on xs
-set xm -39.0
-set mf [mosrow XMF sg13_lv_nmos $xm 0 2.0 10 1 apart]
-set mx [matchrow XMX sg13_lv_nmos $xm 3.3 2.0 0.13 {s xs s xs s xs s xs} -1 rail]
+# gain step, the RF part left of g's bar: MF against the bar with Rp under it, both on x's run,
+# and Cx under the run with MX at its top edge, so that xs is the plate and one short tab
+set xg -34.4
+set yc [expr {$ysb - 17.39}]
+set xc -51.0
 
-# g: MF's drains on metal2 into g's bar
-lassign [dict get $mf strap] - f0 - f1
-rect m2 [lindex [dict get $mf strap] 0] $f0 -34.0 $f1
+# Rp: the x contact on the run, the rp contact up to MF's rail
+set yp [expr {$ysb + 0.82}]
+lassign [rppd XRp -38.6 $yp 7.0 1.08] - ypt - ypb
 
-# vss: MX's rail and MF's tap joined at the right end, then across to the vss bar
-lassign [dict get $mf tap] t0 t1
+# MF: rp on its rail, g on its strap straight into the bar
+set mf [mosrow XMF sg13_lv_nmos -37.3 -2.0 2.0 8 1 none 0]
+rect m1 [dict get $mf left] [expr {$ypt - 0.1}] [dict get $mf right] [lindex [dict get $mf rail] 1]
+lassign [dict get $mf strap] f0 f1 - f3
+rect m2 $f0 $f1 [expr {$xg + 0.4}] $f3
+
+# MX: vss on its rail and tie, then across to the vss bar. Its width is written as 2, because with
+# 2.0 the generator's cell name hashes to that of XDV's nmos row, and Magic draws both into one cell.
+set mx [mosrow XMX sg13_lv_nmos -46.6 -5.2 2 6 1 rail 0]
 lassign [dict get $mx rail] u0 u1
-set xe [expr {[dict get $mf right] + 0.3}]
-rect m1 [dict get $mx right] [expr {min($u0, $u1)}] [expr {$xe + 0.26}] [expr {max($u0, $u1)}]
-rect m1 $xe [expr {min($t0, $t1)}] [expr {$xe + 0.26}] [expr {max($u0, $u1)}]
-rect m1 [dict get $mf left] [expr {min($t0, $t1)}] -30.4 [expr {max($t0, $t1)}]
+rect m1 [dict get $mx right] [expr {min($u0, $u1)}] -30.4 [expr {max($u0, $u1)}]
 
-# rp: Rp's upper contact to MF's rail, over the tap
-lassign [rppd XRp $xm -4.6 6.0 1.02] - ypt - ypb
-lassign [dict get $mf rail] q0 q1
-foreach x {-41 -39 -37} {
-    via1 [expr {$x - 0.45}] [expr {$ypt - 0.03}] [expr {$x + 0.45}] [expr {$ypt + 0.25}]
-    rect m2 [expr {$x - 0.5}] [expr {$ypt - 0.08}] [expr {$x + 0.5}] [expr {max($q0, $q1) - 0.1}]
-    via1 [expr {$x - 0.45}] [expr {min($q0, $q1) + 0.1}] [expr {$x + 0.45}] [expr {max($q0, $q1) - 0.15}]
+# x on metal5, from the inverter's x strip past Rp's x contact to the island above Cx
+vias 1 5 -19.2 [expr {$ysb - 0.2}] -18.8 [expr {$ysb + 0.2}]
+foreach x {-40.0 -37.2} {
+    vias 1 5 [expr {$x - 0.4}] [expr {$ypb - 0.2}] [expr {$x + 0.4}] [expr {$ypb + 0.06}]
 }
+rect m5 -40.45 [expr {$ysb - 0.25}] -18.75 [expr {$ysb + 0.25}]
 
-# x on metal4, from the inverter's x strip past Rp's lower contact to the island beside Cx
-vias 1 4 -15.3 [expr {$ysb - 0.2}] -14.9 [expr {$ysb + 0.2}]
-foreach x {-41 -39 -37} {
-    vias 1 4 [expr {$x - 0.4}] [expr {$ypb - 0.2}] [expr {$x + 0.4}] [expr {$ypb + 0.06}]
-}
-rect m4 -43.6 [expr {$ysb - 0.25}] -14.85 [expr {$ysb + 0.25}]
-
-# Cx: xs from MX's drains down to the bottom plate, beside the MIM (MIM.i). The top plate is
-# reached on TopMetal2 from an island of TopMetal1 1.64 um clear of the plate, because Magic takes
-# TopMetal1 drawn across the MIM's edge for an unrelated wire (MIM.e).
-set cap [magic::gencell_makecell sg13g2::cap_cmim w 40 l 40 doports 0]
-load $cap
-box values -19.9um -0.85um 16.8um 0.85um
-erase mimcc
-paint mimcap
-load lna_core_draw
-set xc -67.1
-place $cap XCx mimcc 1 $xc -1.0
-lassign [dict get [dict get $mx straps] xs] s0 s1 - s3
-rect m2 -46.3 $s1 $s0 $s3
-rect m5 -46.6 [expr {$s1 - 0.1}] -45.6 [expr {$s3 + 0.1}]
-vias 2 5 -46.2 [expr {$s1 + 0.05}] -45.8 [expr {$s3 - 0.05}]
-set edge [expr {$xc + 19.8}]
+# Cx: the top plate is reached on TopMetal2 from an island of TopMetal1 1.64 um above it,
+# because Magic takes TopMetal1 drawn across the MIM's edge for an unrelated wire (MIM.e).
+# xs comes down from MX's strap on a metal5 tab to the bottom plate, clear of the MIM (MIM.i).
+set cap [magic::gencell_makecell sg13g2::cap_cmim w 30 l 30 doports 0]
+place $cap XCx mimcc 1 $xc $yc
+set edge [expr {$yc + 14.8}]
 set near [expr {$edge + 1.64}]
-set y1 [expr {$ysb - 0.95}]
-set y2 [expr {$ysb + 0.95}]
-rect m5 -43.9 [expr {$ysb - 0.6}] -42.7 [expr {$ysb + 0.6}]
-rect via4 -43.5 [expr {$ysb - 0.2}] -43.1 [expr {$ysb + 0.2}]
-rect via5 -43.7 [expr {$ysb - 0.4}] -42.9 [expr {$ysb + 0.4}]
-rect m6 $near $y1 -42.2 $y2
-rect via6 $near $y1 [expr {$near + 1.9}] $y2
-rect via6 [expr {$edge - 2.0}] $y1 [expr {$edge - 0.1}] $y2
-rect m7 [expr {$edge - 2.05}] [expr {$y1 - 0.05}] [expr {$near + 1.95}] [expr {$y2 + 0.05}]
+set x1 -38.4
+set x2 -36.5
+rect m5 [expr {$x1 + 0.35}] [expr {$near + 0.35}] [expr {$x2 - 0.35}] [expr {$near + 1.55}]
+rect via5 [expr {$x1 + 0.55}] [expr {$near + 0.55}] [expr {$x2 - 0.55}] [expr {$near + 1.35}]
+rect via6 $x1 $near $x2 [expr {$near + 1.9}]
+rect via6 $x1 [expr {$edge - 2.0}] $x2 [expr {$edge - 0.1}]
+rect m7 [expr {$x1 - 0.05}] [expr {$edge - 2.05}] [expr {$x2 + 0.05}] [expr {$near + 1.95}]
+lassign [dict get $mx strap] s0 s1 s2 s3
+set xt [expr {($s0 + $s2) / 2}]
+vias 2 5 [expr {$xt - 0.2}] [expr {$s1 + 0.05}] [expr {$xt + 0.2}] [expr {$s3 - 0.05}]
+rect m5 [expr {$xt - 0.25}] [expr {$edge + 0.6}] [expr {$xt + 0.25}] $s3
 
 # gain step logic right of the drivers: NAND of step and en_s1 (columns A1, A2) into on1_n, its
 # inverter I into on1, NAND of step and en_s2 (B1, B2) into shunt_n
@@ -398,15 +385,18 @@ foreach inv [list $dh $dc] y {6.95 12.9} column {A2 B2} {
     }
 }
 
-# on1 over the top of the core on metal4 and down the far side of MF and MX, clear of g and x
+# on1 over the top of the core on metal4 and down between MX and Rp to both bands, clear of g and x
 set xi [dict get $cols I x]
 lassign [drain [dict get $cols I] p] d0 - d1 d3
 rect m2 $d0 $d3 $d1 24.45
 vias 2 4 [expr {$d0 + 0.02}] 24.05 [expr {$d1 - 0.02}] 24.35
-rect m4 -44.25 24.0 $d1 24.4
-lassign [dict get $mf band] b0 - - -
-rect m1 -44.3 1.5 $b0 1.8
-vias 1 4 -44.2 1.35 -43.8 1.95
-rect m4 -44.25 1.3 -43.75 24.4
+set xo -43.7
+rect m4 [expr {$xo - 0.25}] 24.0 $d1 24.4
+foreach row [list $mf $mx] {
+    lassign [dict get $row band] b0 c0 b1 c1
+    rect m1 [expr {min($b0, $xo - 0.3)}] $c0 [expr {max($b1, $xo + 0.3)}] $c1
+    vias 1 4 [expr {$xo - 0.2}] [expr {$c0 + 0.05}] [expr {$xo + 0.2}] [expr {$c1 - 0.05}]
+}
+rect m4 [expr {$xo - 0.25}] $c0 [expr {$xo + 0.25}] 24.4
 
 finish lna_core
