@@ -254,24 +254,44 @@ set xc -51.0
 set yp [expr {$ysb + 0.82}]
 lassign [rppd XRp -38.6 $yp 7.0 1.08] - ypt - ypb
 
+# The kit's nmos generator normally contacts each strip along its whole width. The switches are
+# drawn with contacts on the middle half only, which halves the metal1 run that each strip shares
+# with its neighbours, and with it most of the coupling from rp to g and from xs to vss.
+proc halfcovered {script} {
+    set defaults [sg13g2::sg13_lv_nmos_defaults]
+    proc sg13g2::sg13_lv_nmos_defaults {} [list return [dict replace $defaults diffcov 50]]
+    set row [uplevel 1 $script]
+    proc sg13g2::sg13_lv_nmos_defaults {} [list return $defaults]
+    return $row
+}
+
+# sources from the middle of each even strip down to the rail
+proc sources {row nf} {
+    set pitch [expr {([dict get $row right] - [dict get $row left] - 0.26) / $nf}]
+    set y0 [dict get $row y0]
+    for {set k 0} {$k <= $nf} {incr k 2} {
+        set x [expr {[dict get $row left] + 0.13 + $k * $pitch}]
+        rect m1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] [lindex [dict get $row rail] 0]
+    }
+}
+
 # MF: rp on its rail, g on its strap straight into the bar
-set mf [mosrow XMF sg13_lv_nmos -37.3 -2.0 2.0 8 1 none 0]
+set mf [halfcovered {mosrow XMF sg13_lv_nmos -37.3 -2.0 2.0 8 1 none 0}]
+sources $mf 8
 rect m1 [dict get $mf left] [expr {$ypt - 0.1}] [dict get $mf right] [lindex [dict get $mf rail] 1]
 lassign [dict get $mf strap] f0 f1 - f3
 rect m2 $f0 $f1 [expr {$xg + 0.4}] $f3
 
-# MX: vss on its rail and tie, then across to the vss bar. Its width is written as 2, because with
-# 2.0 the generator's cell name hashes to that of XDV's nmos row, and Magic draws both into one cell.
-set mx [mosrow XMX sg13_lv_nmos -46.6 -5.2 2 6 1 rail 0]
+# MX: vss on its rail and tie, then across to the vss bar
+set mx [halfcovered {mosrow XMX sg13_lv_nmos -46.6 -5.2 2.0 6 1 rail 0}]
+sources $mx 6
 lassign [dict get $mx rail] u0 u1
 rect m1 [dict get $mx right] [expr {min($u0, $u1)}] -30.4 [expr {max($u0, $u1)}]
 
-# x on metal5, from the inverter's x strip past Rp's x contact to the island above Cx
+# x on metal5, from the inverter's x strip over Rp's x contact to the island above Cx
 vias 1 5 -19.2 [expr {$ysb - 0.2}] -18.8 [expr {$ysb + 0.2}]
-foreach x {-40.0 -37.2} {
-    vias 1 5 [expr {$x - 0.4}] [expr {$ypb - 0.2}] [expr {$x + 0.4}] [expr {$ypb + 0.06}]
-}
-rect m5 -40.45 [expr {$ysb - 0.25}] -18.75 [expr {$ysb + 0.25}]
+vias 1 5 -37.6 [expr {$ypb - 0.2}] -36.8 [expr {$ypb + 0.06}]
+rect m5 -38.05 [expr {$ysb - 0.25}] -18.75 [expr {$ysb + 0.25}]
 
 # Cx: the top plate is reached on TopMetal2 from an island of TopMetal1 1.64 um above it,
 # because Magic takes TopMetal1 drawn across the MIM's edge for an unrelated wire (MIM.e).
