@@ -328,3 +328,13 @@ although the kit needs no slot on a MIM. Magic's own check runs before the GDS i
 script wrote nothing. The generated cap now has a 1.7 um slot in its top-plate contact along most of
 its width, with the MIM kept under it, and extracts as the schematic's 40 by 40 um. The first xs
 vias also sat under the MIM (MIM.i). They moved to a strip of the bottom plate beside it.
+
+## Two generator rows drawn into one cell
+
+The first redraw of the gain step stopped on 86 of Magic's DRC errors, half of them beside XDV's
+nmos row, where nothing had moved. Magic names each generated device cell after a short hash of
+its parameters, and MX (2.0 um by 6 fingers) hashed to the same name as XDV's nmos row (1.0 um by
+2 fingers). The generator then drew MX into the existing cell, so both instances held both devices.
+MX and MF are now generated with contacts on the middle half of each strip, which gives them
+parameters of their own and a cell name no other row uses. Magic's DRC catches any such collision
+before a GDS is written, because each affected cell carries two overlapping devices.
