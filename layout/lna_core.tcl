@@ -256,7 +256,8 @@ lassign [rppd XRp -38.6 $yp 7.0 1.08] - ypt - ypb
 
 # The kit's nmos generator normally contacts each strip along its whole width. The switches are
 # drawn with contacts on the middle half only, which halves the metal1 run that each strip shares
-# with its neighbours, and with it most of the coupling from rp to g and from xs to vss.
+# with its neighbours and nearly halves the coupling from rp to g. The longer path through the
+# diffusion to the contacts adds series resistance that the capacitance-only extraction omits.
 proc halfcovered {script} {
     set defaults [sg13g2::sg13_lv_nmos_defaults]
     proc sg13g2::sg13_lv_nmos_defaults {} [list return [dict replace $defaults diffcov 50]]
