@@ -127,16 +127,16 @@ foreach {x y edge side} [list $xf $yft [expr {$xcf + 12.8}] -1 $xd $ydt [expr {$
 # sits below Ro, so MO's drain and its wiring load os rather than o. The contact is strapped on
 # metal1 and metal2 only, with metal3 at the riser alone, to keep o's capacitance to the vss rail low.
 set yro -3.8
-lassign [rppd XRo $xo $yro 22.0 1.05] - yot - yob
-via1 [expr {$xo - 10.5}] [expr {$yot - 0.03}] [expr {$xo + 10.5}] [expr {$yot + 0.4}]
+lassign [rppd XRo $xo $yro 30.0 1.02] - yot - yob
+via1 [expr {$xo - 14.5}] [expr {$yot - 0.03}] [expr {$xo + 14.5}] [expr {$yot + 0.4}]
 via13 [expr {$xo - 0.3}] [expr {$yot - 0.03}] [expr {$xo + 0.3}] [expr {$yot + 0.4}]
 rect m3 [expr {$xo - 0.35}] $yot [expr {$xo + 0.35}] 0.43
-via1 [expr {$xo - 10.5}] [expr {$yob - 0.4}] [expr {$xo + 10.5}] [expr {$yob + 0.03}]
+via1 [expr {$xo - 14.5}] [expr {$yob - 0.4}] [expr {$xo + 14.5}] [expr {$yob + 0.03}]
 
-# MO, 15 fingers. The odd count leaves a drain strip at one end, so that end's dummy is shorted on os.
-set roles [lrepeat 8 s os]
+# MO, 20 fingers, so both ends of the row are sources and both dummies sit on vdd
+set roles [concat [lrepeat 10 s os] s]
 set yo [expr {$yob - 0.45 - 0.25 - 1.8}]
-set mo [matchrow XMO sg13_lv_pmos $xo $yo 2.0 0.13 [concat {*}$roles] 1 rail]
+set mo [matchrow XMO sg13_lv_pmos $xo $yo 2.0 0.13 $roles 1 rail]
 lassign [dict get $mo straps os] sx0 sy0 sx1 sy1
 foreach x [list [expr {$sx0 + 0.5}] $xo [expr {$sx1 - 0.5}]] {
     rect m2 [expr {$x - 0.3}] $sy0 [expr {$x + 0.3}] [expr {$yob + 0.08}]
