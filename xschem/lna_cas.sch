@@ -12,7 +12,7 @@ T {same fingers as M3; its gate is vcas, at vdd when awake and 0 V in sleep} 160
 T {2 kohm sets the stage gain and its match;
 Cf2 blocks the DC between o and g2} 500 80 0 0 0.25 0.25 {}
 T {1 kohm across the tank above 1 GHz lowers its Q for stability} 900 80 0 0 0.25 0.25 {}
-T {low gain: 10 ohm here and MO's on-resistance across the tank give 3 to 4 dB of the step.
+T {low gain: 10 ohm here and MO's on-resistance across the tank give 4 to 6 dB of the step.
 Off, MO's drain sits behind Ro at o, so high gain loses nothing} 500 -400 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=g2}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=vcas}

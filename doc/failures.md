@@ -328,3 +328,12 @@ although the kit needs no slot on a MIM. Magic's own check runs before the GDS i
 script wrote nothing. The generated cap now has a 1.7 um slot in its top-plate contact along most of
 its width, with the MIM kept under it, and extracts as the schematic's 40 by 40 um. The first xs
 vias also sat under the MIM (MIM.i). They moved to a strip of the bottom plate beside it.
+
+## MO's end dummy loaded os
+
+MO was first drawn with 15 fingers. The odd count left a drain strip at one end of the row, so the
+dummy there was shorted onto os, and Magic gave that dummy a source of 15.8 pm2 and 84 um, far more
+than its one strip. os then carried that junction behind Ro in high gain. MO now has 20 fingers,
+both ends of its row are sources on vdd and both dummies sit on the rail. In the extraction of
+`make build/pex/lna_cas.spice`, os now holds the 20 drain strips alone (7.6 pm2 and 48 um, against
+21.9 pm2 and 122 um before).
