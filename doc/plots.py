@@ -28,6 +28,7 @@ WINDOW = 2.5e-9
 TAIL = 100e-9
 WAKE_CORNER = "tt"
 WAKE_SPAN = (-20e-9, 240e-9)
+GAIN_SPAN = (-20e-9, 750e-9)
 SIZE = (6, 3.5)
 DPI = 100
 
@@ -63,8 +64,9 @@ def corners():
 
 # readers
 
-def read_sparam(runs, corner):
-    path = bench_file(runs, "sp", corner, "sp.s2p")
+# the low gain's runs sit in CORNER_low_1, as signoff names a run at low = 1
+def read_sparam(runs, corner, low=False):
+    path = bench_file(runs, "sp", f"{corner}_low_1" if low else corner, "sp.s2p")
     network = read_network(path)
     frequency = network.f
     if frequency[0] > SPAN[0] or frequency[-1] < SPAN[1]:
@@ -154,6 +156,34 @@ def read_wake(runs):
     return wakes, figures
 
 
+def read_gain(runs):
+    """The gain bench's record at tt: the tone's amplitude per window from before the wake to the end."""
+    path = bench_file(runs, "gain", WAKE_CORNER, "gain.dat")
+    figures = settle.measure(["--file", str(path), "--gain", "v(gain_low)"])
+    columns = ("time", "v(rfout)", "v(en)", "v(ready)", "v(gain_low)", "v(step)")
+    table = read_table(path, list(columns))
+    keep = np.concatenate([[True], np.diff(table["time"]) > 0])
+    time, output, enable, ready, gain_low, step = (table[name][keep] for name in columns)
+    high = enable.max()
+    edges = settle.rising_crossings(time, enable, high / 2)
+    if len(edges) != 1:
+        raise PlotError(f"{path}: {len(edges)} enable edges, one expected")
+    edge = edges[0]
+    count = int(math.floor((GAIN_SPAN[1] - GAIN_SPAN[0]) / WINDOW))
+    if edge + GAIN_SPAN[0] < time[0] or edge + GAIN_SPAN[1] > time[-1]:
+        raise PlotError(f"{path}: not recorded from {GAIN_SPAN[0] * 1e9:g} to "
+                        f"{GAIN_SPAN[1] * 1e9:g} ns around the enable edge")
+    amplitude = settle.window_amplitudes(time, output, edge + GAIN_SPAN[0], TONE_HZ, WINDOW, count)
+    inside = (time >= edge + GAIN_SPAN[0]) & (time <= edge + GAIN_SPAN[1])
+    return {
+        "time": GAIN_SPAN[0] + (np.arange(count) + 0.5) * WINDOW,
+        "amplitude": amplitude,
+        "signal_time": time[inside] - edge,
+        "traces": [("en", enable[inside] / high), ("gain_low", gain_low[inside] / high),
+                   ("step", step[inside] / high), ("ready", ready[inside] / high)],
+    }, figures
+
+
 # plots
 
 def band_marks(axes):
@@ -161,18 +191,18 @@ def band_marks(axes):
     axes.grid(True, color="0.85", linewidth=0.5)
 
 
-def plot_sparam(data, path):
+def plot_sparam(data, path, s21_limit=10, title=""):
     figure, (gain, match) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
     for corner, (frequency, s21, s11) in data.items():
         gain.plot(frequency / 1e9, s21, color=COLORS.get(corner), linewidth=1, label=corner)
         match.plot(frequency / 1e9, s11, color=COLORS.get(corner), linewidth=1)
-    gain.axhline(10, color="0.4", linestyle="--", linewidth=0.8)
+    gain.axhline(s21_limit, color="0.4", linestyle="--", linewidth=0.8)
     match.axhline(-6, color="0.4", linestyle="--", linewidth=0.8)
-    for axes, title in ((gain, "S21 (dB)"), (match, "S11 (dB)")):
+    for axes, name in ((gain, "S21 (dB)"), (match, "S11 (dB)")):
         band_marks(axes)
         axes.set_xlim(SPAN[0] / 1e9, SPAN[1] / 1e9)
         axes.set_xlabel("frequency (GHz)")
-        axes.set_title(title, fontsize=10)
+        axes.set_title(name + title, fontsize=10)
     gain.legend(fontsize=7, loc="lower center")
     save(figure, path)
 
@@ -228,6 +258,29 @@ def plot_wake(wakes, figures, path):
     save(figure, path)
 
 
+def plot_gain(gain, figures, path):
+    figure, (tone, logic) = plt.subplots(2, 1, figsize=SIZE, dpi=DPI, sharex=True,
+                                         gridspec_kw={"height_ratios": [3, 2]})
+    tone.plot(gain["time"] * 1e9, gain["amplitude"] * 1e3, color="black", linewidth=1)
+    tone.set_ylabel("output tone (mV)", fontsize=8)
+    tone.set_ylim(0, 1.15 * gain["amplitude"].max() * 1e3)
+    tone.grid(True, color="0.85", linewidth=0.5)
+    tone.set_title(f"low-gain wake {figures['t_settle_ns']:g} ns, gain changes within "
+                   f"{figures['t_change_ns']:g} ns", fontsize=9)
+
+    time_ns = gain["signal_time"] * 1e9
+    traces = gain["traces"]
+    offsets = [1.5 * (len(traces) - 1 - row) for row in range(len(traces))]
+    for offset, (name, values) in zip(offsets, traces):
+        logic.plot(time_ns, offset + np.clip(values, 0, 1.2), color="tab:blue", linewidth=1)
+    logic.set_yticks([offset + 0.5 for offset in offsets], [name for name, _ in traces], fontsize=7)
+    logic.set_ylim(-0.3, 1.5 * len(traces))
+    logic.set_xlim(GAIN_SPAN[0] * 1e9, GAIN_SPAN[1] * 1e9)
+    logic.set_xlabel("time after the enable edge (ns)")
+    logic.grid(True, axis="x", color="0.85", linewidth=0.5)
+    save(figure, path)
+
+
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, metadata={"Software": None})
@@ -248,17 +301,21 @@ def main(argv=None):
                 raise PlotError(f"{run}: no such folder")
         names = corners()
         sparam = {corner: read_sparam(options.runs, corner) for corner in names}
+        sparam_low = {corner: read_sparam(options.runs, corner, low=True) for corner in names}
         noise = {corner: read_noise(options.runs, corner) for corner in names}
         wakes, figures = read_wake(options.runs)
+        gain, gain_figures = read_gain(options.runs)
     except (PlotError, MeasureError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
 
     options.out.mkdir(parents=True, exist_ok=True)
-    plot_sparam(sparam, options.out / "sparam.png")
+    plot_sparam(sparam, options.out / "sparam.png", title=", high gain")
+    plot_sparam(sparam_low, options.out / "sparam_low.png", s21_limit=-4, title=", low gain")
     plot_noise(noise, options.out / "noise.png")
     plot_wake(wakes, figures, options.out / "wake.png")
-    for name in ("sparam", "noise", "wake"):
+    plot_gain(gain, gain_figures, options.out / "gain.png")
+    for name in ("sparam", "sparam_low", "noise", "wake", "gain"):
         path = options.out / f"{name}.png"
         print(f"wrote {path} ({path.stat().st_size // 1024} kB)")
     return 0

@@ -26,9 +26,15 @@ MODEL_FIGURES = [
     ("slope_g2_db_per_v", "gain against g2 (dB/V)"),
     ("g2_tau_ns", "g2 time constant after release (ns)"),
     ("t_settle_ns", "tone within 1 dB after en, model (ns)"),
+    ("s21_low_db", "low gain: S21 at 4 GHz, model (dB)"),
+    ("s21_low_err_db", "low gain: model's error at 4 GHz (dB)"),
+    ("nf_low_max_db", "low gain: noise figure, most in band, model (dB)"),
+    ("iip3_low_dbm", "low gain: IIP3 at 4 GHz, model (dBm)"),
+    ("stage1_iip3_low_dbm", "low gain: stage 1 alone, referred to the input (dBm)"),
+    ("stage2_iip3_low_dbm", "low gain: stage 2 alone, referred to the input (dBm)"),
 ]
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+) ")
-REFERENCE_LINE = re.compile(r"^reference: whole amplifier on transistors, S21 at 4 GHz (\S+) dB$")
+REFERENCE_LINE = re.compile(r"^reference: whole amplifier on transistors, S21 at 4 GHz (\S+) dB,")
 
 # the README's summary: the specification's rows, worst over their corners
 README_BEGIN = "<!-- results: begin -->"
@@ -47,6 +53,16 @@ SUMMARY = [
     ("model_s21", "Model's S21 at 4 GHz against the transistors"),
     ("iip3_model", "Model's IIP3 at 4 GHz (stretch)"),
     ("nf_typ_stretch", "Noise figure at tt (stretch)"),
+    ("step", "Low gain: step below high gain at 4 GHz"),
+    ("s21_low", "Low gain: S21, least in band"),
+    ("s11_low", "Low gain: S11, most in band"),
+    ("nf_low", "Low gain: noise figure, most in band"),
+    ("iip3_model_low", "Low gain: model's IIP3 at 4 GHz"),
+    ("compression_low", "Low gain: compression of a -20 dBm tone"),
+    ("p_active_low", "Low gain: active power over the high gain's"),
+    ("i_sleep_low", "Low gain: power-down current"),
+    ("t_settle_low", "Low gain: tone within 1 dB after the enable edge"),
+    ("t_change", "Tone within 1 dB of its new level after a gain change"),
 ]
 
 # figures that come from elsewhere than the transistors
@@ -120,20 +136,32 @@ def read_values(path, run, corners):
         if missing:
             raise TableError(f"{path}: no column {', '.join(sorted(missing))}")
         for line, entry in enumerate(reader, 2):
-            match = re.fullmatch(r"(\w+)(?: sample (\d+))?", entry["where"])
+            # a row run at a bench parameter (at = {low = 1}) reads "tt low=1.0"
+            match = re.fullmatch(r"(\w+)((?: \w+=[-+.\w]+)*)(?: sample (\d+))?", entry["where"])
             if not match or match.group(1) not in corners:
                 raise TableError(f"{path}:{line}: cannot read where = {entry['where']!r}")
             try:
                 value = float(entry["value"])
+                at = parameters(match.group(2))
             except ValueError:
-                raise TableError(f"{path}:{line}: cannot read value = {entry['value']!r}") from None
-            key = (entry["row"], match.group(1))
-            values.setdefault(key, []).append((match.group(2) is not None, value, run,
+                raise TableError(f"{path}:{line}: cannot read {entry['where']!r} = {entry['value']!r}") from None
+            key = (entry["row"], match.group(1), at)
+            values.setdefault(key, []).append((match.group(3) is not None, value, run,
                                                entry["netlist"]))
             netlists.add(entry["netlist"])
     if not values:
         raise TableError(f"{path}: no values")
     return values, netlists
+
+
+def parameters(text):
+    """The bench parameters of a run as a sorted tuple of (name, value), empty for the default run."""
+    pairs = [item.split("=") for item in text.split()]
+    return tuple(sorted((name, float(value)) for name, value in pairs))
+
+
+def row_at(row):
+    return tuple(sorted((name, float(value)) for name, value in row.get("at", {}).items()))
 
 
 def listed(names):
@@ -213,7 +241,8 @@ def summary(rows, corners, values, description):
         row = by_name[name]
         limits = [row[key] for key in ("min", "max") if key in row]
         found = [(corner, value) for corner in corners
-                 for sampled, value, _, _ in values.get((name, corner), []) if not sampled]
+                 for sampled, value, _, _ in values.get((name, corner, row_at(row)), [])
+                 if not sampled]
         if not found:
             raise TableError(f"row {name} has no value in the run")
         worst_corner, worst = min(found, key=lambda entry: margin(row, entry[1]))
@@ -290,10 +319,12 @@ def table(rows, corners, values, several_runs, pending, blocks_extracted):
     for row in rows:
         # mismatch rows run at the typical corner unless they name their own
         wanted = row.get("corners", ["tt"] if row.get("samples") else corners)
-        cells = [cell(row, values.get((row["name"], corner), []), several_runs, pending)
+        key = (row["name"], row_at(row))
+        cells = [cell(row, values.get((key[0], corner, key[1]), []), several_runs, pending)
                  if corner in wanted else "" for corner in corners]
         bench = row["figure"].split(".")[0]
-        kinds = {entry[3] for corner in corners for entry in values.get((row["name"], corner), [])}
+        kinds = {entry[3] for corner in corners
+                 for entry in values.get((key[0], corner, key[1]), [])}
         if kinds <= {"layout", "configured"}:
             source = SOURCES.get(bench, EXTRACTED)
         else:
@@ -313,7 +344,7 @@ def generate(runs, corners, cells, locked, own):
         found, kinds = read_values(path, index, corners)
         for key, entries in found.items():
             if key in values:
-                raise TableError(f"{path}: row {key[0]} at {key[1]} is also in an earlier run")
+                raise TableError(f"{path}: row {key[0]} at {key[1]} {key[2]} is also in an earlier run")
             values[key] = entries
         note = netlist_note(netlists, cells)
 

@@ -327,7 +327,8 @@ Cx is 40 um on a side, and Magic's rules flag TopMetal1 wider than 30 um without
 although the kit needs no slot on a MIM. Magic's own check runs before the GDS is written, so the
 script wrote nothing. The generated cap now has a 1.7 um slot in its top-plate contact along most of
 its width, with the MIM kept under it, and extracts as the schematic's 40 by 40 um. The first xs
-vias also sat under the MIM (MIM.i). They moved to a strip of the bottom plate beside it.
+vias also sat under the MIM (MIM.i). They moved to a strip of the bottom plate beside it. Cx was
+later cut to 30 um, which needs no slot.
 
 ## Two generator rows drawn into one cell
 
@@ -338,3 +339,34 @@ its parameters, and MX (2.0 um by 6 fingers) hashed to the same name as XDV's nm
 MX and MF are now generated with contacts on the middle half of each strip, which gives them
 parameters of their own and a cell name no other row uses. Magic's DRC catches any such collision
 before a GDS is written, because each affected cell carries two overlapping devices.
+
+## MO's end dummy loaded os
+
+MO was first drawn with 15 fingers. The odd count left a drain strip at one end of the row, so the
+dummy there was shorted onto os, and Magic gave that dummy a source of 15.8 pm2 and 84 um, far more
+than its one strip. os then carried that junction behind Ro in high gain. MO now has 20 fingers,
+both ends of its row are sources on vdd and both dummies sit on the rail. In the extraction of
+`make build/pex/lna_cas.spice`, os now holds the 20 drain strips alone (7.6 pm2 and 48 um, against
+21.9 pm2 and 122 um before).
+
+## The shunt at o made the low gain draw more than the high
+
+The first shunt at o went straight from o to vdd. o sits 35 mV below vdd, the drop of Lload's
+series resistance at 5 mA, so closing the shunt lifted o and gave the cascode a little more
+current: the power bench in low gain at tt read 1.00004 times the high gain's power. A MIM in
+series kept o's DC but left the low gain 0.2 uA above the high gain, from the switches' own
+junctions. The low gain now switches one more unit finger beside MB0 into the mirror, so both
+stages run at 10/11 of their current, and the power bench reads 0.94 of the high gain's power at
+tt. The MIM was dropped again.
+
+## The first drawing of the step cost 0.9 dB of high-gain S21
+
+With the step's devices sized on the schematic at 0.18 dB of high-gain S21 at ss_hot, the first
+drawing of the core took S21 from 11.22 to 10.31 dB. Cutting pieces out of the extracted netlist
+showed where it went: a 12.4 fF metal4 run carrying x to a 40 um Cx (0.09 dB), Cx's bottom plate
+and the xs wiring, 19.9 fF that sit on x through Cx in high gain (0.18 dB), and row-end dummies
+shorted onto xs and rp, whose strips Magic extracted with several times their own junction area
+(0.17 dB). The step was resized (Cx 30 um, MX 12 um with vss at both row ends, Rp 45 ohm with MF
+16 um, and more of the step in the free shunt at o) and redrawn with no dummies on the switches,
+Cx beside x's run and MX on Cx's edge. S21 at ss_hot is now 10.77 dB on the amplifier with the
+step drawn, still 0.49 dB below the amplifier without it (0.25 dB of it the devices' own junctions).
