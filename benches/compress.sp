@@ -47,7 +47,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out40) v(out20) v(out15)
-tran 1p 15n 0 1p
+tran 1p 11n 0 1p
 linearize v(out40) v(out20) v(out15)
 wrdata compress.dat v(out40) v(out20) v(out15)
 .endc

@@ -6,8 +6,8 @@
 .param t_clock = 23u
 .param t_reset = 24u
 .param t_en = {25u + 2n}
-.param t_high = {t_en + 250n}
-.param t_low = {t_high + 250n}
+.param t_high = {t_en + 200n}
+.param t_low = {t_high + 170n}
 
 * the tone is on from 10 ns before the wake to the end
 Ven en_source 0 pwl(0 0 {t_en} 0 {t_en + 200p} {vddd})
@@ -22,8 +22,8 @@ Xref en_b iref refsupply reference
 .control
 set num_threads=1
 save v(rfout) v(en) v(ready) v(gain_low) v(step)
-* to 250 ns after the last change, keeping only the last 800 ns
-tran 10n 25.752u 24.95u
+* to 170 ns after the last change, keeping only the last 600 ns
+tran 10n 25.542u 24.95u
 set wr_singlescale
 set wr_vecnames
 wrdata gain.dat v(rfout) v(en) v(ready) v(gain_low) v(step)

@@ -10,10 +10,10 @@ Vreference refsupply 0 {vdd}
 
 * reset released and clock started at 6.5 us, once the keeper holds. In high gain en stays low. In
 * low gain gain_low is high and a 150 ns wake at 6.6 us leaves step high, as a low-gain active period
-* does, and the current is taken 2 us later, once the keeper has taken the nodes back.
+* does, and the current is taken 1 us later, once the keeper has taken the nodes back.
 .param low = 0
-.csparam t_stop = {7.5u + low * 2u}
-.csparam t_from = {7u + low * 2u}
+.csparam t_stop = {7.5u + low * 1u}
+.csparam t_from = {7u + low * 1u}
 Vclock clock_source 0 pulse(0 {vddd} 6.5u 200p 200p 12.3n 25n)
 Rclock clock_source clk 50
 Cclock clk 0 20f

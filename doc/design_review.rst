@@ -13,7 +13,8 @@ xschem, estimated wire loads, no extracted layout). Rows R4, R9 and R12 are supe
 rows and say so. Rows R14 to R25 cover the second round, with the drawn core extracted and the
 cascode and bias from their schematics. Rows R26 to R34 cover the third round, with every block
 drawn and extracted, and their figures come from the sign-off run of .ci/run named in the datasheet
-unless a row names another run.
+unless a row names another run. Rows R35 to R39 cover the fourth round, the gain step, on the same
+terms; the methods weighed for the step and the three drawings of it follow the table.
 
 .. list-table::
    :header-rows: 1
@@ -280,6 +281,53 @@ unless a row names another run.
      - README, datasheet and design document each hold their own facts; superseded rows marked;
        tables and the README's results are generated from the record that .ci/run writes
      - reading the documents; ``make tables RUN=build/signoff/schwake`` after .ci/run
+   * - R35
+     - every step first proposed acted at stage 2, but stage 1 gives nearly all the gain (x over g
+       14.5 dB, o over x 0.4 dB at ss_hot) and M1 has 79 to 83 mV of headroom at the slow corners;
+       with stage 2 bypassed a -15 dBm tone still swings x by 196 mV, and compression and IIP3 fail
+     - high
+     - the step acts at stage 1 (a switched shunt at x and a switched feedback from x to g, with one
+       more mirror finger), and the shunt at o only completes it; compression judged at -20 dBm,
+       -15 dBm the goal
+     - compress: -20 dBm compresses 0.115 dB at most (ss_cold), -15 dBm 0.44 dB; model:
+       iip3_low_dbm -2.88 dBm at ss_cold, the least (row at least -3 dBm met, goal of 0 dBm
+       missed at ss_cold and ss_hot); ``make iip3`` at tt: -5.12 dBm in high gain, +1.23 dBm in
+       low gain on the transistors, against the model's -5.39 and +1.28 dBm
+   * - R36
+     - a steering device left on in sleep with g2 at its 0.70 V replica draws 8 mA at ff_hot, and
+       steering raises the active power
+     - high
+     - no steering; every switch gated by its stage's enable (on1 = step and en_s1, shunt_n = not
+       (step and en_s2), MBS through step and en_s1 in series); the low gain draws less
+     - sleep with low = 1, after a low-gain wake: i_sleep_ua at most 7.13 uA (ff_hot); power with
+       low = 1 at tt: 0.938 of the high gain's power
+   * - R37
+     - the high-gain S21 spreads over 6 dB across corners and band, wider than a fixed window for the
+       low gain
+     - medium
+     - the step judged against the same corner's high gain (10 to 16 dB at 4 GHz), the low gain's
+       S21 at least -4 dB
+     - sp with low = 1: step_db 11.34 (ss_hot) to 14.59 dB (ff_cold); s21_min_db at least
+       0.17 dB (ss_hot); s11_max_db at most -10.52 dB (ff_cold)
+   * - R38
+     - a 100 um NMOS switch at x costs 0.58 dB of high-gain S21 at 4.8 GHz and ss_hot
+     - medium
+     - switches of 12 to 40 um, the one at x behind a 30 um MIM, the shunt at o behind 10 ohm, the
+       mirror finger in lna_bias; every step device together at most 0.3 dB at ss_hot
+     - not met: an AC run at ss_hot with the switches off against the amplifier without the step
+       gives 0.47 dB (11.22 against 10.76 dB least in band); three drawings are recorded under "The
+       step's cost", and the row stays in signoff/pending
+   * - R39
+     - a gain synchroniser behind the clock gate sees a change made in sleep only once the gate
+       opens, so step toggles after the release and ready rises in the wrong gain
+     - medium
+     - gain_low's synchroniser on the free clock; step loaded at the release edge; an awake change
+       drops ready at the first edge and restarts the count; ready_block on the falling edge holds
+       ready low across the racing edge
+     - seq_bench: 0 failures in 2081294 checks on the RTL and the netlist, with changes in sleep, at
+       release, awake and during sleep entry at every phase; gain: low-gain wake within 85 ns
+       (ff_cold), both changes within 50 ns, ready down 23.4 ns after gain_low and back at least
+       48.3 ns after the tone settled
 
 Keeper opened
 -------------
@@ -549,3 +597,106 @@ the project's own rows.
      - +62.8, +63.2, +39.2 mV
      - +83.6, +81.5, +63.2 mV
      - +102.2, +102.5, +40.2 mV
+
+Methods weighed for the step
+----------------------------
+
+Each method was tried in a scratch deck, not kept, on the extracted amplifier of the third round
+with the method's devices from their schematics, at the corners named. The step is the high gain
+minus the low gain at 4 GHz (the first six rows take the high gain without the method's devices,
+the last two with them), S11 the most in band in low gain, the intercept a two-tone run of the
+whole amplifier at -20 dBm a tone, and the cost the loss of high-gain S21, least in band at ss_hot,
+with the switches open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method
+     - Step, tt and ss_hot
+     - S11 in low gain, tt
+     - Intercept in low gain, tt and ss_cold
+     - Cost
+   * - rppd of 100 ohm and a 20 um switch across Rf1
+     - 3.3 and 3.1 dB
+     - -8.4 dB
+     - not run
+     - 0.09 dB
+   * - shunt at g: 40 um MIM, 30 ohm and a 20 um switch
+     - 2.0 and 2.0 dB
+     - -8.6 dB
+     - not run
+     - under 0.01 dB
+   * - shunt at x: 40 um MIM, 30 ohm and a 20 um switch
+     - 4.2 and 3.9 dB
+     - -7.6 dB
+     - not run
+     - 0.12 dB
+   * - stage 1's current lowered to a third (20 more mirror fingers)
+     - 7.6 and 7.2 dB
+     - -11.4 dB
+     - with 100 ohm across Rf1: -3.5 and -2.4 dBm
+     - none
+   * - shunt at x (20 ohm) with 60 ohm across Rf1
+     - 9.0 and 8.7 dB
+     - -9.5 dB
+     - +2.0 and +1.4 dBm
+     - not run
+   * - the same with a 30 ohm shunt at o to vdd
+     - 12.6 and 11.3 dB
+     - -9.7 dB
+     - not run
+     - 0.23 dB
+   * - switch between x and its MIM, 35 ohm from x to g, shunt at o, one mirror finger
+     - 12.2 and 11.2 dB
+     - -9.7 dB
+     - -2.6 and -1.6 dBm, -4.6 dBm at ff_cold
+     - 0.23 dB
+   * - chosen: switch behind a 30 um MIM at x, 45 ohm from x to g, 10 ohm shunt at o, one mirror
+       finger
+     - 11.6 dB at ss_hot, 14.9 dB at ff_cold
+     - -13.2 dB (ss_hot)
+     - +0.6 dBm (ss_hot), +0.3 dBm (ss_cold)
+     - 0.13 dB
+
+Across Rf1, at g or at x alone each gives too small a step, and the shunt at x alone takes S11 above
+-8 dB. Lowering stage 1's current gives a clean match but the least linear low gain. The switch in
+series with x's MIM keeps the MIM's bottom plate off x, but its on-resistance rises with x's level at
+the fast corners and the intercept falls to -4.6 dBm at ff_cold. The chosen step puts about 6 dB at
+stage 1, where it lowers x's swing, and 4 to 6 dB in the shunt at o, which loses nothing in high
+gain; the one mirror finger makes the low gain draw less than the high gain.
+
+The step's cost
+---------------
+
+The cost of the step in high gain is the least in-band S21 at ss_hot with the switches open, against
+the same amplifier without the step (11.22 dB, the sign-off run of the third round). It was measured
+with ``signoff sim signoff/schwake.toml sp --corner ss_hot`` on each drawing, and with a scratch deck
+that cut parts out of the extracted netlist to see where the loss sits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - S21 at ss_hot
+     - Cost
+     - What the extraction showed
+   * - first drawing, Cx 40 um, MX 14 um, 50 ohm with MF 20 um
+     - 10.31 dB
+     - 0.91 dB
+     - a 12.4 fF run carrying x to Cx (0.09 dB), Cx's bottom plate and xs, 19.9 fF behind Cx
+       (0.18 dB), and dummies shorted onto xs and rp that Magic extracted with several times their
+       strip's area (0.17 dB)
+   * - resized step (Cx 30 um, MX 12 um, 45 ohm with MF 16 um, stronger shunt at o), first redraw
+     - 10.71 dB
+     - 0.51 dB
+     - no dummies on the switches, Cx beside x's run
+   * - second redraw, contacts on the middle half of the switches' strips
+     - 10.76 dB
+     - 0.47 dB
+     - the devices' own junctions 0.25 dB; Cx's bottom plate (10.3 fF) 0.11 dB, x's wiring
+       0.065 dB and rp's 0.06 dB
+
+The last drawing is the sign-off run's. The budget of 0.3 dB is missed by 0.17 dB after three
+drawings; S21 at ss_hot keeps 0.76 dB above its limit of 10 dB, and every mismatch sample at ss_hot
+and ss_cold stays above it. About 0.1 dB of what remains is the floor of any 30 um MIM's bottom
+plate behind x.

@@ -4,7 +4,7 @@
 
 * each tone's EMF: -30 dBm available from 50 ohm in high gain, -20 dBm in low gain
 .param tone_emf = 20m
-.param tone_emf_low = 200m
+.param tone_emf_low = 63.246m
 
 * high gain
 Vsupply source 0 {vdd}

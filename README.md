@@ -2,7 +2,8 @@
 
 schwake is a duty-cycled low-noise amplifier for 3.1 to 4.8 GHz, a hard macro on IHP SG13G2 for the
 first stage of an always-listening ultra-wideband receiver. It gives at least 10 dB of gain across
-the band, draws microamps when powered down, and wakes up within 200 ns of its enable. It runs on
+the band, draws microamps when powered down, and wakes up within 200 ns of its enable. For strong
+channels a low-gain mode gives 11 to 15 dB less gain with an input intercept near 0 dBm. It runs on
 sg13_lv devices from 1.2 V (1.08 to 1.32 V, -40 to 85 C).
 
 The input stage is a current-reuse CMOS inverter with resistive shunt feedback. Its coil Lg sits at
@@ -11,20 +12,27 @@ feedback into an LC tank drives the 50 ohm output. While asleep, a microamp keep
 and interstage coupling nodes at replicas of their active levels, so the coupling capacitors keep
 their charge and a wake-up starts at the operating point. The keeper is what makes the wake-up
 short, from every state that duty cycling leaves. A small sequencer requests the bias, releases
-both stages together and then raises a ready flag.
+both stages together and then raises a ready flag. In low gain (gain_low high, applied by the
+sequencer as step) switches shunt x through a MIM and feed x back to g, a PMOS shunts the output
+tank, and the mirror takes one more unit finger. Every switch is gated by its stage's enable, so
+nothing changes in sleep.
 
 ```
                        +---------------------- lna_core (drawn) ------------------+
  rfin -|Cin|- Lin --- g -+- M2 gate          lna_inv: M1, M2, Rf1, Rs1 to x       |
                         +- Lg -|Cgn|- gn -- M1 gate                      x --------+-|Cc2|- g2 --+
-                        |  lna_keep: x replica -- 20 kohm --> g, x                 |            |
-                        |            Vb replica -- 20 kohm --> g2 -----------------+            |
+                        |  lna_step: x -|Cx|- MX to vss, x - Rp - MF - g (low gain)|            |
+                        |            gates: step and en_s1, step and en_s2 -> shunt_n ------+   |
+                        |  lna_keep: x replica -- 20 kohm --> g, x                 |        |   |
+                        |            Vb replica -- 20 kohm --> g2 -----------------+        |   |
                         |  lna_hdr: header H1 (vdd to vdd1), vdd1 drain, vcas      |  lna_cas (drawn):
                         +-----------------------------------------------------------+  M3 (g2), M4 (vcas),
- iref -> lna_bias (drawn): mirror x10 -> MB0 -> Vb -- MR1, Rb1 --> gn                  Rf2/Cf2, Rd/Cd
+ iref -> lna_bias (drawn): mirror x10 -> MB0 (+ MBS) -> Vb -- MR1, Rb1 --> gn         Rf2/Cf2, Rd/Cd
                            Vb -- MR2, Rb2 --> g2                                      o -- Lload -- vdd
-                           clamps: Vb in sleep, gn until en_s1; MBY bypass, delay     o -|Cout|- rfout
+                           clamps: Vb in sleep, gn until en_s1; MBY bypass, delay     o - Ro - MO - vdd (low gain)
+                                                                                      o -|Cout|- rfout
  wake_seq (40 MHz): en -> en_b at once; synchroniser -> en_s1, en_s2; ready while en is high
+                    gain_low -> synchroniser -> step (loaded at the release, or two edges after a change)
 ```
 
 The three drawn blocks are simulated from their layouts in every row. The coils, the coupling
@@ -103,7 +111,7 @@ first: the leaf netlists from xschem, the sequencer on the kit's cells, its imag
 and each drawn block's GDS and extracted netlist.
 
 Outside CI, `make flow` runs the sequencer's stock flow alone, `make iip3` runs two tones through
-the whole amplifier at tt, and `make png` redraws the layout pictures. After .ci/run,
+the whole amplifier at tt in both gain modes, and `make png` redraws the layout pictures. After .ci/run,
 `make plots RUN=build/signoff/schwake` redraws the datasheet's plots and
 `make tables RUN=build/signoff/schwake` rewrites the datasheet's tables and the results above, named
 after the commit and date that .ci/run recorded.
@@ -113,12 +121,12 @@ after the commit and date that .ci/run recorded.
 | Folder | Contents |
 |---|---|
 | layout | one Magic script per drawn block, their shared procedures, the GDS fix, the finger merge and the picture script |
-| xschem | leaf schematics: lna_inv, lna_keep, lna_hdr, lna_cas, lna_bias |
+| xschem | leaf schematics: lna_inv, lna_step, lna_keep, lna_hdr, lna_cas, lna_bias |
 | spice | the levels above (lna_core, schwake), the coil model and the sequencer's cosimulation wrapper |
 | rtl, syn, tb | wake_seq, its synthesis script and its testbenches |
 | flow | wake_seq's inputs to the stock OpenROAD flow and the script that runs it |
 | benches | ngspice decks of the sign-off benches |
-| schwake/measure | S-parameter, noise-figure, settling and two-tone scripts |
+| schwake/measure | S-parameter, noise-figure, settling, two-tone and compression scripts |
 | schwake/model | the Python model |
 | signoff | sign-off configurations, the copy of the locked rows, and the pending list |
 | tests | measurement-script and model tests, their decks in tests/cases, and the planted faults in tests/faults |

@@ -59,6 +59,38 @@ then settles up to 17.5 ns sooner than with the keeper, which has pulled them to
 The design review ("Keeper opened") gives the figures at every corner and for every sleep the
 benches cover.
 
+## Gain step
+
+A strong channel asks for the low gain with gain_low, and the sequencer applies it as step. Stage 1
+gives nearly all of the voltage gain (x over g is 14.5 dB at ss_hot, o over x only 0.4 dB), and M1
+has about 80 mV of headroom at the slow corners, so a strong tone first compresses at x. The low
+gain therefore cuts the swing at x, where stage 1 sets it, and takes the rest of its step at the
+output tank, where a shunt costs nothing in high gain.
+
+| Devices | Block | In low gain |
+|---|---|---|
+| Cx (30 um MIM) and MX (NMOS, 12 um) | lna_step | shunt x to ground through Cx and MX's on-resistance |
+| Rp (45 ohm) and MF (NMOS, 16 um) | lna_step | feed x back to g beside Rf1 |
+| Ro (10 ohm) and MO (PMOS, 40 um) | lna_cas | shunt the output tank to vdd |
+| MBS (one unit finger), MSA and MSB | lna_bias | the mirror's diode grows from 10 to 11 unit fingers |
+
+The shunt at x alone raises stage 1's input resistance and the feedback alone lowers it, so
+together they keep S11 at -10.5 dB or better in low gain. With MBS in the mirror, M1 and M3 carry
+10/11 of their current, which takes a little more gain and makes the low gain draw 6% less than the
+high gain (0.94 of it in the power bench at tt). Without it the shunt at o, by lifting o a few mV
+towards vdd, made the low gain draw a hair more than the high gain (doc/failures.md).
+
+The switches are gated in lna_step: on1 (step and en_s1) drives MX and MF, and shunt_n (not step
+and en_s2) drives MO. MSA (step) and MSB (en_s1) in series switch MBS. In sleep every switch is open
+whatever step holds. None of them sits on a DC path, since Cx blocks x's DC, x and g sit at the
+same DC level and o sits within Lload's drop of vdd, so a gain change moves only Vb, by about
+10 mV. The tone is within 1 dB of its new level 2 ns after the edge at which step moves, at the
+second clock edge after gain_low, which makes 50 ns from gain_low at the worst phase.
+
+In high gain the open switches still load x and g. Their junctions and their wiring cost 0.47 dB of
+S21 at ss_hot (10.76 against 11.22 dB least in band), more than the 0.3 dB that was planned for
+them. The design review ("The step's cost") keeps the three drawings and what each cost.
+
 ## Wake sequencer
 
 wake_seq is a synchroniser flop for en and one for gain_low, a clock gate (sg13g2_lgcp_1) and a two-
@@ -169,6 +201,8 @@ reference's own supply.
 | sleep | sequencer on kit cells, clock running | i_sleep_ua and its parts | 42 s |
 | wake | sequencer in d_cosim, -40 dBm tone at 4 GHz, wakes after power-up and after a 500 ns sleep | t_settle_ns, t_ready_ns, tone_gain_db, held nodes | 304 s |
 | rewake | as wake, wakes after an active period and a one-cycle sleep, and after a 16 us sleep | the same | 378 s |
+| gain | as wake with gain_low high from power-up: a wake into the low gain, then gain_low falls and rises again while awake, each edge at the worst phase | t_settle_ns, t_change_ns, ready's drop and return | see below |
+| compress | three amplifiers in low gain, one tone at 4 GHz at -40, -20 and -15 dBm | compression_20dbm_db, compression_15dbm_db | see below |
 | model | the Python model (see "Model") | s21_err_db, iip3_dbm and the model's own figures | 35 s |
 | seq_bench, seq_reset | the sequencer's testbench and reset test in Icarus, no corners | failures, checks, unknown outputs | 7 s and 1 s |
 | flow | wake_seq through the stock OpenROAD flow, no corners | setup_slack_ns, hold_slack_ns, derate_pct, route_violations | 43 s |
@@ -178,7 +212,16 @@ reference's own supply.
 
 The times are each bench's wall-clock time in one `make typical` at tt on this 8-core machine,
 where every bench runs side by side with one ngspice thread; the whole run took 6 minutes 22
-seconds after the build.
+seconds after the build, before the gain step. `make typical` runs every bench in high gain only.
+
+The rows of the low gain run sp, stages, noise, power and sleep a second time with the bench
+parameter low = 1 (at = {low = 1} in signoff/schwake.toml), which drives step high as the sequencer
+does. sp measures the step at 4 GHz in both modes in every run, and power measures the high gain
+first and prints the bench's mode against it (p_over_high). The sleep bench in low gain wakes the
+amplifier for 150 ns with gain_low high before the measurement, since step holds the mode of the
+last active period, and averages 1 us after the sleep entry. The gain and compress benches run in
+low gain only. In the sign-off run the gain bench took the longest, 11 to 15 minutes a corner with
+every core busy, because the tone is on for 550 ns of its record.
 
 The wake benches place every en edge 2 ns after a clock edge, the worst phase for the wake-up, and
 the settling script fits the known tone in windows of 2.5 ns. The rewake bench's first wake has no
@@ -216,8 +259,13 @@ is taken as settled once the summed gain error stays within 1 dB. The model leav
 of x and g and the rise of vcas, so it comes out earlier than the wake bench. The whole amplifier's
 S21 is simulated in the same run, and the bench prints the model's error at 4 GHz against it.
 
+The low gain comes from the same blocks with step high: the S-parameters, the noise fit and the
+two tones are run again at low = 1, with tones 10 dB stronger (-15 dBm into stage 1, -10 dBm at x
+into stage 2), and the bench prints the low gain's S21 error, noise figure and intercepts beside the
+high gain's. The wake-up part runs in high gain only.
+
 The two-tone helpers live in schwake/measure/twotone.py and serve both the model and
-`make iip3`, which runs two tones through the whole amplifier at tt outside CI. The model depends
+`make iip3`, which runs two tones through the whole amplifier at tt in both modes outside CI. The model depends
 on the measurement package, never the other way round.
 
 ## Layout
@@ -229,11 +277,21 @@ of each block. Each block has its own configuration of kind analog in signoff/, 
 errors in the kit's deck, an LVS match against its leaves without their estimated wire loads, and
 one row on a bench of that block alone.
 
-lna_core (the inverter, the keeper and the header) has M1 (120 fingers) and M2 (80 fingers) as
-single rows with end dummies, M2 flipped above M1 so their gate bands face each other, with Metal2
-bars joining the drain straps into one short d node. H1 sits in five rows of 100 fingers directly
-above M2, sharing its n-tap, with seven Metal2 bars as the vdd1 strap and its driver beside the
-gate bar.
+lna_core (the inverter, the gain step, the keeper and the header) has M1 (120 fingers) and M2 (80
+fingers) as single rows with end dummies, M2 flipped above M1 so their gate bands face each other,
+with Metal2 bars joining the drain straps into one short d node. H1 sits in five rows of 100 fingers
+directly above M2, sharing its n-tap, with seven Metal2 bars as the vdd1 strap and its driver beside
+the gate bar.
+
+The gain step sits left of g's bar, where every femtofarad it adds to x and g costs high-gain S21.
+MF's g strap runs straight into the bar, and its rp side sits on Rp's contact. x reaches Rp and Cx
+on a short Metal5 run, Cx's top plate from a TopMetal1 island, and MX sits on Cx's edge with one
+short tab to the bottom plate (xs). Neither switch row has dummies, MX ends on vss at both sides, and
+their contacts cover only the middle half of each strip, which halves the coupling between rp and g.
+The gates of the step sit right of the header drivers, and on1 comes down on the far side of MF and
+MX, clear of x and g. In the extracted core x carries 14.8 fF of wiring against 4.5 fF without
+the step (3.3 fF of it the fringe of Cx's top plate), g 27.9 against 25.8 fF, xs 14.4 fF behind Cx
+and rp 3.1 fF.
 
 ![lna_core](lna_core.png)
 
@@ -245,20 +303,22 @@ with Cf2 and Cd on either side. Each MIM top plate is reached through TopVia2 an
 hop, because Magic flags any TopMetal1 wire leaving a top plate.
 
 The low-gain shunt is placed below the row's middle. Ro lies flat under the vss rail, and its upper
-contact takes o from the Metal3 strap through one narrow Metal3 riser. MO (15 fingers of 2 um) sits
+contact takes o from the Metal3 strap through one narrow Metal3 riser. MO (20 fingers of 2 um) sits
 below Ro with its n-well tapped under a 1.8 um Metal1 vdd rail, so MO's drain and its wiring hang on
-os behind Ro. The contact on o is strapped on Metal1 and Metal2 only, which keeps what the shunt
-adds to o at about 6 fF of wiring capacitance (43.4 against 37.4 fF in the extracted netlist). In
-high gain the cascode's gain at 4.8 GHz rises slightly with the shunt present, because the tank
-resonates above the band. `signoff sim signoff/lna_cas.toml cas --corner ss_hot` gives -2.714 dB,
-against -2.800 dB for the cascode of commit 3077ec5, drawn without the shunt. Note that the odd finger count leaves a
-drain strip at one end of MO, so that end's dummy is shorted on os.
+os behind Ro. Both ends of MO's row are sources on vdd, so no dummy sits on os. The contact on o is
+strapped on Metal1 and Metal2 only, which keeps what the shunt adds to o at about 8 fF of wiring
+capacitance (45.5 against 37.4 fF in the extracted netlist). In high gain the cascode's gain at
+4.8 GHz rises slightly with the shunt present, because the tank resonates above the band:
+`signoff sim signoff/lna_cas.toml cas --corner ss_hot` gives -2.719 dB, against -2.800 dB for the
+cascode of commit 3077ec5, drawn without the shunt.
 
 ![lna_cas](lna_cas.png)
 
 lna_bias draws MP1:MP2 as one L = 0.5 um row of 44 fingers with end dummies, MP1's two drains
 placed symmetrically among MP2's twenty, and MB1:MB2 as an ABBA common-centroid row at L = 1 um.
 MB0 is ten unit fingers of 1 by 0.13 um with dummies, as in M1 and M3, so Vb tracks both stages.
+The low gain's unit finger MBS is the row's eleventh finger, with a source strip of its own (bs),
+and its switches MSA and MSB sit beside MCV.
 The clamps, the passes MR1 and MR2 and the bypass MBY share a Vb rail, and the release logic sits in
 one row beside Rd and Cd.
 
