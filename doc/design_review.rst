@@ -299,7 +299,7 @@ terms; the methods weighed for the step and the three drawings of it follow the 
      - high
      - no steering; every switch gated by its stage's enable (on1 = step and en_s1, shunt_n = not
        (step and en_s2), MBS through step and en_s1 in series); the low gain draws less
-     - sleep with low = 1, after a low-gain wake: i_sleep_ua at most 7.13 uA (ff_hot); power with
+     - sleep with low = 1, after a low-gain wake: i_sleep_ua at most 7.06 uA (ff_hot); power with
        low = 1 at tt: 0.938 of the high gain's power
    * - R37
      - the high-gain S21 spreads over 6 dB across corners and band, wider than a fixed window for the
@@ -325,7 +325,7 @@ terms; the methods weighed for the step and the three drawings of it follow the 
        drops ready at the first edge and restarts the count; ready_block on the falling edge holds
        ready low across the racing edge
      - seq_bench: 0 failures in 2081294 checks on the RTL and the netlist, with changes in sleep, at
-       release, awake and during sleep entry at every phase; gain: low-gain wake within 85 ns
+       release, awake and during sleep entry at every phase; gain: low-gain wake within 82.5 ns
        (ff_cold), both changes within 50 ns, ready down 23.4 ns after gain_low and back at least
        48.3 ns after the tone settled
 

@@ -28,7 +28,7 @@ WINDOW = 2.5e-9
 TAIL = 100e-9
 WAKE_CORNER = "tt"
 WAKE_SPAN = (-20e-9, 240e-9)
-GAIN_SPAN = (-20e-9, 750e-9)
+GAIN_SPAN = (-20e-9, 535e-9)
 SIZE = (6, 3.5)
 DPI = 100
 

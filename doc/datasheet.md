@@ -2,8 +2,8 @@
 
 schwake is a duty-cycled low-noise amplifier for 3.1 to 4.8 GHz, a hard macro on IHP SG13G2 built
 from sg13_lv devices, for the first stage of an always-listening ultra-wideband receiver. Awake it
-gives at least 11.2 dB of gain across the band at every corner and takes 12.4 mW at tt. Asleep it
-draws 1.4 to 6.2 uA, and a tone is back within 1 dB at most 82.5 ns after the enable edge,
+gives at least 10.7 dB of gain across the band at every corner and takes 12.4 mW at tt. Asleep it
+draws 1.9 to 7.2 uA, and a tone is back within 1 dB at most 82.5 ns after the enable edge,
 whatever the sleep before it. For strong channels a low gain, asked for with gain_low, gives 11.3 to
 14.6 dB less gain at 4 GHz with an input intercept of at least -2.9 dBm (the model, ss_cold) and
 less power. The README has its block diagram, and the design document explains how it works.
@@ -14,8 +14,8 @@ coupling capacitors and the decaps around them.
 
 | Block | Size | Picture |
 |---|---|---|
-| lna_core | 3291 um2 | ![lna_core](lna_core.png) |
-| lna_cas | 3419 um2 | ![lna_cas](lna_cas.png) |
+| lna_core | 7551 um2 | ![lna_core](lna_core.png) |
+| lna_cas | 4345 um2 | ![lna_cas](lna_cas.png) |
 | lna_bias | 2173 um2 | ![lna_bias](lna_bias.png) |
 
 ## Ports
@@ -139,7 +139,7 @@ At the worst phase (gain_low 2 ns after a clock edge) step moves 48 ns after the
 rises again at 98 ns, as after a wake. The switches only cut or add parallel paths and none carries
 a DC current, so the gain change itself takes about 2 ns: the gain testbench finds the tone within
 1 dB of its new level 50 ns after gain_low, in both directions at every corner, and ready comes back
-at least 48 ns after that. A wake into the low gain brings the tone within 1 dB at most 85 ns after
+at least 48 ns after that. A wake into the low gain brings the tone within 1 dB at most 82.5 ns after
 en (ff_cold).
 
 The low gain's rows at each corner are under "Figures at each corner" (the project's own rows with
@@ -150,8 +150,9 @@ both changes:
 
 ## Power
 
-The active supply power at tt is 12.4 mW, with 30 mismatch samples at most 13.15 mW. It counts vdd
-and the current into iref at the supply voltage.
+The active supply power at tt is 12.4 mW in high gain, with 30 mismatch samples at most 13.15 mW,
+and 11.7 mW in low gain (0.938 of the high gain's, row p_active_low). It counts vdd and the current
+into iref at the supply voltage.
 
 The power-down current is the current into vdd, iref and vddd together, with en low and the clock
 running. The sleep testbench simulates the sequencer as its synthesised netlist on the kit's cells
@@ -160,14 +161,16 @@ and ff_hot (design review, "Long sleep").
 
 | Corner | vdd | iref | vddd | Total |
 |---|---|---|---|---|
-| tt | 0.958 uA | 0.0004 uA | 1.096 uA | 2.055 uA |
-| ss_cold | 0.396 uA | 0.0000 uA | 0.955 uA | 1.351 uA |
-| ss_hot | 0.467 uA | 0.006 uA | 0.948 uA | 1.420 uA |
-| ff_cold | 1.915 uA | 0.0000 uA | 1.339 uA | 3.254 uA |
-| ff_hot | 4.559 uA | 0.008 uA | 1.672 uA | 6.239 uA |
+| tt | 0.959 uA | 0.0004 uA | 1.724 uA | 2.684 uA |
+| ss_cold | 0.396 uA | 0.0000 uA | 1.501 uA | 1.897 uA |
+| ss_hot | 0.467 uA | 0.006 uA | 1.491 uA | 1.965 uA |
+| ff_cold | 1.915 uA | 0.0000 uA | 2.098 uA | 4.014 uA |
+| ff_hot | 4.579 uA | 0.008 uA | 2.587 uA | 7.174 uA |
 
 These figures come from the sleep testbench's own printout (i_vdd_ua, i_iref_ua, i_vddd_ua) in the
-sign-off run under "Figures at each corner". The iref column is the leakage of the testbench's
+sign-off run under "Figures at each corner". In low gain step holds high through the sleep, and the
+testbench then wakes the amplifier for 150 ns with gain_low high before it averages, 1 us after the
+sleep entry: the total is 2.67 uA at tt and 7.06 uA at ff_hot (row i_sleep_low). The iref column is the leakage of the testbench's
 reference into the clamped pin.
 
 ## RF performance
@@ -196,10 +199,11 @@ corner" left (`make plots RUN=build/signoff/schwake`).
 Every row below holds at each of its corners, except where a stretch row says otherwise; stretch
 rows gate nothing. The transistor rows simulate lna_core, lna_cas and lna_bias from their layouts
 (Magic's extraction, capacitance only, with each multi-finger device written as one instance with
-m). signoff still prints the rows of the sleep and wake testbenches as "met on the schematic",
-because their netlists hold kit logic cells without a layout of their own: the sequencer on kit
-cells in the sleep testbench, and the kit buffers that drive the enables from the cosimulated
-sequencer in the wake testbenches. Every analog device in those rows is extracted or a kit device
+m). signoff still prints the rows of the sleep, wake and gain testbenches as "met on the
+schematic", because their netlists hold kit logic cells without a layout of their own: the sequencer
+on kit cells in the sleep testbench, and the kit buffers that drive the enables and step from the
+cosimulated sequencer in the wake and gain testbenches. The low gain's rows run their testbench with
+the parameter low = 1, which drives step high. Every analog device in those rows is extracted or a kit device
 outside the drawn blocks (coils, coupling capacitors, decaps). The sequencer rows come from its RTL and its
 netlist on the kit's cells in Icarus, and the flow rows from the stock OpenROAD flow. The model's
 rows come from the Python model, whose blocks are simulated on the same netlists. A blank cell is a corner at
@@ -208,36 +212,36 @@ which the row is not judged, and a row with samples gives its worst of 30 mismat
 <!-- rows: begin -->
 <!-- Generated by doc/tables.py from build/signoff/schwake/spec/values.csv; remake it, do not edit -->
 
-The figures come from `signoff run signoff/schwake.toml` in .ci/run of commit 26d949c (2026-12-24) (`build/signoff/schwake/spec/values.csv`), with lna_bias, lna_cas and lna_core from their extraction.
+The figures come from `signoff run signoff/schwake.toml` in .ci/run of commit 7558de7 (2026-12-24) (`build/signoff/schwake/spec/values.csv`), with lna_bias, lna_cas and lna_core from their extraction.
 
 Rows of the schwake specification and of the sign-off:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | From |
 |---|---|---|---|---|---|---|---|
-| S21, least from 3.1 to 4.8 GHz (`s21_band`) | at least 10 dB | 14.05 | 12.65 | 11.22 | 16.2 | 14.83 | transistors, blocks extracted |
-| noise figure, most from 3.1 to 4.8 GHz (.noise, 50 ohm source at 290 K) (`nf_band`) | at most 5 dB | 2.888 | 2.524 | 3.726 | 2.194 | 3.276 | transistors, blocks extracted |
-| S11, most from 3.1 to 4.8 GHz (`s11_band`) | at most -6 dB | -12.15 | -13.02 | -12.23 | -9.761 | -11.38 | transistors, blocks extracted |
+| S21, least from 3.1 to 4.8 GHz (`s21_band`) | at least 10 dB | 13.62 | 12.2 | 10.76 | 15.8 | 14.41 | transistors, blocks extracted |
+| noise figure, most from 3.1 to 4.8 GHz (.noise, 50 ohm source at 290 K) (`nf_band`) | at most 5 dB | 2.937 | 2.577 | 3.809 | 2.218 | 3.307 | transistors, blocks extracted |
+| S11, most from 3.1 to 4.8 GHz (`s11_band`) | at most -6 dB | -12.56 | -12.72 | -11.8 | -10.4 | -11.65 | transistors, blocks extracted |
 | Edwards-Sinsky mu, least from 10 MHz to 20 GHz (`mu_wide`) | at least 1 | 1.00001 | 1.00001 | 1.00001 | 1.00001 | 1.00001 | transistors, blocks extracted |
 | active supply power (`p_active`) | at most 25 mW | 12.43 |  |  |  |  | transistors, blocks extracted |
-| power-down current into vdd, iref and the sequencer supply vddd together (`i_sleep`) | at most 10 uA | 2.055 | 1.351 | 1.42 | 3.254 | 6.239 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
+| power-down current into vdd, iref and the sequencer supply vddd together (`i_sleep`) | at most 10 uA | 2.684 | 1.897 | 1.965 | 4.014 | 7.174 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
 | a -40 dBm tone at 4 GHz within 1 dB of its settled output amplitude, after the enable edge (`t_settle`) | at most 200 ns | 62.5 | 75 | 82.5 | 80 | 70 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
 | ready flag rises after the enable edge (`t_ready`) | at most 200 ns | 98.33 | 98.35 | 98.35 | 98.31 | 98.31 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
 | ready rises no earlier than the tone has settled (t_ready - t_settle) (`ready_after_settle`) | at least 0 ns | 35.83 | 23.35 | 15.85 | 18.31 | 28.31 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
-| model's S21 at 4 GHz against the transistors with the extracted core, absolute error (`model_s21`) | at most 0.5 dB | 0.1345 | 0.1062 | 0.0668 | 0.2309 | 0.1586 | Python model |
-| stretch: the model's IIP3 at 4 GHz (`iip3_model`) | at least -10 dBm (stretch) | -5.819 | -10.24 | -9.086 | -3.682 | -4.333 | Python model |
-| stretch: noise figure at typical, most from 3.1 to 4.8 GHz (`nf_typ_stretch`) | at most 4 dB (stretch) | 2.888 |  |  |  |  | transistors, blocks extracted |
-| the whole circuit with its sequencer wakes and amplifies the 4 GHz tone, at typical (`function_typ`) | at least 10 dB | 15.12 |  |  |  |  | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
-| the whole circuit with its sequencer wakes and amplifies the 4 GHz tone (`function`) | at least 10 dB | 15.12 | 13.73 | 12.21 | 17.3 | 15.85 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
-| S21 in band under mismatch, every sample (`s21_mismatch`) | at least 10 dB | 13.65 (worst of 30) |  |  |  |  | transistors, blocks extracted |
-| active power (bias currents) under mismatch, every sample (`p_mismatch`) | at most 25 mW | 13.15 (worst of 30) |  |  |  |  | transistors, blocks extracted |
-| stability of the inverter stage alone as a two-port, least mu from 10 MHz to 20 GHz (`stage1_mu`) | at least 1 | 1.161 | 1.216 | 1.247 | 1.097 | 1.122 | transistors, blocks extracted |
+| model's S21 at 4 GHz against the transistors with the extracted core, absolute error (`model_s21`) | at most 0.5 dB | 0.1237 | 0.09711 | 0.05957 | 0.2174 | 0.147 | Python model |
+| stretch: the model's IIP3 at 4 GHz (`iip3_model`) | at least -10 dBm (stretch) | -5.389 | -9.779 | -8.599 | -3.328 | -3.971 | Python model |
+| stretch: noise figure at typical, most from 3.1 to 4.8 GHz (`nf_typ_stretch`) | at most 4 dB (stretch) | 2.937 |  |  |  |  | transistors, blocks extracted |
+| the whole circuit with its sequencer wakes and amplifies the 4 GHz tone, at typical (`function_typ`) | at least 10 dB | 14.74 |  |  |  |  | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
+| the whole circuit with its sequencer wakes and amplifies the 4 GHz tone (`function`) | at least 10 dB | 14.74 | 13.33 | 11.8 | 16.97 | 15.49 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
+| S21 in band under mismatch, every sample (`s21_mismatch`) | at least 10 dB | 13.26 (worst of 30) |  |  |  |  | transistors, blocks extracted |
+| active power (bias currents) under mismatch, every sample (`p_mismatch`) | at most 25 mW | 13.42 (worst of 30) |  |  |  |  | transistors, blocks extracted |
+| stability of the inverter stage alone as a two-port, least mu from 10 MHz to 20 GHz (`stage1_mu`) | at least 1 | 1.151 | 1.2 | 1.228 | 1.094 | 1.117 | transistors, blocks extracted |
 | stability of the cascode stage alone as a two-port, least mu from 10 MHz to 20 GHz (`stage2_mu`) | at least 1 | 1.00001 | 1.00001 | 1.00001 | 1.00001 | 1.00001 | transistors, blocks extracted |
-| start-up of the self-biased keeper: held voltage at the input node over vdd, after a cold power-up with the enable low (`keeper_start`) | 0.3 to 0.7 | 0.4336 | 0.3811 | 0.3914 | 0.4747 | 0.4981 | transistors, blocks extracted |
+| start-up of the self-biased keeper: held voltage at the input node over vdd, after a cold power-up with the enable low (`keeper_start`) | 0.3 to 0.7 | 0.4335 | 0.3811 | 0.3913 | 0.4747 | 0.4968 | transistors, blocks extracted |
 | sequencer RTL against its reference model, failed checks (`seq_bench`) | at most 0 | 0 |  |  |  |  | RTL and kit-cell netlist (Icarus) |
-| sequencer bench, checks made (`seq_checks`) | at least 100 | 1203232 |  |  |  |  | RTL and kit-cell netlist (Icarus) |
+| sequencer bench, checks made (`seq_checks`) | at least 100 | 2081294 |  |  |  |  | RTL and kit-cell netlist (Icarus) |
 | sequencer reset test in Icarus, unknown outputs after reset (`seq_reset`) | at most 0 | 0 |  |  |  |  | RTL and kit-cell netlist (Icarus) |
-| sequencer after the stock flow, worst setup slack over its slow and fast corners, 5% derate (`flow_setup`) | at least 0 ns | 18.37 |  |  |  |  | stock OpenROAD flow |
-| sequencer after the stock flow, worst hold slack over its slow and fast corners, 5% derate (`flow_hold`) | at least 0 ns | 0.1655 |  |  |  |  | stock OpenROAD flow |
+| sequencer after the stock flow, worst setup slack over its slow and fast corners, 5% derate (`flow_setup`) | at least 0 ns | 5.956 |  |  |  |  | stock OpenROAD flow |
+| sequencer after the stock flow, worst hold slack over its slow and fast corners, 5% derate (`flow_hold`) | at least 0 ns | 0.1048 |  |  |  |  | stock OpenROAD flow |
 | derate applied in the flow's timing, early and late (`flow_derate`) | at least 5% | 5 |  |  |  |  | stock OpenROAD flow |
 | sequencer after the stock flow, router violations (`flow_route`) | at most 0 | 0 |  |  |  |  | stock OpenROAD flow |
 
@@ -246,21 +250,41 @@ The project's own rows:
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | From |
 |---|---|---|---|---|---|---|---|
 | tone within 1 dB after the enable edge at the worst clock phase, the worse of the wakes after power-up and after a 500 ns sleep (`t_settle_design`) | at most 100 ns | 62.5 | 75 | 82.5 | 80 | 70 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
-| x just before each release against its active level, the wake further off (`held_x`) | -50 to 160 mV | 54.15 | 113.5 | 99.63 | 26.19 | 53.49 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
-| g just before each release against its active level, the wake further off (`held_g`) | -50 to 160 mV | 52.01 | 113.7 | 99.76 | 24 | 51.47 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
-| g2 just before each release against its active level (Vb), the wake further off (`held_g2`) | -50 to 150 mV | 50.88 | 38.41 | 28.62 | 97.4 | 63.14 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
+| x just before each release against its active level, the wake further off (`held_x`) | -50 to 160 mV | 53.42 | 113.5 | 99.62 | 27.87 | 54.77 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
+| g just before each release against its active level, the wake further off (`held_g`) | -50 to 160 mV | 53.8 | 113.7 | 99.65 | 25.69 | 52.77 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
+| g2 just before each release against its active level (Vb), the wake further off (`held_g2`) | -50 to 150 mV | 50.27 | 38.46 | 29.6 | 97.43 | 63.17 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
 | tone within 1 dB after the enable edge, the worse of the wakes after a one-cycle and a 16 us sleep (`t_settle_rewake`) | at most 200 ns | 60 | 75 | 82.5 | 80 | 70 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
 | tone within 1 dB after the enable edge at the worst clock phase, after a one-cycle or a 16 us sleep (`t_settle_design_rewake`) | at most 100 ns | 60 | 75 | 82.5 | 80 | 70 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
 | ready rises after the enable edge, after a one-cycle or a 16 us sleep (`t_ready_rewake`) | at most 200 ns | 98.33 | 98.35 | 98.35 | 98.31 | 98.31 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
 | ready rises no earlier than the tone has settled, after a one-cycle or a 16 us sleep (`ready_after_settle_rewake`) | at least 0 ns | 38.33 | 23.35 | 15.85 | 18.31 | 28.31 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
-| the whole circuit wakes and amplifies the 4 GHz tone after a one-cycle or a 16 us sleep (`function_rewake`) | at least 10 dB | 15.12 | 13.73 | 12.21 | 17.3 | 15.85 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
-| x just before the release after a one-cycle or a 16 us sleep against its active level, the wake further off (`held_x_rewake`) | -50 to 160 mV | 54.16 | 113.3 | 99.44 | 12.32 | -11.66 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
-| g just before the release after a one-cycle or a 16 us sleep against its active level, the wake further off (`held_g_rewake`) | -50 to 160 mV | 52.01 | 113.5 | 99.55 | 10.15 | 8.043 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
-| g2 just before the release after a one-cycle or a 16 us sleep against Vb, the wake further off (`held_g2_rewake`) | -50 to 150 mV | 50.88 | 38.51 | 13.3 | 97.41 | 63.14 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
-| g2 against the keeper's Vb replica after a cold power-up with the enable low (`held_g2_sleep`) | -20 to 20 mV | -0.0031 | -0.0002 | 0.0015 | -0.0099 | -0.0091 | transistors, blocks extracted |
-| held g over vdd after a cold power-up with the enable low, under mismatch, every sample (`keeper_start_mismatch`) | 0.3 to 0.7 |  | 0.3717 (worst of 30) |  |  | 0.5157 (worst of 30) | transistors, blocks extracted |
-| g2 against the keeper's Vb replica after a cold power-up with the enable low, under mismatch, every sample (`held_g2_sleep_mismatch`) | -20 to 20 mV |  | -0.0008 (worst of 30) |  |  | -0.0108 (worst of 30) | transistors, blocks extracted |
-| S21 in band under mismatch at the slow corners, every sample (`s21_mismatch_slow`) | at least 10 dB |  | 12.29 (worst of 30) | 10.96 (worst of 30) |  |  | transistors, blocks extracted |
+| the whole circuit wakes and amplifies the 4 GHz tone after a one-cycle or a 16 us sleep (`function_rewake`) | at least 10 dB | 14.74 | 13.34 | 11.8 | 16.96 | 15.49 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
+| x just before the release after a one-cycle or a 16 us sleep against its active level, the wake further off (`held_x_rewake`) | -50 to 160 mV | 54.14 | 113.3 | 99.42 | 12.33 | -11.49 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
+| g just before the release after a one-cycle or a 16 us sleep against its active level, the wake further off (`held_g_rewake`) | -50 to 160 mV | 52.01 | 113.5 | 99.45 | 10.17 | 6.839 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
+| g2 just before the release after a one-cycle or a 16 us sleep against Vb, the wake further off (`held_g2_rewake`) | -50 to 150 mV | 50.9 | 38.56 | 12.45 | 97.43 | 63.17 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
+| g2 against the keeper's Vb replica after a cold power-up with the enable low (`held_g2_sleep`) | -20 to 20 mV | -0.0031 | -0.0002 | 0.0016 | -0.0099 | -0.0083 | transistors, blocks extracted |
+| held g over vdd after a cold power-up with the enable low, under mismatch, every sample (`keeper_start_mismatch`) | 0.3 to 0.7 |  | 0.3701 (worst of 30) |  |  | 0.4891 (worst of 30) | transistors, blocks extracted |
+| g2 against the keeper's Vb replica after a cold power-up with the enable low, under mismatch, every sample (`held_g2_sleep_mismatch`) | -20 to 20 mV |  | -0.0008 (worst of 30) |  |  | -0.0102 (worst of 30) | transistors, blocks extracted |
+| S21 in band under mismatch at the slow corners, every sample (`s21_mismatch_slow`) | at least 10 dB |  | 11.87 (worst of 30) | 10.51 (worst of 30) |  |  | transistors, blocks extracted |
+| high-gain minus low-gain S21 at 4 GHz, same corner (`step`) | 10 to 16 dB | 13.12 | 11.97 | 11.34 | 14.59 | 13.79 | transistors, blocks extracted |
+| S21 in band, low gain (`s21_low`) | at least -4 dB | 1.475 | 1.161 | 0.1693 | 2.27 | 1.572 | transistors, blocks extracted |
+| S11 in band, low gain (`s11_low`) | at most -6 dB | -11.57 | -11.65 | -13.15 | -10.52 | -11.41 | transistors, blocks extracted |
+| mu from 10 MHz to 20 GHz, low gain (`mu_low`) | at least 1 | 1.00001 | 1.00001 | 1.00001 | 1.00001 | 1.00001 | transistors, blocks extracted |
+| mu of stage 1 alone from 10 MHz to 20 GHz, low gain (`stage1_mu_low`) | at least 1 | 1.759 | 1.912 | 1.99 | 1.595 | 1.669 | transistors, blocks extracted |
+| mu of stage 2 alone from 10 MHz to 20 GHz, low gain (`stage2_mu_low`) | at least 1 | 1.00001 | 1.00001 | 1.00001 | 1.00001 | 1.00001 | transistors, blocks extracted |
+| noise figure in band, low gain (`nf_low`) | at most 10 dB | 6.911 | 6.31 | 8.439 | 5.335 | 7.261 | transistors, blocks extracted |
+| the model's input intercept at 4 GHz, low gain (`iip3_model_low`) | at least -3 dBm | 1.277 | -2.882 | -2.112 | 2.464 | 3.071 | Python model |
+| the model's input intercept at 4 GHz, low gain, against its goal (`iip3_model_low_goal`) | at least 0 dBm (stretch) | 1.277 | -2.882 | -2.112 | 2.464 | 3.071 | Python model |
+| compression of a -20 dBm tone at 4 GHz against a -40 dBm one, low gain (`compression_low`) | at most 1 dB | 0.03035 | 0.1154 | 0.0952 | -0.0001175 | 0.01918 | transistors, blocks extracted |
+| compression of a -15 dBm tone at 4 GHz against a -40 dBm one, low gain, against its goal (`compression_low_goal`) | at most 1 dB (stretch) | 0.14 | 0.44 | 0.3545 | 0.04911 | 0.09796 | transistors, blocks extracted |
+| active power in low gain over the high gain's, same run (`p_active_low`) | at most 1 | 0.9383 |  |  |  |  | transistors, blocks extracted |
+| tone within 1 dB of its new level after a gain_low edge at the worst clock phase, both directions (`t_change`) | at most 100 ns | 50 | 50 | 50 | 50 | 50 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
+| ready rises again no earlier than the tone has settled after a gain change (`ready_after_change`) | at least 0 ns | 48.33 | 48.35 | 48.35 | 48.31 | 48.31 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
+| ready falls after a gain_low edge, at the first clock edge that sees it (`ready_drop_change`) | at most 26 ns | 23.33 | 23.37 | 23.37 | 23.3 | 23.3 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
+| tone within 1 dB after the enable edge at the worst clock phase, low gain (`t_settle_low`) | at most 100 ns | 70 | 72.5 | 75 | 82.5 | 75 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
+| ready rises after the enable edge, low gain (`t_ready_low`) | at most 200 ns | 98.33 | 98.35 | 98.35 | 98.31 | 98.31 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
+| ready rises no earlier than the tone has settled after a low-gain wake (`ready_after_settle_low`) | at least 0 ns | 28.33 | 25.85 | 23.35 | 15.81 | 23.31 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
+| the model's S21 at 4 GHz against the transistors, low gain (`model_s21_low`) | at most 0.5 dB | 0.08884 | 0.08322 | 0.05825 | 0.137 | 0.08506 | Python model |
+| power-down current into vdd, iref and vddd together after a low-gain active period (`i_sleep_low`) | at most 10 uA | 2.669 | 2.011 | 2.018 | 3.964 | 7.063 | transistors, blocks extracted, the kit's logic cells from their SPICE netlists |
 | sequencer reset test in Icarus, outputs not low while in reset (`seq_reset_sleep`) | at most 0 | 0 |  |  |  |  | RTL and kit-cell netlist (Icarus) |
 <!-- rows: end -->
 
@@ -271,31 +295,38 @@ noise, each simulated at the corner on the same netlists as the rows above. The 
 come from two tones at 3.9 and 4.1 GHz, and the wake-up from the fitted decay of gn and g2 after a
 release at the worst clock phase. The model's S21 at 4 GHz is judged against the whole amplifier,
 simulated in the same run (row model_s21). Its IIP3 is the stretch row iip3_model, which gates
-nothing.
+nothing. The same blocks run again with step high for the low gain, whose S21 error and IIP3 are the
+rows model_s21_low and iip3_model_low.
 
 <!-- model: begin -->
 <!-- Generated by doc/tables.py from build/signoff/schwake; remake it, do not edit -->
 
-From the model bench in `signoff run signoff/schwake.toml` in .ci/run of commit 26d949c (2026-12-24):
+From the model bench in `signoff run signoff/schwake.toml` in .ci/run of commit 7558de7 (2026-12-24):
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| S21 at 4 GHz, model (dB) | 15.05 | 13.7 | 12.23 | 17.12 | 15.75 |
-| S21 at 4 GHz, whole amplifier on transistors (dB) | 15.18 | 13.81 | 12.29 | 17.35 | 15.91 |
-| model's error at 4 GHz (dB) | 0.1345 | 0.1062 | 0.0668 | 0.2309 | 0.1586 |
-| S21, least in band, model (dB) | 13.99 | 12.6 | 11.2 | 16.06 | 14.75 |
-| noise figure, most in band, model (dB) | 2.888 | 2.523 | 3.723 | 2.199 | 3.281 |
-| IIP3 at 4 GHz, model (dBm) | -5.819 | -10.24 | -9.086 | -3.682 | -4.333 |
-| stage 1 alone, referred to the input (dBm) | -0.005912 | -6.026 | -4.846 | 2.253 | 1.954 |
-| stage 2 alone, referred to the input (dBm) | -4.498 | -8.178 | -7.032 | -2.404 | -3.168 |
-| gain against g2 (dB/V) | -32.82 | -32.14 | -25.88 | -35.28 | -29.4 |
-| g2 time constant after release (ns) | 22.89 | 27.92 | 30.93 | 17.77 | 18.87 |
-| tone within 1 dB after en, model (ns) | 52.9 | 67.15 | 71.55 | 79.5 | 69.15 |
+| S21 at 4 GHz, model (dB) | 14.68 | 13.31 | 11.82 | 16.8 | 15.4 |
+| S21 at 4 GHz, whole amplifier on transistors (dB) | 14.8 | 13.41 | 11.88 | 17.02 | 15.55 |
+| model's error at 4 GHz (dB) | 0.1237 | 0.09711 | 0.05957 | 0.2174 | 0.147 |
+| S21, least in band, model (dB) | 13.56 | 12.16 | 10.74 | 15.67 | 14.33 |
+| noise figure, most in band, model (dB) | 2.937 | 2.576 | 3.805 | 2.22 | 3.312 |
+| IIP3 at 4 GHz, model (dBm) | -5.389 | -9.779 | -8.599 | -3.328 | -3.971 |
+| stage 1 alone, referred to the input (dBm) | 0.4175 | -5.527 | -4.334 | 2.533 | 2.259 |
+| stage 2 alone, referred to the input (dBm) | -4.066 | -7.733 | -6.561 | -2.024 | -2.79 |
+| gain against g2 (dB/V) | -32.86 | -32.16 | -25.89 | -35.35 | -29.45 |
+| g2 time constant after release (ns) | 22.93 | 27.93 | 30.99 | 17.87 | 18.88 |
+| tone within 1 dB after en, model (ns) | 53.2 | 67.75 | 70.85 | 79.7 | 69.35 |
+| low gain: S21 at 4 GHz, model (dB) | 1.586 | 1.359 | 0.4811 | 2.287 | 1.668 |
+| low gain: model's error at 4 GHz (dB) | 0.08884 | 0.08322 | 0.05825 | 0.137 | 0.08506 |
+| low gain: noise figure, most in band, model (dB) | 6.959 | 6.356 | 8.486 | 5.366 | 7.307 |
+| low gain: IIP3 at 4 GHz, model (dBm) | 1.277 | -2.882 | -2.112 | 2.464 | 3.071 |
+| low gain: stage 1 alone, referred to the input (dBm) | 1.572 | -1.916 | -0.9969 | 3.311 | 3.54 |
+| low gain: stage 2 alone, referred to the input (dBm) | 13.09 | 4.116 | 4.338 | 9.981 | 12.96 |
 <!-- model: end -->
 
-Two tones of -30 dBm at 3.9 and 4.1 GHz through the whole amplifier on transistors at tt (`make
-iip3`, outside CI, on the circuit of the run above) give an IIP3 of -5.49 dBm, against the model's
--5.82 dBm at tt above.
+Two tones at 3.9 and 4.1 GHz through the whole amplifier on transistors at tt (`make iip3`, outside
+CI, on the circuit of the run above) give an IIP3 of -5.12 dBm in high gain (-30 dBm tones) and
++1.23 dBm in low gain (-20 dBm tones), against the model's -5.39 and +1.28 dBm at tt above.
 The model's wake-up leaves out the recovery of x and g and the rise of vcas after the release, so
 it comes out earlier than the wake testbench's figure.
 

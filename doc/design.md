@@ -220,8 +220,9 @@ does. sp measures the step at 4 GHz in both modes in every run, and power measur
 first and prints the bench's mode against it (p_over_high). The sleep bench in low gain wakes the
 amplifier for 150 ns with gain_low high before the measurement, since step holds the mode of the
 last active period, and averages 1 us after the sleep entry. The gain and compress benches run in
-low gain only. In the sign-off run the gain bench took the longest, 11 to 15 minutes a corner with
-every core busy, because the tone is on for 550 ns of its record.
+low gain only. In the sign-off run of .ci/run the gain bench took 7 to 10 minutes a corner with every
+core busy, about as long as the wake bench, and the rewake bench at ss_cold (11.5 minutes) was the
+longest run.
 
 The wake benches place every en edge 2 ns after a clock edge, the worst phase for the wake-up, and
 the settling script fits the known tone in windows of 2.5 ns. The rewake bench's first wake has no
