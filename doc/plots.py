@@ -247,14 +247,7 @@ def plot_wake(wakes, figures, path):
     time_ns = first["signal_time"] * 1e9
     release = np.where(first["signal_time"] >= first["release"], 1.0, 0.0)
     traces = (("en, en_b", first["enable"]), ("en_s1, en_s2", release), ("ready", first["ready"]))
-    offsets = [1.5 * (len(traces) - 1 - row) for row in range(len(traces))]
-    for offset, (name, values) in zip(offsets, traces):
-        logic.plot(time_ns, offset + np.clip(values, 0, 1.2), color="tab:blue", linewidth=1)
-    logic.set_yticks([offset + 0.5 for offset in offsets], [name for name, _ in traces], fontsize=7)
-    logic.set_ylim(-0.3, 1.5 * len(traces))
-    logic.set_xlim(WAKE_SPAN[0] * 1e9, WAKE_SPAN[1] * 1e9)
-    logic.set_xlabel("time after the enable edge (ns)")
-    logic.grid(True, axis="x", color="0.85", linewidth=0.5)
+    plot_logic(logic, time_ns, traces, WAKE_SPAN)
     save(figure, path)
 
 
@@ -268,17 +261,20 @@ def plot_gain(gain, figures, path):
     tone.set_title(f"low-gain wake {figures['t_settle_ns']:g} ns, gain changes within "
                    f"{figures['t_change_ns']:g} ns", fontsize=9)
 
-    time_ns = gain["signal_time"] * 1e9
-    traces = gain["traces"]
+    plot_logic(logic, gain["signal_time"] * 1e9, gain["traces"], GAIN_SPAN)
+    save(figure, path)
+
+
+def plot_logic(axes, time_ns, traces, span):
+    """Digital traces, each normalised to its supply, stacked top to bottom."""
     offsets = [1.5 * (len(traces) - 1 - row) for row in range(len(traces))]
     for offset, (name, values) in zip(offsets, traces):
-        logic.plot(time_ns, offset + np.clip(values, 0, 1.2), color="tab:blue", linewidth=1)
-    logic.set_yticks([offset + 0.5 for offset in offsets], [name for name, _ in traces], fontsize=7)
-    logic.set_ylim(-0.3, 1.5 * len(traces))
-    logic.set_xlim(GAIN_SPAN[0] * 1e9, GAIN_SPAN[1] * 1e9)
-    logic.set_xlabel("time after the enable edge (ns)")
-    logic.grid(True, axis="x", color="0.85", linewidth=0.5)
-    save(figure, path)
+        axes.plot(time_ns, offset + np.clip(values, 0, 1.2), color="tab:blue", linewidth=1)
+    axes.set_yticks([offset + 0.5 for offset in offsets], [name for name, _ in traces], fontsize=7)
+    axes.set_ylim(-0.3, 1.5 * len(traces))
+    axes.set_xlim(span[0] * 1e9, span[1] * 1e9)
+    axes.set_xlabel("time after the enable edge (ns)")
+    axes.grid(True, axis="x", color="0.85", linewidth=0.5)
 
 
 def save(figure, path):

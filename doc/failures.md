@@ -368,5 +368,5 @@ and the xs wiring, 19.9 fF that sit on x through Cx in high gain (0.18 dB), and 
 shorted onto xs and rp, whose strips Magic extracted with several times their own junction area
 (0.17 dB). The step was resized (Cx 30 um, MX 12 um with vss at both row ends, Rp 45 ohm with MF
 16 um, and more of the step in the free shunt at o) and redrawn with no dummies on the switches,
-Cx beside x's run and MX on Cx's edge. S21 at ss_hot is now 10.77 dB on the amplifier with the
+Cx beside x's run and MX on Cx's edge. S21 at ss_hot is now 10.76 dB on the amplifier with the
 step drawn, still 0.49 dB below the amplifier without it (0.25 dB of it the devices' own junctions).
