@@ -107,7 +107,8 @@ PDK_ROOT and the OpenROAD flow scripts under FLOW_HOME. Only a run whose last li
 PASS is signed off. While items stay open it ends with SIGNOFF OPEN.
 
 To run every bench of every configuration once at tt, side by side, with each bench's rows printed
-as it ends and one verdict line (6.5 minutes on 8 cores once built):
+as it ends and one verdict line (9 minutes on 8 cores once built; the rows that run the low gain
+at low = 1 are left to `make test`):
 
 ```
 make typical

@@ -193,26 +193,27 @@ reference's own supply.
 
 | Bench | What it runs | Figures | Time at tt |
 |---|---|---|---|
-| sp | S-parameters, 2 MHz to 20 GHz | s21_min_db, s11_max_db, mu_min | 4 s |
-| stages | each stage alone between 50 ohm ports | mu1_min, mu2_min | 5 s |
-| noise | .noise, 3.1 to 4.8 GHz | nf_max_db | 4 s |
-| power | transient, all stages on | p_active_mw, v_iref | 5 s |
-| keep | cold power-up with en low, 20 us | hold_frac, start-up time, g2 against its replica | 8 s |
-| sleep | sequencer on kit cells, clock running | i_sleep_ua and its parts | 42 s |
-| wake | sequencer in d_cosim, -40 dBm tone at 4 GHz, wakes after power-up and after a 500 ns sleep | t_settle_ns, t_ready_ns, tone_gain_db, held nodes | 304 s |
-| rewake | as wake, wakes after an active period and a one-cycle sleep, and after a 16 us sleep | the same | 378 s |
-| gain | as wake with gain_low high from power-up: a wake into the low gain, then gain_low falls and rises again while awake, each edge at the worst phase | t_settle_ns, t_change_ns, ready's drop and return | see below |
-| compress | three amplifiers in low gain, one tone at 4 GHz at -40, -20 and -15 dBm | compression_20dbm_db, compression_15dbm_db | see below |
-| model | the Python model (see "Model") | s21_err_db, iip3_dbm and the model's own figures | 35 s |
-| seq_bench, seq_reset | the sequencer's testbench and reset test in Icarus, no corners | failures, checks, unknown outputs | 7 s and 1 s |
-| flow | wake_seq through the stock OpenROAD flow, no corners | setup_slack_ns, hold_slack_ns, derate_pct, route_violations | 43 s |
-| core | lna_core from 50 ohm through lna_match, Lg and Cgn, biased by lna_bias, into stage 2 | gain_db | 6 s |
+| sp | S-parameters, 2 MHz to 20 GHz | s21_min_db, s11_max_db, mu_min | 7 s |
+| stages | each stage alone between 50 ohm ports | mu1_min, mu2_min | 7 s |
+| noise | .noise, 3.1 to 4.8 GHz | nf_max_db | 6 s |
+| power | transient, all stages on | p_active_mw, v_iref | 11 s |
+| keep | cold power-up with en low, 20 us | hold_frac, start-up time, g2 against its replica | 12 s |
+| sleep | sequencer on kit cells, clock running | i_sleep_ua and its parts | 195 s |
+| wake | sequencer in d_cosim, -40 dBm tone at 4 GHz, wakes after power-up and after a 500 ns sleep | t_settle_ns, t_ready_ns, tone_gain_db, held nodes | 435 s |
+| rewake | as wake, wakes after an active period and a one-cycle sleep, and after a 16 us sleep | the same | 538 s |
+| gain | as wake with gain_low high from power-up: a wake into the low gain, then gain_low falls and rises again while awake, each edge at the worst phase | t_settle_ns, t_change_ns, ready's drop and return | 453 s |
+| compress | three amplifiers in low gain, one tone at 4 GHz at -40, -20 and -15 dBm | compression_20dbm_db, compression_15dbm_db | 93 s |
+| model | the Python model (see "Model") | s21_err_db, iip3_dbm and the model's own figures | 85 s |
+| seq_bench, seq_reset | the sequencer's testbench and reset test in Icarus, no corners | failures, checks, unknown outputs | 12 s and 1 s |
+| flow | wake_seq through the stock OpenROAD flow, no corners | setup_slack_ns, hold_slack_ns, derate_pct, route_violations | 64 s |
+| core | lna_core from 50 ohm through lna_match, Lg and Cgn, biased by lna_bias, into stage 2 | gain_db | 8 s |
 | cas | lna_cas from stage 1's output impedance through Cc2 into Lload, Cout and 50 ohm | gain_db | 3 s |
-| bias | lna_bias from the bench reference into Cgn and M1's gate, Cc2 and M3's gate | gn_settle_ns | 6 s |
+| bias | lna_bias from the bench reference into Cgn and M1's gate, Cc2 and M3's gate | gn_settle_ns | 8 s |
 
 The times are each bench's wall-clock time in one `make typical` at tt on this 8-core machine,
-where every bench runs side by side with one ngspice thread; the whole run took 6 minutes 22
-seconds after the build, before the gain step. `make typical` runs every bench in high gain only.
+where every bench runs side by side with one ngspice thread; the whole run took 9 minutes 8 seconds
+with the build check. `make typical` runs every bench in its default mode, so the rows that run at
+low = 1 are left to the sign-off run.
 
 The rows of the low gain run sp, stages, noise, power and sleep a second time with the bench
 parameter low = 1 (at = {low = 1} in signoff/schwake.toml), which drives step high as the sequencer
