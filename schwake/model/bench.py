@@ -133,11 +133,16 @@ def sweep():
     return f"lin {POINTS} {BAND[0]:g} {BAND[1]:g}"
 
 
+def suffix(low):
+    """What the low gain's files and figures carry after their high-gain names."""
+    return "_low" if low else ""
+
+
 # Blocks
 
 def two_ports(simulator, low=0):
     """S-parameters of the match, stage 1, stage 2 and the whole amplifier in one gain mode."""
-    tag = "_low" if low else ""
+    tag = suffix(low)
     control = [f"sp {sweep()}", "let Rbase = 50", f"wrs2p match{tag}.s2p"]
     for name, (a, b) in {"stage1": (3, 4), "stage2": (5, 6), "amplifier": (7, 8)}.items():
         control += [f"let S_1_1 = S_{a}_{a}", f"let S_2_1 = S_{b}_{a}",
@@ -149,7 +154,7 @@ def two_ports(simulator, low=0):
 
 def noise_correlations(simulator, low=0):
     """Chain-form noise of each block, fitted to its added noise from the four sources."""
-    tag = "_low" if low else ""
+    tag = suffix(low)
     control = []
     for block in (1, 2, 3):
         for case, (resistance, inductance) in enumerate(SOURCES, 1):
@@ -189,7 +194,7 @@ def cascade(networks, correlations):
 
 def intercepts(simulator, low=0):
     """Each stage's intercept from two tones, and the cascade's in available power."""
-    tag = "_low" if low else ""
+    tag = suffix(low)
     source = twotone.emf_amplitude(TONE_DBM_LOW if low else TONE_DBM)
     drive = twotone.emf_amplitude(STAGE2_DBM_LOW if low else STAGE2_DBM)
     stop = TONE_SETTLE + TONE_WINDOW
@@ -294,42 +299,34 @@ def wake_up(simulator, slopes):
     return figures
 
 
+def mode_figures(simulator, low):
+    """The cascade's S21, noise and intercepts in one gain mode, against the whole amplifier's S21."""
+    mode, words = suffix(low), "low gain, " if low else ""
+    networks = two_ports(simulator, low)
+    model = cascade(networks, noise_correlations(simulator, low))
+    centre = frequency_index(model.frequency, CENTRE)
+    s21 = model.s21_db()
+    amplifier = networks["amplifier"].s_db[centre, 1, 0]
+    figures = [
+        (f"s21{mode}_err_db", abs(s21[centre] - amplifier), "dB",
+         f"model's {'low-gain ' if low else ''}S21 at 4 GHz against the whole amplifier simulated here"),
+        (f"s21{mode}_db", s21[centre], "dB", f"model, {words}at 4 GHz"),
+        (f"s21{mode}_min_db", s21.min(), "dB", f"model, {words}least in band"),
+        (f"nf{mode}_max_db", model.noise_figure_db().max(), "dB", f"model, {words}most in band"),
+    ]
+    for name, value in intercepts(simulator, low).items():
+        figures.append((name.replace("_dbm", f"{mode}_dbm"), value, "dBm", f"model, {words}at 4 GHz"))
+    return networks, amplifier, figures
+
+
 def measure():
     environment = corner()
     simulator = Simulator(environment, Path.cwd())
 
-    networks = two_ports(simulator)
-    correlations = noise_correlations(simulator)
-    model = cascade(networks, correlations)
-
-    centre = frequency_index(model.frequency, CENTRE)
-    s21 = model.s21_db()
-    amplifier = networks["amplifier"].s_db[:, 1, 0]
-    nf = model.noise_figure_db()
-    figures = [
-        ("s21_err_db", abs(s21[centre] - amplifier[centre]), "dB",
-         "model's S21 at 4 GHz against the whole amplifier simulated here"),
-        ("s21_db", s21[centre], "dB", "model, at 4 GHz"),
-        ("s21_min_db", s21.min(), "dB", "model, least in band"),
-        ("nf_max_db", nf.max(), "dB", "model, most in band"),
-    ]
-    for name, value in intercepts(simulator).items():
-        figures.append((name, value, "dBm", "model, at 4 GHz"))
-
-    # low gain from the same blocks with step high
-    networks_low = two_ports(simulator, low=1)
-    model_low = cascade(networks_low, noise_correlations(simulator, low=1))
-    s21_low = model_low.s21_db()
-    amplifier_low = networks_low["amplifier"].s_db[:, 1, 0]
-    figures += [
-        ("s21_low_err_db", abs(s21_low[centre] - amplifier_low[centre]), "dB",
-         "model's low-gain S21 at 4 GHz against the whole amplifier simulated here"),
-        ("s21_low_db", s21_low[centre], "dB", "model, low gain, at 4 GHz"),
-        ("s21_low_min_db", s21_low.min(), "dB", "model, low gain, least in band"),
-        ("nf_low_max_db", model_low.noise_figure_db().max(), "dB", "model, low gain, most in band"),
-    ]
-    for name, value in intercepts(simulator, low=1).items():
-        figures.append((name.replace("iip3", "iip3_low"), value, "dBm", "model, low gain, at 4 GHz"))
+    # high gain, then the low gain from the same blocks with step high
+    networks, amplifier, figures = mode_figures(simulator, low=0)
+    _, amplifier_low, figures_low = mode_figures(simulator, low=1)
+    figures += figures_low
     slopes = gain_slopes(simulator, networks)
     for node, value in slopes.items():
         figures.append((f"slope_{node}_db_per_v", value, "dB/V", "model, gain against the bias node"))
@@ -337,8 +334,8 @@ def measure():
         unit = name.rsplit("_", 1)[-1]
         figures.append((name, value, unit, "model, wake-up at the worst clock phase"))
 
-    print(f"reference: whole amplifier on transistors, S21 at 4 GHz {amplifier[centre]:.3f} dB, "
-          f"{amplifier_low[centre]:.3f} dB in low gain")
+    print(f"reference: whole amplifier on transistors, S21 at 4 GHz {amplifier:.3f} dB, "
+          f"{amplifier_low:.3f} dB in low gain")
     for name, value, unit, source in figures:
         if not np.isfinite(value):
             raise ModelError(f"{name} is not finite")
