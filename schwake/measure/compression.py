@@ -19,19 +19,14 @@ def measure(argv=None):
     options = arguments.parse_args(argv)
     if len(options.tone) < 2:
         raise MeasureError("need a reference tone and at least one more")
-    periods = (options.stop - options.start) * options.freq
-    if periods < 1 or abs(periods - round(periods)) > 1e-6:
-        raise MeasureError("the window is not a whole number of periods")
+    twotone.check_whole_periods(options.start, options.stop, options.freq)
 
     path = resolve(options.file, options.dir)
     columns = [column for column, _ in options.tone]
     table = read_table(path, ["time"] + columns)
     time = table["time"]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not rise")
-    window = (time >= options.start - 1e-15) & (time < options.stop - 1e-15)
-    if np.count_nonzero(window) < 20 * periods:
-        raise MeasureError(f"{path}: too few samples in the window")
+    periods = (options.stop - options.start) * options.freq
+    window = twotone.window(path, time, options.start, options.stop, 20 * periods)
 
     # gain of each tone from its EMF to the output, in dB
     gains = []

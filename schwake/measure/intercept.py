@@ -2,8 +2,6 @@
 
 import sys
 
-import numpy as np
-
 from schwake.measure.common import MeasureError, parser, read_table, resolve, run
 from schwake.measure import twotone
 
@@ -26,20 +24,13 @@ def measure(argv=None):
         raise MeasureError("need 0 < F1 < F2 and a positive --emf and --rs")
 
     # the window must hold whole periods of the tone spacing
-    span = options.stop - options.start
-    periods = span * (f2 - f1)
-    if span <= 0 or abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
-        raise MeasureError(f"window of {span:g} s is not a whole number of {1 / (f2 - f1):g} s periods")
+    twotone.check_whole_periods(options.start, options.stop, f2 - f1)
 
     path = resolve(options.file, options.dir)
     table = read_table(path, ["time", options.column])
     time = table["time"]
-    step = np.diff(time)
-    if np.any(step <= 0) or time[0] > options.start or time[-1] < options.stop - step.max():
-        raise MeasureError(f"{path}: time does not rise evenly across the window")
-    window = (time >= options.start - 1e-15) & (time < options.stop - 1e-15)
-    if np.count_nonzero(window) < 10 * span * (2 * f2 - f1):
-        raise MeasureError(f"{path}: too few samples in the window")
+    span = options.stop - options.start
+    window = twotone.window(path, time, options.start, options.stop, 10 * span * (2 * f2 - f1))
 
     output = table[options.column][window]
     worst = None

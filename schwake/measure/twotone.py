@@ -5,6 +5,25 @@ import numpy as np
 from schwake.measure.common import MeasureError
 
 
+def check_whole_periods(start, stop, frequency):
+    """A window must hold whole periods of the frequency, so that each tone falls in one bin."""
+    span = stop - start
+    periods = span * frequency
+    if span <= 0 or abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise MeasureError(f"window of {span:g} s is not a whole number of {1 / frequency:g} s periods")
+
+
+def window(path, time, start, stop, least):
+    """The samples in [start, stop), from a record that rises across it, at least `least` of them."""
+    step = np.diff(time)
+    if np.any(step <= 0) or time[0] > start or time[-1] < stop - step.max():
+        raise MeasureError(f"{path}: time does not rise evenly across the window")
+    inside = (time >= start - 1e-15) & (time < stop - 1e-15)
+    if np.count_nonzero(inside) < least:
+        raise MeasureError(f"{path}: too few samples in the window")
+    return inside
+
+
 def tone(time, signal, frequency):
     """Complex amplitude of one tone over a window of whole periods."""
     time = np.asarray(time, float)
