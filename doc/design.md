@@ -75,7 +75,8 @@ output tank, where a shunt costs nothing in high gain.
 | MBS (one unit finger), MSA and MSB | lna_bias | the mirror's diode grows from 10 to 11 unit fingers |
 
 The shunt at x alone raises stage 1's input resistance and the feedback alone lowers it, so
-together they keep S11 at -10.5 dB or better in low gain. With MBS in the mirror, M1 and M3 carry
+together they keep S11 at -10.5 dB or better in low gain. The figures in this section are the
+sign-off run's that the datasheet names, with every block extracted, unless they say otherwise. With MBS in the mirror, M1 and M3 carry
 10/11 of their current, which takes a little more gain and makes the low gain draw 6% less than the
 high gain (0.94 of it in the power bench at tt). Without it the shunt at o, by lifting o a few mV
 towards vdd, made the low gain draw a hair more than the high gain (doc/failures.md).

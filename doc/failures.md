@@ -370,3 +370,10 @@ shorted onto xs and rp, whose strips Magic extracted with several times their ow
 16 um, and more of the step in the free shunt at o) and redrawn with no dummies on the switches,
 Cx beside x's run and MX on Cx's edge. S21 at ss_hot is now 10.76 dB on the amplifier with the
 step drawn, still 0.49 dB below the amplifier without it (0.25 dB of it the devices' own junctions).
+
+## The low-gain intercept review drove its tones 10 dB too hard
+
+The first `make iip3` with both modes gave -0.29 dBm for the low gain at tt. Its low-gain tones had
+ten times the high gain's EMF, 200 mV, which is -10 dBm each and not the -20 dBm the deck's title
+named, so the extrapolation started near compression. The EMF is now 63.246 mV (-20 dBm) in the
+deck and in the post script, and the low gain reads +1.23 dBm at tt, beside the model's +1.28 dBm.
