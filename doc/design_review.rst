@@ -598,6 +598,89 @@ the project's own rows.
      - +83.6, +81.5, +63.2 mV
      - +102.2, +102.5, +40.2 mV
 
+Keeper opened in low gain
+-------------------------
+
+The wake and rewake benches were run once more at each corner with gain_low held high, so every
+wake lands in the low gain, in two scratch copies of the tree at commit d11a340: one as designed and
+one with the keeper's three hold resistors taken out of the extracted core and of the keeper's leaf
+netlist (``signoff sim signoff/schwake.toml wake rewake --samples 0``, every block extracted). Tone
+within 1 dB after the enable edge, at the worst phase:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wake after
+     - Holds
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - power-up
+     - kept
+     - 70 ns
+     - 72.5 ns
+     - 75 ns
+     - 85 ns
+     - 77.5 ns
+   * - power-up
+     - opened
+     - 65 ns
+     - 122.5 ns
+     - 110 ns
+     - 87.5 ns
+     - 92.5 ns
+   * - 250 ns awake, 500 ns sleep
+     - kept
+     - 55 ns
+     - 57.5 ns
+     - 57.5 ns
+     - 70 ns
+     - 52.5 ns
+   * - 250 ns awake, 500 ns sleep
+     - opened
+     - 55 ns
+     - 57.5 ns
+     - 57.5 ns
+     - 55 ns
+     - 52.5 ns
+   * - 250 ns awake, one-cycle sleep
+     - kept
+     - 50 ns
+     - 52.5 ns
+     - 52.5 ns
+     - 50 ns
+     - 50 ns
+   * - 250 ns awake, one-cycle sleep
+     - opened
+     - 50 ns
+     - 52.5 ns
+     - 52.5 ns
+     - 50 ns
+     - 50 ns
+   * - 16 us sleep after an active period
+     - kept
+     - 70 ns
+     - 72.5 ns
+     - 75 ns
+     - 85 ns
+     - 75 ns
+   * - 16 us sleep after an active period
+     - opened
+     - 55 ns
+     - 57.5 ns
+     - 57.5 ns
+     - 55 ns
+     - 50 ns
+
+As in high gain, the keeper makes the wake after a long sleep equal the wake after power-up at
+every corner, and without it the wake after power-up misses the design's 100 ns at ss_cold and
+ss_hot (122.5 and 110 ns). After an active period the opened nodes keep the low gain's own charge
+and settle up to 30 ns sooner than the keeper's holds, which sit at the high gain's Vb replica, about
+10 mV above the low gain's Vb, and above the active x and g on purpose. The power-up figures here
+run a 250 ns record, so they read 2.5 ns above the gain bench's 200 ns record at ff_cold.
+
 Methods weighed for the step
 ----------------------------
 
