@@ -20,7 +20,7 @@ Xbias iref en_b en_s1 en_s2 gn g2 vdd 0 step lna_bias
 * source, match, Lg and Cgn, the core and its vcas decap
 Vin in 0 dc 0 ac 1
 Rsource in rfin 50
-Xmatch rfin g lna_match
+Xmatch rfin g 0 lna_match
 Xstage1 g x gn g2 vcas en_s1 en_s2 step shunt_n vdd 0 lna_stage1
 
 * stage 2 as the load on x, into 50 ohm

@@ -18,7 +18,7 @@ XCvdd vdd 0 cap_cmim w=100u l=100u m=1
 
 * stage 1: rfin to x, x loaded by the port through a bench DC block
 * The keeper's hold on g2 (20 kohm) goes to its own node, so the two stages stay apart.
-Xmatch in1 g lna_match
+Xmatch in1 g 0 lna_match
 Xstage1 g x gn g2_hold vcas en_s1 en_s2 step shunt_n vdd 0 lna_stage1
 Cblock x out1 10n
 V11 in1 0 dc 0 ac 1 portnum 1 z0 50

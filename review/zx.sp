@@ -14,7 +14,7 @@ Xbias iref en_b en_s1 en_s2 gn g2 vdd 0 step lna_bias
 XCvdd vdd 0 cap_cmim w=100u l=100u m=1
 
 Rsource in1 0 50
-Xmatch in1 g lna_match
+Xmatch in1 g 0 lna_match
 Xstage1 g x gn g2_hold vcas en_s1 en_s2 step shunt_n vdd 0 lna_stage1
 Itest 0 x dc 0 ac 1
 

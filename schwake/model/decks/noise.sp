@@ -5,7 +5,7 @@
 Vsource1 s1 0 dc 0 ac 1
 Rsource1 s1 t1 50 noisy=0
 Lsource1 t1 p1 1f
-Xmatch p1 o1 lna_match
+Xmatch p1 o1 0 lna_match
 Rload1 o1 0 50 noisy=0
 
 Vsource2 s2 0 dc 0 ac 1

@@ -1,7 +1,7 @@
 * schwake model: S-parameters of the match, each stage and the whole amplifier
 
 * match, rfin to g
-Xmatch p1 p2 lna_match
+Xmatch p1 p2 0 lna_match
 V1 p1 0 dc 0 ac 1 portnum 1 z0 50
 V2 p2 0 dc 0 ac 0 portnum 2 z0 50
 
