@@ -4,10 +4,10 @@ source ../../layout/draw.tcl
 
 load lna_cas_draw
 
-# M3 and M4 in one row of 200 gates, ordered g2 vcas vcas g2, so the strips run vss m3 o m3 vss
-# and every m3 strip is M3's drain and M4's source at once; one dummy at each end
+# M3 and M4 in one row of 300 gates, ordered g2 vcas vcas vcas vcas g2, so the strips run
+# vss m3 o m3 o m3 vss; one dummy at each end
 set periods 50
-set total [expr {4 * $periods + 2}]
+set total [expr {6 * $periods + 2}]
 set cell [magic::gencell_makecell sg13g2::sg13_lv_nmos w 1.0 l 0.13 nf $total conn_gates 0 \
     topc 1 botc 0 viagate 0 viasrc 0 viadrn 0 doports 0]
 set pitch [place $cell XM ndc $total 0 0]
@@ -20,7 +20,7 @@ set vss [list 0 $total]
 set m3 {}
 set o {}
 for {set k 1} {$k < $total} {incr k} {
-    lappend [lindex {vss m3 o m3} [expr {($k - 1) % 4}]] $k
+    lappend [lindex {vss m3 o m3 o m3} [expr {($k - 1) % 6}]] $k
 }
 foreach k $vss {
     set x [strip $k]
@@ -91,37 +91,55 @@ rect m3 [expr {$xo - 0.6}] 0.13 [expr {$xo + 0.6}] $yr
 rect m3 [expr {$xf - 0.45}] [expr {$yr - 0.45}] [expr {$xd + 0.45}] [expr {$yr + 0.08}]
 pin o m3 $xo 1.0
 
-# Cf2 left of them, its bottom plate on g2 from the band below; Cd right, its bottom plate on vss.
-# The generator's metal5 reaches 0.6 um past the plate, whose contact stops 0.2 um inside it.
+# Cf2 left of them, Cd right, Cd's bottom plate on vss. Cf2 is turned so that its bottom plate is
+# on f2, which keeps the plate's capacitance to the substrate off g2: 4.6 fF less on g2 in the
+# extraction, and 0.01 dB more S21 at ss_hot (signoff sim signoff/schwake.toml sp). The generator's
+# metal5 reaches 0.6 um past the plate, whose contact stops 0.2 um inside it.
 set cap [magic::gencell_makecell sg13g2::cap_cmim w 26 l 26 doports 0]
 set xcf [expr {-6.0 - 13.6}]
 place $cap XCf2 mimcc 1 $xcf [expr {3.6 + 13.6}]
-rect m5 [expr {$xcf - 13.6}] 2.9 [expr {$xcf + 13.6}] 3.6
-foreach x {-28 -22 -16 -10} {
-    rect m2 [expr {$x - 0.5}] 2.1 [expr {$x + 0.5}] 3.4
-    vias 2 5 [expr {$x - 0.4}] 2.95 [expr {$x + 0.4}] 3.35
-}
 set cap [magic::gencell_makecell sg13g2::cap_cmim w 18 l 18 doports 0]
 set xcd [expr {6.0 + 9.6}]
 place $cap XCd mimcc 1 $xcd [expr {3.6 + 9.6}]
 rect m5 [expr {$xcd + 9.6}] 3.6 [expr {$xv + 1.0}] 5.6
 vias 1 5 [expr {$xv + 0.1}] 3.8 [expr {$xv + 0.9}] 5.4
 
-# f2 and d: each upper contact up to TopMetal1, then over the plate's edge on TopMetal2, because
-# Magic takes any TopMetal1 over the plate's rim for an unrelated wire (MIM.e)
-foreach {x y edge side} [list $xf $yft [expr {$xcf + 12.8}] -1 $xd $ydt [expr {$xcd - 8.8}] 1] {
-    vias 1 5 [expr {$x - 0.4}] [expr {$y - 0.03}] [expr {$x + 0.4}] [expr {$y + 0.4}]
-    rect m5 [expr {$x - 0.9}] [expr {$y - 0.08}] [expr {$x + 0.9}] [expr {$y + 2.2}]
-    rect via5 [expr {$x - 0.4}] [expr {$y + 1.0}] [expr {$x + 0.4}] [expr {$y + 1.8}]
-    set y1 [expr {$y + 0.45}]
+# f2 from Rf2's upper contact to the bottom plate on metal5
+vias 1 5 [expr {$xf - 0.4}] [expr {$yft - 0.03}] [expr {$xf + 0.4}] [expr {$yft + 0.4}]
+rect m5 [expr {$xcf + 13.0}] [expr {$yft - 0.08}] [expr {$xf + 0.45}] [expr {$yft + 0.8}]
+
+# A top plate is reached from a TopMetal1 island 1.64 um off the plate's edge over a TopMetal2 hop,
+# because Magic takes any TopMetal1 over the plate's rim for an unrelated wire (MIM.e).
+proc hop {edge side y1} {
     set y2 [expr {$y1 + 1.9}]
     set near [expr {$edge - $side * 1.64}]
     set far [expr {$near - $side * 1.9}]
-    rect m6 $far $y1 [expr {$x - $side * 0.82}] $y2
     rect via6 $far $y1 $near $y2
     rect via6 [expr {$edge + $side * 0.1}] $y1 [expr {$edge + $side * 2.0}] $y2
     rect m7 [expr {$far - $side * 0.05}] [expr {$y1 - 0.05}] [expr {$edge + $side * 2.05}] [expr {$y2 + 0.05}]
+    list $near $far
 }
+
+# g2 up from the pad nearest the island to it on metal5, the island below the hop
+set xi -4.2
+set xg [lindex $g2 0 0]
+foreach item $g2 {
+    if {abs([lindex $item 0] - $xi) < abs($xg - $xi)} {set xg [lindex $item 0]}
+}
+rect m2 [expr {$xg - 0.5}] 2.1 [expr {$xg + 0.5}] 3.4
+vias 2 5 [expr {$xg - 0.4}] 2.95 [expr {$xg + 0.4}] 3.35
+rect m5 [expr {min($xg, $xi) - 0.45}] 2.9 [expr {max($xg, $xi) + 0.45}] 3.4
+rect m5 [expr {$xi - 0.9}] 2.9 [expr {$xi + 0.9}] 5.2
+rect via5 [expr {$xi - 0.4}] 4.0 [expr {$xi + 0.4}] 4.8
+lassign [hop [expr {$xcf + 12.8}] -1 5.3] near far
+rect m6 $near 3.45 $far 7.2
+
+# d from Rd's upper contact to its own island
+vias 1 5 [expr {$xd - 0.4}] [expr {$ydt - 0.03}] [expr {$xd + 0.4}] [expr {$ydt + 0.4}]
+rect m5 [expr {$xd - 0.9}] [expr {$ydt - 0.08}] [expr {$xd + 0.9}] [expr {$ydt + 2.2}]
+rect via5 [expr {$xd - 0.4}] [expr {$ydt + 1.0}] [expr {$xd + 0.4}] [expr {$ydt + 1.8}]
+lassign [hop [expr {$xcd - 8.8}] 1 [expr {$ydt + 0.45}]] near far
+rect m6 $far [expr {$ydt + 0.45}] [expr {$xd - 0.82}] [expr {$ydt + 2.35}]
 
 # Low-gain shunt below the row. Ro's upper contact takes o from the middle of the o strap, and MO
 # sits below Ro, so MO's drain and its wiring load os rather than o. The contact is strapped on

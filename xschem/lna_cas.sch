@@ -8,9 +8,14 @@ T {second stage: cascode M3/M4 with shunt feedback Rf2/Cf2 into the Lload tank} 
 T {100 fingers of the bias unit, so 5 mA at MB0's density.
 80 left the slow corners short of gain, and a wider
 stage 1 only adds capacitance at g and x} -160 80 0 0 0.25 0.25 {}
-T {same fingers as M3; its gate is vcas, at vdd when awake and 0 V in sleep} 160 -200 0 0 0.25 0.25 {}
+T {twice M3's fingers, so its lower Vgs lifts M3's drain and M3 keeps
+more of its current at the slow corners. S21 at ss_hot 11.81 dB, against
+11.14 dB with 100 fingers at commit cfe3d1b (signoff sim signoff/schwake.toml sp --corner ss_hot).
+Its gate is vcas, at vdd when awake and 0 V in sleep} 160 -240 0 0 0.25 0.25 {}
 T {2 kohm sets the stage gain and its match;
 Cf2 blocks the DC between o and g2} 500 80 0 0 0.25 0.25 {}
+T {bottom plate on f2, where its substrate
+capacitance costs less gain than at g2} 650 -120 0 0 0.25 0.25 {}
 T {1 kohm across the tank above 1 GHz lowers its Q for stability} 900 80 0 0 0.25 0.25 {}
 T {low gain: 10 ohm here and MO's on-resistance across the tank give 4 to 6 dB of the step.
 Off, MO's drain sits behind Ro at o, so high gain loses nothing} 500 -400 0 0 0.25 0.25 {}
@@ -27,8 +32,8 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=m3}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=g2}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=M4 l=0.13u w=100u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X
-ad=15p pd=130u as=15.3p ps=132.6u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=M4 l=0.13u w=200u ng=200 m=1 model=sg13_lv_nmos spiceprefix=X
+ad=30p pd=260u as=30.3p ps=262.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -180 0 1 {name=l5 lab=o}
 C {lab_pin.sym} -20 -150 0 0 {name=l6 lab=vcas}
@@ -38,8 +43,8 @@ C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=Rf2 w=1u l=7.4u model=rppd body=vss spice
 C {lab_pin.sym} 600 -30 0 0 {name=l9 lab=o}
 C {lab_pin.sym} 600 30 0 0 {name=l10 lab=f2}
 C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=Cf2 w=26u l=26u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 700 -30 0 0 {name=l11 lab=f2}
-C {lab_pin.sym} 700 30 0 0 {name=l12 lab=g2}
+C {lab_pin.sym} 700 -30 0 0 {name=l11 lab=g2}
+C {lab_pin.sym} 700 30 0 0 {name=l12 lab=f2}
 C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=Rd w=1u l=3.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -30 0 0 {name=l13 lab=o}
 C {lab_pin.sym} 900 30 0 0 {name=l14 lab=d}
@@ -65,3 +70,7 @@ C {lab_pin.sym} 820 -220 0 1 {name=l25 lab=os}
 C {lab_pin.sym} 780 -250 0 0 {name=l26 lab=shunt_n}
 C {lab_pin.sym} 820 -280 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 820 -250 0 1 {name=l28 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 1500 0 0 0 {name=Cpf2 model=cparasitic C=8.2f spiceprefix=X}
+C {lab_pin.sym} 1500 -30 0 0 {name=l29 lab=f2}
+C {lab_pin.sym} 1500 30 0 0 {name=l30 lab=vss}
+T {Cf2's bottom plate, estimated} 1460 60 0 0 0.25 0.25 {}
