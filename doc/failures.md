@@ -377,3 +377,20 @@ The first `make iip3` with both modes gave -0.29 dBm for the low gain at tt. Its
 ten times the high gain's EMF, 200 mV, which is -10 dBm each and not the -20 dBm the deck's title
 named, so the extrapolation started near compression. The EMF is now 63.246 mV (-20 dBm) in the
 deck and in the post script, and the low gain reads +1.23 dBm at tt, beside the model's +1.28 dBm.
+
+## The temperature-shaped bench reference lost the operating point
+
+The bench reference's 50 uA source became a behavioural current that rises above 27 C. The first
+mismatch run of the slow corners (`signoff sim signoff/schwake.toml sp --corner ss_hot,ss_cold
+--samples 30`) then gave no value on three samples at ss_cold, where ngspice reported "timestep too
+small" and an operating point of NaN. The same samples solved with the plain 50 uA source. ngspice's
+source stepping ramps only independent sources, so the behavioural current stayed at its full value
+while the supplies ramped from zero. The current is now scaled by the voltage of a 1 V source inside
+the reference, which source stepping ramps with the rest, and every sample solves.
+
+## The wider cascode row broke two spacing rules
+
+Redrawing lna_cas with M4 at 200 fingers changed the gate pad pitch. Cf2's Metal2 risers, placed
+at fixed x positions, then fell 0.04 to 0.16 um from g2 pads (M2.b), and the new TopMetal1 island
+that takes g2 to Cf2's top plate enclosed its TopVia1 by only 0.1 um (TV1.d asks for 0.42 um). Each
+riser now sits on the g2 pad nearest the place it needs, and the island reaches 0.55 um past the via.
