@@ -244,19 +244,21 @@ via1 [expr {$kc + 2.05}] -18.35 [expr {$kc + 2.45}] -17.95
 rect m2 -30.9 -18.4 [expr {$kc + 2.5}] -17.9
 via1 -30.9 -18.35 -30.5 -17.95
 
-# gain step, the RF part left of g's bar: MF against the bar with Rp under it, both on x's run,
-# and Cx under the run with MX at its top edge, so that xs is the plate and one short tab
+# gain step, the RF part left of g's bar: MF with Rp under it, Rp's lower contact into the bar,
+# and Cx under x's run with MX at its top edge, so that xs is the plate and one short tab
 set xg -34.4
 set yc [expr {$ysb - 17.39}]
 set xc -51.0
 
-# Rp: the x contact on the run, the rp contact up to MF's rail
+# Rp: the g contact across to the bar, the rp contact up to MF's rail
 set yp [expr {$ysb + 0.82}]
 lassign [rppd XRp -38.6 $yp 7.0 1.08] - ypt - ypb
+rect m1 -35.6 [expr {$ypb - 0.25}] [expr {$xg + 0.4}] [expr {$ypb + 0.11}]
+via1 [expr {$xg + 0.05}] [expr {$ypb - 0.2}] [expr {$xg + 0.35}] [expr {$ypb + 0.06}]
 
 # The kit's nmos generator normally contacts each strip along its whole width. The switches are
 # drawn with contacts on the middle half only, which halves the metal1 run that each strip shares
-# with its neighbours and nearly halves the coupling from rp to g. The longer path through the
+# with its neighbours and nearly halves the coupling from x to rp. The longer path through the
 # diffusion to the contacts adds series resistance that the capacitance-only extraction omits.
 proc halfcovered {script} {
     set defaults [sg13g2::sg13_lv_nmos_defaults]
@@ -276,12 +278,11 @@ proc sources {row nf} {
     }
 }
 
-# MF: rp on its rail, g on its strap straight into the bar
+# MF: rp on its rail, x on its strap, which is the smaller side
 set mf [halfcovered {mosrow XMF sg13_lv_nmos -37.3 -2.0 2.0 8 1 none 0}]
 sources $mf 8
 rect m1 [dict get $mf left] [expr {$ypt - 0.1}] [dict get $mf right] [lindex [dict get $mf rail] 1]
-lassign [dict get $mf strap] f0 f1 - f3
-rect m2 $f0 $f1 [expr {$xg + 0.4}] $f3
+lassign [dict get $mf strap] f0 f1 f2 f3
 
 # MX: vss on its rail and tie, then across to the vss bar
 set mx [halfcovered {mosrow XMX sg13_lv_nmos -46.6 -5.2 2.0 6 1 rail 0}]
@@ -289,10 +290,12 @@ sources $mx 6
 lassign [dict get $mx rail] u0 u1
 rect m1 [dict get $mx right] [expr {min($u0, $u1)}] -30.4 [expr {max($u0, $u1)}]
 
-# x on metal5, from the inverter's x strip over Rp's x contact to the island above Cx
+# x on metal5, from the inverter's x strip to the island above Cx, with a tab up to MF's strap
 vias 1 5 -19.2 [expr {$ysb - 0.2}] -18.8 [expr {$ysb + 0.2}]
-vias 1 5 -37.6 [expr {$ypb - 0.2}] -36.8 [expr {$ypb + 0.06}]
 rect m5 -38.05 [expr {$ysb - 0.25}] -18.75 [expr {$ysb + 0.25}]
+set xm [expr {$f2 - 0.45}]
+vias 2 5 [expr {$xm - 0.2}] [expr {$f1 + 0.05}] [expr {$xm + 0.2}] [expr {$f3 - 0.05}]
+rect m5 [expr {$xm - 0.25}] [expr {$ysb - 0.25}] [expr {$xm + 0.25}] $f3
 
 # Cx: the top plate is reached on TopMetal2 from an island of TopMetal1 1.64 um above it,
 # because Magic takes TopMetal1 drawn across the MIM's edge for an unrelated wire (MIM.e).

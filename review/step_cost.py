@@ -13,13 +13,14 @@ from schwake.measure.common import MeasureError
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "review" / "step_cost.sp"
 
-# The step's devices at stage 1, known in the extracted core by the nets they touch, each exactly
-# once. The gate of stage 2's shunt (shunt_n) stays, since MO in lna_cas would float without it.
+# The step's devices at stage 1, each known in the extracted core by its model and one of its
+# nets, and found exactly once. The gate of stage 2's shunt (shunt_n) stays, since MO in lna_cas
+# would float without it.
 DEVICES = {
-    "MF": {"xstep_rp", "g"},
-    "Rp": {"xstep_rp", "x"},
-    "MX": {"xstep_xs", "xstep_on1"},
-    "Cx": {"xstep_xs", "x"},
+    "MF": ("sg13_lv_nmos", "xstep_rp"),
+    "Rp": ("rppd", "xstep_rp"),
+    "MX": ("sg13_lv_nmos", "xstep_xs"),
+    "Cx": ("cap_cmim", "xstep_xs"),
 }
 
 # on1's gate: every device on on1_n or a1
@@ -68,6 +69,11 @@ def nets_of(line):
     return words[1:3]
 
 
+def model_of(line):
+    words = line.split()
+    return next((words[i - 1] for i, word in enumerate(words) if "=" in word), words[-1])
+
+
 def is_device(line):
     return line[:1] in "Xx"
 
@@ -79,11 +85,12 @@ def is_wiring(line):
 def find_devices(body):
     """The lines of each step device in lna_core's body."""
     found = {}
-    for name, nets in DEVICES.items():
-        hits = [i for i, line in enumerate(body) if is_device(line) and nets <= set(nets_of(line))]
+    for name, (model, net) in DEVICES.items():
+        hits = [i for i, line in enumerate(body)
+                if is_device(line) and model_of(line) == model and net in nets_of(line)]
         if len(hits) != 1:
-            raise CostError(f"{len(hits)} devices on {' and '.join(sorted(nets))} in the extracted "
-                            f"lna_core, where {name} alone is expected")
+            raise CostError(f"{len(hits)} {model} on {net} in the extracted lna_core, where "
+                            f"{name} alone is expected")
         found[name] = hits
     found["gate"] = [i for i, line in enumerate(body)
                      if is_device(line) and GATE_NETS & set(nets_of(line))]

@@ -7,17 +7,23 @@ E {}
 T {gain step of stage 1: switched shunt at x and feedback from x to g, with the gates of both stages' switches} 0 -500 0 0 0.4 0.4 {}
 T {on1 = step and en_s1, shunt_n = not (step and en_s2): each stage's switches
 close only while that stage is released, so in sleep nothing conducts in either mode} 0 -300 0 0 0.25 0.25 {}
-T {30 um: 1.35 pF, 29 ohm at 4 GHz. It keeps x's DC off the switch,
-and its bottom plate sits on xs, which is behind it in high gain} 0 80 0 0 0.25 0.25 {}
+T {30 um: 1.35 pF, 29 ohm at 4 GHz. It keeps x's DC off the switch.
+Its bottom plate sits on xs, which follows x in high gain, so
+the plate loads x in either orientation} 0 80 0 0 0.25 0.25 {}
 T {12 um in 6 fingers, so both ends of its row are vss. Its
 on-resistance alone is the shunt's resistor: an rppd in series
 had more capacitance at x than the switch it replaced} 200 80 0 0 0.25 0.25 {}
-T {45 ohm here and MF's on-resistance beside Rf1 (600 ohm):
+T {45 ohm and MF's on-resistance beside Rf1 (600 ohm):
 lowers stage 1's gain and its input resistance, which the
-shunt at x raises, so the match holds in both modes} 500 80 0 0 0.25 0.25 {}
-T {16 um: its drain capacitance on g and
-source capacitance behind Rp cost
-high-gain S21 at the top of the band} 800 80 0 0 0.25 0.25 {}
+shunt at x raises, so the match holds in both modes.
+Rp sits on the g side, so rp and its wiring load g,
+where high-gain S21 is far less sensitive than at x} 500 80 0 0 0.25 0.25 {}
+T {16 um, its four inner strips on x and its five
+outer strips on rp. Its on-resistance is most of
+the feedback, so a narrower MF costs the step at
+ss_hot far more than it gives back in high gain} 800 80 0 0 0.25 0.25 {}
+T {Cx's bottom plate, estimated: 7.1 aF/um2 over the plate
+grown 0.6 um each side, and 27.5 aF/um of its edge} 1100 80 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=x}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=g}
 C {ipin.sym} -400 -140 0 0 {name=p3 lab=step}
@@ -107,12 +113,15 @@ C {lab_pin.sym} 220 0 0 0 {name=l44 lab=on1}
 C {lab_pin.sym} 260 30 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 260 0 0 1 {name=l46 lab=vss}
 C {sg13g2_pr/rppd.sym} 560 0 0 0 {name=Rp w=7u l=1.08u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 560 -30 0 0 {name=l47 lab=x}
+C {lab_pin.sym} 560 -30 0 0 {name=l47 lab=g}
 C {lab_pin.sym} 560 30 0 0 {name=l48 lab=rp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MF l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 ad=2.4p pd=18.4u as=3p ps=22.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 860 -30 0 1 {name=l49 lab=rp}
+C {lab_pin.sym} 860 -30 0 1 {name=l49 lab=x}
 C {lab_pin.sym} 820 0 0 0 {name=l50 lab=on1}
-C {lab_pin.sym} 860 30 0 1 {name=l51 lab=g}
+C {lab_pin.sym} 860 30 0 1 {name=l51 lab=rp}
 C {lab_pin.sym} 860 0 0 1 {name=l52 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=Cpx model=cparasitic C=10.3f spiceprefix=X}
+C {lab_pin.sym} 1100 -30 0 0 {name=l53 lab=xs}
+C {lab_pin.sym} 1100 30 0 0 {name=l54 lab=vss}
