@@ -247,12 +247,13 @@ via1 -30.9 -18.35 -30.5 -17.95
 # gain step, the RF part left of g's bar: MF with Rp under it, Rp's lower contact into the bar,
 # and Cx under x's run with MX at its top edge, so that xs is the plate and one short tab
 set xg -34.4
-set yc [expr {$ysb - 17.39}]
-set xc -51.0
+set cw 26.0
+set yc [expr {$ysb - 2.39 - $cw / 2}]
+set xc [expr {-36.2 - $cw / 2 + 0.2}]
 
 # Rp: the g contact across to the bar, the rp contact up to MF's rail
-set yp [expr {$ysb + 0.82}]
-lassign [rppd XRp -38.6 $yp 7.0 1.08] - ypt - ypb
+set yp [expr {$ysb + 1.11}]
+lassign [rppd XRp -38.6 $yp 7.0 0.5] - ypt - ypb
 rect m1 -35.6 [expr {$ypb - 0.25}] [expr {$xg + 0.4}] [expr {$ypb + 0.11}]
 via1 [expr {$xg + 0.05}] [expr {$ypb - 0.2}] [expr {$xg + 0.35}] [expr {$ypb + 0.06}]
 
@@ -279,8 +280,8 @@ proc sources {row nf} {
 }
 
 # MF: rp on its rail, x on its strap, which is the smaller side
-set mf [halfcovered {mosrow XMF sg13_lv_nmos -37.3 -2.0 2.0 8 1 none 0}]
-sources $mf 8
+set mf [halfcovered {mosrow XMF sg13_lv_nmos -37.3 -2.0 2.0 6 1 none 0}]
+sources $mf 6
 rect m1 [dict get $mf left] [expr {$ypt - 0.1}] [dict get $mf right] [lindex [dict get $mf rail] 1]
 lassign [dict get $mf strap] f0 f1 f2 f3
 
@@ -293,16 +294,16 @@ rect m1 [dict get $mx right] [expr {min($u0, $u1)}] -30.4 [expr {max($u0, $u1)}]
 # x on metal5, from the inverter's x strip to the island above Cx, with a tab up to MF's strap
 vias 1 5 -19.2 [expr {$ysb - 0.2}] -18.8 [expr {$ysb + 0.2}]
 rect m5 -38.05 [expr {$ysb - 0.25}] -18.75 [expr {$ysb + 0.25}]
-set xm [expr {$f2 - 0.45}]
+set xm [expr {($f0 + $f2) / 2}]
 vias 2 5 [expr {$xm - 0.2}] [expr {$f1 + 0.05}] [expr {$xm + 0.2}] [expr {$f3 - 0.05}]
 rect m5 [expr {$xm - 0.25}] [expr {$ysb - 0.25}] [expr {$xm + 0.25}] $f3
 
 # Cx: the top plate is reached on TopMetal2 from an island of TopMetal1 1.64 um above it,
 # because Magic takes TopMetal1 drawn across the MIM's edge for an unrelated wire (MIM.e).
 # xs comes down from MX's strap on a metal5 tab to the bottom plate, clear of the MIM (MIM.i).
-set cap [magic::gencell_makecell sg13g2::cap_cmim w 30 l 30 doports 0]
+set cap [magic::gencell_makecell sg13g2::cap_cmim w $cw l $cw doports 0]
 place $cap XCx mimcc 1 $xc $yc
-set edge [expr {$yc + 14.8}]
+set edge [expr {$yc + $cw / 2 - 0.2}]
 set near [expr {$edge + 1.64}]
 set x1 -38.4
 set x2 -36.5

@@ -7,18 +7,18 @@ E {}
 T {gain step of stage 1: switched shunt at x and feedback from x to g, with the gates of both stages' switches} 0 -500 0 0 0.4 0.4 {}
 T {on1 = step and en_s1, shunt_n = not (step and en_s2): each stage's switches
 close only while that stage is released, so in sleep nothing conducts in either mode} 0 -300 0 0 0.25 0.25 {}
-T {30 um: 1.35 pF, 29 ohm at 4 GHz. It keeps x's DC off the switch.
+T {26 um: 1.0 pF, 39 ohm at 4 GHz. It keeps x's DC off the switch.
 Its bottom plate sits on xs, which follows x in high gain, so
 the plate loads x in either orientation} 0 80 0 0 0.25 0.25 {}
 T {12 um in 6 fingers, so both ends of its row are vss. Its
 on-resistance alone is the shunt's resistor: an rppd in series
 had more capacitance at x than the switch it replaced} 200 80 0 0 0.25 0.25 {}
-T {45 ohm and MF's on-resistance beside Rf1 (600 ohm):
+T {25 ohm and MF's on-resistance beside Rf1 (600 ohm):
 lowers stage 1's gain and its input resistance, which the
 shunt at x raises, so the match holds in both modes.
 Rp sits on the g side, so rp and its wiring load g,
 where high-gain S21 is far less sensitive than at x} 500 80 0 0 0.25 0.25 {}
-T {16 um, its four inner strips on x and its five
+T {12 um, its three inner strips on x and its four
 outer strips on rp. Its on-resistance is most of
 the feedback, so a narrower MF costs the step at
 ss_hot far more than it gives back in high gain} 800 80 0 0 0.25 0.25 {}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 660 -130 0 1 {name=l37 lab=a2}
 C {lab_pin.sym} 620 -100 0 0 {name=l38 lab=en_s2}
 C {lab_pin.sym} 660 -70 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 660 -100 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cx w=30u l=30u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cx w=26u l=26u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l41 lab=x}
 C {lab_pin.sym} 0 30 0 0 {name=l42 lab=xs}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MX l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -112,16 +112,16 @@ C {lab_pin.sym} 260 -30 0 1 {name=l43 lab=xs}
 C {lab_pin.sym} 220 0 0 0 {name=l44 lab=on1}
 C {lab_pin.sym} 260 30 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 260 0 0 1 {name=l46 lab=vss}
-C {sg13g2_pr/rppd.sym} 560 0 0 0 {name=Rp w=7u l=1.08u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 560 0 0 0 {name=Rp w=7u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 560 -30 0 0 {name=l47 lab=g}
 C {lab_pin.sym} 560 30 0 0 {name=l48 lab=rp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MF l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
-ad=2.4p pd=18.4u as=3p ps=22.8u
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MF l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+ad=1.8p pd=13.8u as=2.4p ps=17.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 860 -30 0 1 {name=l49 lab=x}
 C {lab_pin.sym} 820 0 0 0 {name=l50 lab=on1}
 C {lab_pin.sym} 860 30 0 1 {name=l51 lab=rp}
 C {lab_pin.sym} 860 0 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=Cpx model=cparasitic C=10.3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=Cpx model=cparasitic C=8.2f spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 0 {name=l53 lab=xs}
 C {lab_pin.sym} 1100 30 0 0 {name=l54 lab=vss}
