@@ -258,12 +258,12 @@ rect m1 -35.6 [expr {$ypb - 0.25}] [expr {$xg + 0.4}] [expr {$ypb + 0.11}]
 via1 [expr {$xg + 0.05}] [expr {$ypb - 0.2}] [expr {$xg + 0.35}] [expr {$ypb + 0.06}]
 
 # The kit's nmos generator normally contacts each strip along its whole width. The switches are
-# drawn with contacts on the middle half only, which halves the metal1 run that each strip shares
-# with its neighbours and nearly halves the coupling from x to rp. The longer path through the
-# diffusion to the contacts adds series resistance that the capacitance-only extraction omits.
-proc halfcovered {script} {
+# drawn with contacts on the middle quarter of each strip only, which shortens the metal1 run
+# that each strip shares with its neighbours and so the coupling from x to rp. The longer path through the diffusion to the contacts adds series resistance that the
+# capacitance-only extraction omits.
+proc covered {percent script} {
     set defaults [sg13g2::sg13_lv_nmos_defaults]
-    proc sg13g2::sg13_lv_nmos_defaults {} [list return [dict replace $defaults diffcov 50]]
+    proc sg13g2::sg13_lv_nmos_defaults {} [list return [dict replace $defaults diffcov $percent]]
     set row [uplevel 1 $script]
     proc sg13g2::sg13_lv_nmos_defaults {} [list return $defaults]
     return $row
@@ -279,15 +279,27 @@ proc sources {row nf} {
     }
 }
 
+# The quarter contacts are too short to enclose the strap's vias, so each odd strip gets a pad.
+proc pads {row nf} {
+    set pitch [expr {([dict get $row right] - [dict get $row left] - 0.26) / $nf}]
+    set y0 [dict get $row y0]
+    for {set k 1} {$k < $nf} {incr k 2} {
+        set x [expr {[dict get $row left] + 0.13 + $k * $pitch}]
+        rect m1 [expr {$x - 0.145}] [expr {$y0 - 0.25}] [expr {$x + 0.145}] [expr {$y0 + 0.25}]
+    }
+}
+
 # MF: rp on its rail, x on its strap, which is the smaller side
-set mf [halfcovered {mosrow XMF sg13_lv_nmos -37.3 -2.0 2.0 6 1 none 0}]
+set mf [covered 25 {mosrow XMF sg13_lv_nmos -37.3 -2.0 2.0 6 1 none 0}]
 sources $mf 6
+pads $mf 6
 rect m1 [dict get $mf left] [expr {$ypt - 0.1}] [dict get $mf right] [lindex [dict get $mf rail] 1]
 lassign [dict get $mf strap] f0 f1 f2 f3
 
 # MX: vss on its rail and tie, then across to the vss bar
-set mx [halfcovered {mosrow XMX sg13_lv_nmos -46.6 -5.2 2.0 6 1 rail 0}]
+set mx [covered 25 {mosrow XMX sg13_lv_nmos -46.6 -5.2 2.0 6 1 rail 0}]
 sources $mx 6
+pads $mx 6
 lassign [dict get $mx rail] u0 u1
 rect m1 [dict get $mx right] [expr {min($u0, $u1)}] -30.4 [expr {max($u0, $u1)}]
 
