@@ -244,23 +244,26 @@ via1 [expr {$kc + 2.05}] -18.35 [expr {$kc + 2.45}] -17.95
 rect m2 -30.9 -18.4 [expr {$kc + 2.5}] -17.9
 via1 -30.9 -18.35 -30.5 -17.95
 
-# gain step, the RF part left of g's bar: MF against the bar with Rp under it, both on x's run,
-# and Cx under the run with MX at its top edge, so that xs is the plate and one short tab
+# gain step, the RF part left of g's bar: MF with Rp under it, Rp's lower contact into the bar,
+# and Cx under x's run with MX at its top edge, so that xs is the plate and one short tab
 set xg -34.4
-set yc [expr {$ysb - 17.39}]
-set xc -51.0
+set cw 26.0
+set yc [expr {$ysb - 2.39 - $cw / 2}]
+set xc [expr {-36.2 - $cw / 2 + 0.2}]
 
-# Rp: the x contact on the run, the rp contact up to MF's rail
-set yp [expr {$ysb + 0.82}]
-lassign [rppd XRp -38.6 $yp 7.0 1.08] - ypt - ypb
+# Rp: the g contact across to the bar, the rp contact up to MF's rail
+set yp [expr {$ysb + 1.11}]
+lassign [rppd XRp -38.6 $yp 7.0 0.5] - ypt - ypb
+rect m1 -35.6 [expr {$ypb - 0.25}] [expr {$xg + 0.4}] [expr {$ypb + 0.11}]
+via1 [expr {$xg + 0.05}] [expr {$ypb - 0.2}] [expr {$xg + 0.35}] [expr {$ypb + 0.06}]
 
 # The kit's nmos generator normally contacts each strip along its whole width. The switches are
-# drawn with contacts on the middle half only, which halves the metal1 run that each strip shares
-# with its neighbours and nearly halves the coupling from rp to g. The longer path through the
-# diffusion to the contacts adds series resistance that the capacitance-only extraction omits.
-proc halfcovered {script} {
+# drawn with contacts on the middle quarter of each strip only, which shortens the metal1 run
+# that each strip shares with its neighbours and so the coupling from x to rp. The longer path through the diffusion to the contacts adds series resistance that the
+# capacitance-only extraction omits.
+proc covered {percent script} {
     set defaults [sg13g2::sg13_lv_nmos_defaults]
-    proc sg13g2::sg13_lv_nmos_defaults {} [list return [dict replace $defaults diffcov 50]]
+    proc sg13g2::sg13_lv_nmos_defaults {} [list return [dict replace $defaults diffcov $percent]]
     set row [uplevel 1 $script]
     proc sg13g2::sg13_lv_nmos_defaults {} [list return $defaults]
     return $row
@@ -276,30 +279,43 @@ proc sources {row nf} {
     }
 }
 
-# MF: rp on its rail, g on its strap straight into the bar
-set mf [halfcovered {mosrow XMF sg13_lv_nmos -37.3 -2.0 2.0 8 1 none 0}]
-sources $mf 8
+# The quarter contacts are too short to enclose the strap's vias, so each odd strip gets a pad.
+proc pads {row nf} {
+    set pitch [expr {([dict get $row right] - [dict get $row left] - 0.26) / $nf}]
+    set y0 [dict get $row y0]
+    for {set k 1} {$k < $nf} {incr k 2} {
+        set x [expr {[dict get $row left] + 0.13 + $k * $pitch}]
+        rect m1 [expr {$x - 0.145}] [expr {$y0 - 0.25}] [expr {$x + 0.145}] [expr {$y0 + 0.25}]
+    }
+}
+
+# MF: rp on its rail, x on its strap, which is the smaller side
+set mf [covered 25 {mosrow XMF sg13_lv_nmos -37.3 -2.0 2.0 6 1 none 0}]
+sources $mf 6
+pads $mf 6
 rect m1 [dict get $mf left] [expr {$ypt - 0.1}] [dict get $mf right] [lindex [dict get $mf rail] 1]
-lassign [dict get $mf strap] f0 f1 - f3
-rect m2 $f0 $f1 [expr {$xg + 0.4}] $f3
+lassign [dict get $mf strap] f0 f1 f2 f3
 
 # MX: vss on its rail and tie, then across to the vss bar
-set mx [halfcovered {mosrow XMX sg13_lv_nmos -46.6 -5.2 2.0 6 1 rail 0}]
+set mx [covered 25 {mosrow XMX sg13_lv_nmos -46.6 -5.2 2.0 6 1 rail 0}]
 sources $mx 6
+pads $mx 6
 lassign [dict get $mx rail] u0 u1
 rect m1 [dict get $mx right] [expr {min($u0, $u1)}] -30.4 [expr {max($u0, $u1)}]
 
-# x on metal5, from the inverter's x strip over Rp's x contact to the island above Cx
+# x on metal5, from the inverter's x strip to the island above Cx, with a tab up to MF's strap
 vias 1 5 -19.2 [expr {$ysb - 0.2}] -18.8 [expr {$ysb + 0.2}]
-vias 1 5 -37.6 [expr {$ypb - 0.2}] -36.8 [expr {$ypb + 0.06}]
 rect m5 -38.05 [expr {$ysb - 0.25}] -18.75 [expr {$ysb + 0.25}]
+set xm [expr {($f0 + $f2) / 2}]
+vias 2 5 [expr {$xm - 0.2}] [expr {$f1 + 0.05}] [expr {$xm + 0.2}] [expr {$f3 - 0.05}]
+rect m5 [expr {$xm - 0.25}] [expr {$ysb - 0.25}] [expr {$xm + 0.25}] $f3
 
 # Cx: the top plate is reached on TopMetal2 from an island of TopMetal1 1.64 um above it,
 # because Magic takes TopMetal1 drawn across the MIM's edge for an unrelated wire (MIM.e).
 # xs comes down from MX's strap on a metal5 tab to the bottom plate, clear of the MIM (MIM.i).
-set cap [magic::gencell_makecell sg13g2::cap_cmim w 30 l 30 doports 0]
+set cap [magic::gencell_makecell sg13g2::cap_cmim w $cw l $cw doports 0]
 place $cap XCx mimcc 1 $xc $yc
-set edge [expr {$yc + 14.8}]
+set edge [expr {$yc + $cw / 2 - 0.2}]
 set near [expr {$edge + 1.64}]
 set x1 -38.4
 set x2 -36.5
