@@ -30,6 +30,7 @@ Xdut iref en_b en_s1 en_s2 gn g2 vdd 0 step lna_bias
 Vx x 0 {0.4 * vdd}
 Vm3 m3 0 {0.5 * vdd}
 XCgn x gn cap_cmim w=44.7u l=44.7u m=1
+XCpgn gn 0 cparasitic c=20f
 XM1 x gn 0 0 sg13_lv_nmos w=120u l=0.13u ng=120 m=1 as=18.3p ad=18p ps=158.6u pd=156u
 XCc2 x g2 cap_cmim w=36.5u l=36.5u m=1
 XM3 m3 g2 0 0 sg13_lv_nmos w=100u l=0.13u ng=100 m=1 as=15.3p ad=15p ps=132.6u pd=130u

@@ -140,11 +140,12 @@ rect m1 -12.9 2.9 -3.3 3.2
 rect m1 -12.6 1.5 -12.3 3.2
 via13c -3.5 3.05
 
-# passes from vb: MBY to gn, MR1 to Rb1, MR2 to Rb2; the n-well is MP's
+# passes from vb: MBY to gn, MR1 to Rb1, MR2 to Rb2, MBY2 to g2; the n-well is MP's
 set mby [mosrow XMBY sg13_lv_pmos -12.0 9.7 2.0 20 1 none]
 set mr1 [mosrow XMR1 sg13_lv_pmos -3.5 9.7 2.0 2 1 none]
 set mr2 [mosrow XMR2 sg13_lv_pmos 3.5 9.7 2.0 8 1 none]
-rect m1 [dict get $mby left] 8.0 [dict get $mr2 right] 8.59
+set mby2 [mosrow XMBY2 sg13_lv_pmos 21.5 9.7 2.0 2 1 none]
+rect m1 [dict get $mby left] 8.0 [dict get $mby2 right] 8.59
 
 # gn on metal3 from MCG's drain past MBY's drain to Rb1
 lassign [rppd XRb1 -8.0 12.8 1.0 5.5 90] xg - xr1 -
@@ -167,6 +168,11 @@ rect m2 $xr1 9.45 [lindex [dict get $mr1 strap] 2] 9.95
 rect m2 [lindex [dict get $mr2 strap] 2] 9.45 $xr2 9.95
 rect m1 [expr {$xo - 0.15}] 12.6 [expr {$xo + 0.15}] 13.0
 pin g2 m1 $xo 12.8
+
+# MBY2's drain to g2's end of Rb2
+rect m2 [lindex [dict get $mby2 strap] 0] 9.45 [expr {$xo + 0.15}] 9.95
+rect m2 [expr {$xo - 0.15}] 9.45 [expr {$xo + 0.15}] 12.95
+via1 [expr {$xo - 0.1}] 12.7 [expr {$xo + 0.1}] 12.9
 
 # Release logic in one row of columns, each an nmos below a pmos with their bands joined into the
 # input: vss rail at 14.5, vdd rail at 22.0. Each column is {x nmos wn pmos wp tap joined}: tap
@@ -250,6 +256,12 @@ track 19.0 [output XMNW2 19.0] -18.5
 rect m3 -18.65 11.05 -18.35 19.0
 track 11.2 -18.5 -16.5
 via13c -16.5 11.2
+via3c -18.5 11.2
+rect m4 -18.5 11.05 9.5 11.35
+via3c 9.5 11.2
+via2 9.5 11.2
+rect m2 9.5 11.05 21.5 11.35
+via1 21.4 11.1 21.6 11.3
 
 # sleep to MCV and MCR
 track 17.2 [output XMNB 17.2] 12.0

@@ -145,6 +145,13 @@ C {lab_pin.sym} 660 130 0 1 {name=l65 lab=gn}
 C {lab_pin.sym} 620 100 0 0 {name=l66 lab=window_n}
 C {lab_pin.sym} 660 70 0 1 {name=l67 lab=vb}
 C {lab_pin.sym} 660 100 0 1 {name=l68 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 100 0 0 {name=MBY2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+ad=0.6p pd=4.6u as=1.2p ps=9.2u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 820 130 0 1 {name=l159 lab=g2}
+C {lab_pin.sym} 780 100 0 0 {name=l160 lab=window_n}
+C {lab_pin.sym} 820 70 0 1 {name=l161 lab=vb}
+C {lab_pin.sym} 820 100 0 1 {name=l162 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MPE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 ad=0.3p pd=2.6u as=0.3p ps=2.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
