@@ -10,8 +10,13 @@ T {MP2 = 10 x MP1 at L = 0.5 um; MB1:MB2 1:1 at L = 1 um; Vb clamp 2 um sinks MP
 turns it off; gn clamp 8 um holds gn near 0 V, so M1 stays off while the header is open} 0 -200 0 0 0.25 0.25 {}
 T {Rb1 and Rb2 open at their Vb ends in sleep (PMOS, source on Vb: an NMOS cannot pass 0.78 V at
 ss_cold). MR2 is 16 um so it adds little to Rb2 (5 kohm, g2 time constant near 20 ns), and it
-closes only after the release delay, so g2 keeps its charge while x settles. MBY (40 um) charges
-Cgn from Vb during the delay, because Rb1 with Cgn and the inverter's gain is a 10 to 20 ns path} 0 0 0 0 0.25 0.25 {}
+closes at the end of the release delay. MBY (40 um) charges Cgn from Vb during the delay, because
+Rb1 with Cgn and the inverter's gain is a 10 to 20 ns path} 0 0 0 0 0.25 0.25 {}
+T {MBY2 (4 um) pins g2 to Vb during the same window, so Cc2 takes x's settled charge and Rb2 only
+holds it afterwards. The keeper holds g2 up to 110 mV above Vb (ss, 1.32 V, -40 C), and through
+Rb2 alone that offset set the tone's settling (90 ns, now 70 ns, wake bench at that crossing).
+8 um settled the tone no sooner there or at ss_hot, and its drain and gate overlap on g2 cost S21
+twice as much (4 um: 0.04 dB at ss_hot)} 960 40 0 0 0.25 0.25 {}
 T {release delay: Rd (20 kohm) into Cd (1 pF) from en_s1, about 15 ns; discharged at once in sleep} 0 220 0 0 0.25 0.25 {}
 T {late_n opens MR2 as soon as en_s2 falls; window_n turns MBY on from en_s1 until the delay ends} 0 420 0 0 0.25 0.25 {}
 T {estimated wire loads} 0 650 0 0 0.25 0.25 {}
