@@ -748,6 +748,102 @@ the fast corners and the intercept falls to -4.6 dBm at ff_cold. The chosen step
 stage 1, where it lowers x's swing, and 4 to 6 dB in the shunt at o, which loses nothing in high
 gain; the one mirror finger makes the low gain draw less than the high gain.
 
+MIM plates and gain margin
+--------------------------
+
+The kit's cap_cmim carries no bottom-plate capacitance, so the SPICE levels now add an estimate on
+each coupling capacitor's bottom plate (7.1 aF/um2 over the plate with 0.6 um of Metal5 enclosure,
+and 27.5 aF/um of its edge): 20.0 fF for Cgn and 14.2 fF for Cin, Cc2 and Cout. The sides were
+chosen in scratch copies of the sp decks of the sign-off run of commit 9d9df0d, with every block
+extracted, by adding the estimates on either side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plates (Cgn, Cc2)
+     - S21 at ss_hot
+     - S11 at ss_hot
+     - S11 at ff_cold
+     - S11 at ff_cold, low gain
+   * - none
+     - 10.76 dB
+     - -11.80 dB
+     - -10.40 dB
+     - -10.52 dB
+   * - gn, g2
+     - 10.59 dB
+     - -11.29 dB
+     - -10.21 dB
+     - -10.01 dB
+   * - gn, x (chosen)
+     - 10.61 dB
+     - -11.26 dB
+     - -10.25 dB
+     - -10.02 dB
+   * - coil side, x
+     - 10.61 dB
+     - -11.29 dB
+     - -10.09 dB
+     - -9.85 dB
+
+Cin's and Cout's bottom plates sit on rfin and rfout, where the 50 ohm ports make them harmless, and
+the decaps' on vss. The plates cost 0.15 dB at ss_hot and took S11 in low gain at ff_cold to the
+-10 dB goal, so the match was retuned over a grid of Lin (0.8, 1.0, 1.2 nH), Lg (2.0, 2.2, 2.4 nH)
+and Lload (2.6, 2.8, 3.0 nH) in the same scratch decks. The coils move S21 by 0.1 dB at most. Lin at
+1.0 nH and Lg at 2.0 nH give the most even S11, -10.46 dB at ss_hot and -10.57 dB at ff_cold in low
+gain in that grid, and Lload stays at 2.8 nH.
+
+The levers for gain at the slow corners were weighed in the same scratch decks, with the plates in
+and the named device's finger count edited in the extracted netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - S21 at ss_hot
+     - S21 at ss_cold
+     - S11 at ff_cold
+   * - none (plates in)
+     - 10.61 dB
+     - 12.06 dB
+     - -10.25 dB
+   * - M4 doubled
+     - 11.23 dB
+     - 12.64 dB
+     - -10.12 dB
+   * - M2 a quarter wider
+     - 10.35 dB
+     - 11.76 dB
+     - -9.49 dB
+   * - M4 doubled and M2 a quarter wider
+     - 10.96 dB
+     - 12.34 dB
+     - -9.38 dB
+   * - reference 60 uA at 85 C
+     - 11.18 dB
+     - unchanged
+     - unchanged
+   * - M4 doubled, reference 60 uA at 85 C
+     - 11.91 dB
+     - 12.64 dB
+     - -10.12 dB
+   * - M4 tripled, reference 60 uA at 85 C (Lg 2.0 nH)
+     - 12.01 dB
+     - not run
+     - not run
+   * - M4 doubled, reference 65 uA at 85 C (Lg 2.0 nH)
+     - 12.10 dB, S11 -10.17 dB
+     - unchanged
+     - not run
+
+A wider M2 lifts x but loads g and costs gain and match at every corner. M4 tripled adds only
+0.14 dB to M4 doubled, and a steeper reference costs S11 at ss_hot. We took M4 doubled and a
+reference that rises 20% from 27 to 85 C, flat below 27 C, since a reference proportional to
+absolute temperature falls to 39 uA at -40 C and takes ss_cold down by more than 1 dB (10.96 against
+12.20 dB in the fourth round's review). The drawn M4 keeps 0.67 of the 0.73 dB that the edited
+netlist gave (11.81 against 11.14 dB at ss_hot, ``signoff sim signoff/schwake.toml sp --corner
+ss_hot`` before and after the redraw).
+
 The step's cost
 ---------------
 
