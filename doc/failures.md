@@ -394,3 +394,39 @@ Redrawing lna_cas with M4 at 200 fingers changed the gate pad pitch. Cf2's Metal
 at fixed x positions, then fell 0.04 to 0.16 um from g2 pads (M2.b), and the new TopMetal1 island
 that takes g2 to Cf2's top plate enclosed its TopVia1 by only 0.1 um (TV1.d asks for 0.42 um). Each
 riser now sits on the g2 pad nearest the place it needs, and the island reaches 0.55 um past the via.
+
+## The wake-up's tail was g2, and the keeper cannot track Vb over supply
+
+At slow devices with the supply at 1.32 V and -40 C the keeper's Vb replica, a long PMOS stack
+into a diode stack, runs at a higher current than at 1.08 V and holds g2 110.8 mV above Vb. Rb2
+alone took about 40 ns to remove that offset after the release, so the tone settled at 90 ns with
+ready only 8.33 ns after it, and ss_hot gave the same 90 ns and 8.35 ns with the plates and the
+temperature-shaped reference in (`signoff sim signoff/schwake.toml wake --corner ss_cold --at
+vdd=1.32 --at vddd=1.32`, and at ss_hot). A 4 um PMOS (MBY2) now drives g2 from Vb over the same
+release window as MBY drives gn, so Cc2 takes x's settled charge while g2 is pinned, and Rb2 only
+holds it afterwards. The same runs give 70 and 72.5 ns, with ready 28.33 and 25.85 ns after the tone.
+
+## The first g2 pass cost 0.09 dB of S21
+
+MBY2 was first drawn 8 um wide away from g2's end of Rb2. Its drain junction, gate overlap and
+3.5 fF of drain wiring cost 0.089 dB of S21 at ss_hot. A copy of the wake deck with the device
+added to the old extraction settled as fast with 4 um as with 8 um, so MBY2 is now 4 um and sits
+beside g2's end of Rb2, which costs 0.040 dB (`signoff sim signoff/schwake.toml sp --corner ss_hot`).
+The bias testbench's gn_release rose from 15.4 to 24.3 ns at ss_cold (limit 30 ns), because g2
+starts at 0 V in that testbench, which has no keeper, and MBY2 draws g2's charge from Vb during
+the window. In the amplifier g2 is held near Vb.
+
+## Moving Rp to g's side gained less than the scratch swap promised
+
+With Rp between g and rp and MF between rp and x, x no longer carries rp's wiring. A scratch swap
+of the two in the extracted netlist predicted 11.211 dB at ss_hot, but the drawing gave 11.178 dB,
+because the coupling between MF's interleaved x and rp strips (1.45 fF) now acts as Miller
+capacitance from x to g, where 1 fF costs 0.032 dB. MF narrowed to 12 um and contacted on the
+middle quarter of each strip brought that coupling to 0.73 fF.
+
+## Narrowed switches broke Metal5 spacing and via enclosure
+
+After MF was narrowed, the Metal5 tab that brings x to MF fell 0.19 um from Cx's Metal5 island
+(M5.b). The tab now sits at the middle of the strap and overlaps the island. The contacts on the
+middle quarter of each strip were too short to enclose the strap's Via1 (V1.c1), so a Metal1 pad
+now sits under each odd strip.
