@@ -29,17 +29,21 @@ When en rises, en_b requests the bias at once, and the reference and the mirror 
 stages are still off. At the second clock edge en_s1 and en_s2 rise together: H1 closes, the gn
 clamp lets go, and the cascode's gate vcas rises. For about 15 ns after en_s1 (an RC delay in
 lna_bias) the 40 um bypass MBY drives gn straight from Vb, because Rb1 alone would take 10 to 20 ns
-to recharge Cgn. MR2 closes only at the end of that delay, so g2 keeps its held charge while x
-settles, and then Rb2 (5 kohm, a g2 time constant near 20 ns) takes over. ready rises at the fourth
-edge. When en falls, ready drops with it, and the sequencer turns the stages off in reverse order:
+to recharge Cgn. Over the same window a 4 um pass (MBY2) pins g2 to Vb, so Cc2 takes x's settled
+charge whatever the keeper left on g2, and MR2 closes at the end of the delay, after which Rb2
+(5 kohm) holds g2 at Vb. ready rises at the fourth edge. When en falls, ready drops with it, and the sequencer turns the stages off in reverse order:
 en_s2 first, then en_s1, then en_b.
 
 ## The keeper
 
-The keeper is what sets the wake-up time once it has settled, whatever came before the sleep. x
-returns to its active level within nanoseconds of the release, but g2 follows it through Cc2 and
-then relaxes only through Rb2, so a g2 that is tens of millivolts off Vb at release costs the tone
-about 1 dB per 30 mV for several g2 time constants.
+The keeper is what sets the wake-up time once it has settled, whatever came before the sleep. It
+holds g, x and the g side of Cgn near their active levels, so x returns to its level within
+nanoseconds of the release. g2 follows x through Cc2, and a g2 left tens of millivolts off Vb costs
+the tone about 1 dB per 30 mV. MBY2 therefore pins g2 to Vb over the release window, so Cc2 ends
+the window holding x's active charge and Rb2 has nothing left to remove. This matters most where
+the keeper's Vb replica misses Vb: it is a long PMOS stack into a diode stack, whose current rises
+with the supply, so at slow devices, 1.32 V and -40 C it holds g2 about 110 mV above Vb. Before
+MBY2 that offset took 40 ns to relax through Rb2, and the tone settled at 90 ns there.
 
 The keeper's x replica is a stack of nine minimum PMOS diodes from vdd, so it follows vdd and M2's
 threshold as the active x does. Below it an NMOS diode (MND, 0.3 by 0.6 um) sits over a sink of
@@ -69,8 +73,8 @@ output tank, where a shunt costs nothing in high gain.
 
 | Devices | Block | In low gain |
 |---|---|---|
-| Cx (30 um MIM) and MX (NMOS, 12 um) | lna_step | shunt x to ground through Cx and MX's on-resistance |
-| Rp (45 ohm) and MF (NMOS, 16 um) | lna_step | feed x back to g beside Rf1 |
+| Cx (26 um MIM) and MX (NMOS, 12 um) | lna_step | shunt x to ground through Cx and MX's on-resistance |
+| Rp (about 25 ohm) and MF (NMOS, 12 um) | lna_step | feed x back to g beside Rf1, Rp on g's side |
 | Ro (10 ohm) and MO (PMOS, 40 um) | lna_cas | shunt the output tank to vdd |
 | MBS (one unit finger), MSA and MSB | lna_bias | the mirror's diode grows from 10 to 11 unit fingers |
 
@@ -88,9 +92,12 @@ same DC level and o sits within Lload's drop of vdd, so a gain change moves only
 10 mV. The tone is within 1 dB of its new level 2 ns after the edge at which step moves, at the
 second clock edge after gain_low, which makes 50 ns from gain_low at the worst phase.
 
-In high gain the open switches still load x and g. Their junctions and their wiring cost 0.47 dB of
-S21 at ss_hot (10.76 against 11.22 dB least in band), more than the 0.3 dB that was planned for
-them. The design review ("The step's cost") keeps the three drawings and what each cost.
+In high gain the open switches still load x and g. The review bench step_cost measures what they
+cost, against copies of the sign-off netlist with the step's devices and their own wiring cut out
+of the extracted core. Rp sits on g's side of MF, because capacitance at g costs about a tenth of
+what it costs at x (0.009 against 0.093 dB per 10 fF at ss_hot). The cost still sits just above the
+0.3 dB planned for the step, and signoff/pending gives the figure. The design review ("The step's
+cost") keeps every drawing and what each cost.
 
 ## Wake sequencer
 
@@ -287,33 +294,34 @@ directly above M2, sharing its n-tap, with seven Metal2 bars as the vdd1 strap a
 the gate bar.
 
 The gain step sits left of g's bar, where every femtofarad it adds to x and g costs high-gain S21.
-MF's g strap runs straight into the bar, and its rp side sits on Rp's contact. x reaches Rp and Cx
-on a short Metal5 run, Cx's top plate from a TopMetal1 island, and MX sits on Cx's edge with one
-short tab to the bottom plate (xs). Neither switch row has dummies, MX ends on vss at both sides, and
-their contacts cover only the middle half of each strip, which halves the coupling between rp and g.
-The gates of the step sit right of the header drivers, and on1 comes down on the far side of MF and
-MX, clear of x and g. In the extracted core x carries 14.8 fF of wiring against 4.5 fF without
-the step (3.3 fF of it the fringe of Cx's top plate), g 27.9 against 25.8 fF, xs 14.4 fF behind Cx
-and rp 3.1 fF.
+Rp's lower contact goes on Metal1 straight into g's bar, and MF's inner strips face x, which
+reaches MF's strap by a Metal5 tab from its run to Cx. x reaches Cx's top plate from a TopMetal1
+island, and MX sits on Cx's edge with one short tab to the bottom plate (xs). Neither switch row has
+dummies, MX ends on vss at both sides, and their contacts cover only the middle quarter of each
+strip, with Metal1 pads under the strap's vias, which keeps the coupling between MF's x and rp
+strips near 0.7 fF. The gates of the step sit right of the header drivers, and on1 comes down on the
+far side of MF and MX, clear of x and g. In the extracted core x carries 13.5 fF of wiring, g
+27.5 fF, xs 11.6 fF behind Cx and rp 2.4 fF.
 
 ![lna_core](lna_core.png)
 
-lna_cas draws M3 and M4 as one row of 200 gates in the order g2, vcas, vcas, g2, so the strips run
-vss, m3, o, m3, vss and each m3 strip is both M3's drain and M4's source. o runs on Metal3 and
+lna_cas draws M3 and M4 as one row of 300 gates in the order g2, vcas, vcas, vcas, vcas, g2, so the
+strips run vss, m3, o, m3, o, m3, vss, each m3 strip is both M3's drain and M4's source, and M4
+has twice M3's fingers. The wider M4 runs at a lower Vgs, so M3's drain sits higher and M3 keeps
+more of its current at the slow corners. o runs on Metal3 and
 touches Metal2 only on its own strips, because an o strap on Metal2 over the g2 gates put 8 fF
 between g2 and o, where the stage's gain multiplies it. Rf2 and Rd sit above the row's middle tap,
-with Cf2 and Cd on either side. Each MIM top plate is reached through TopVia2 and a short TopMetal2
-hop, because Magic flags any TopMetal1 wire leaving a top plate.
+with Cf2 and Cd on either side. Cf2's bottom plate is on f2, which takes 4.6 fF off g2. Each MIM top
+plate is reached through TopVia2 and a short TopMetal2 hop, because Magic flags any TopMetal1 wire
+leaving a top plate.
 
 The low-gain shunt is placed below the row's middle. Ro lies flat under the vss rail, and its upper
 contact takes o from the Metal3 strap through one narrow Metal3 riser. MO (20 fingers of 2 um) sits
 below Ro with its n-well tapped under a 1.8 um Metal1 vdd rail, so MO's drain and its wiring hang on
 os behind Ro. Both ends of MO's row are sources on vdd, so no dummy sits on os. The contact on o is
 strapped on Metal1 and Metal2 only, which keeps what the shunt adds to o at about 8 fF of wiring
-capacitance (45.5 against 37.4 fF in the extracted netlist). In high gain the cascode's gain at
-4.8 GHz rises slightly with the shunt present, because the tank resonates above the band:
-`signoff sim signoff/lna_cas.toml cas --corner ss_hot` gives -2.719 dB, against -2.800 dB for the
-cascode of commit 3077ec5, drawn without the shunt.
+capacitance. In high gain the cascode's gain at 4.8 GHz rises slightly with the shunt present,
+because the tank resonates above the band.
 
 ![lna_cas](lna_cas.png)
 
@@ -322,7 +330,8 @@ placed symmetrically among MP2's twenty, and MB1:MB2 as an ABBA common-centroid 
 MB0 is ten unit fingers of 1 by 0.13 um with dummies, as in M1 and M3, so Vb tracks both stages.
 The low gain's unit finger MBS is the row's eleventh finger, with a source strip of its own (bs),
 and its switches MSA and MSB sit beside MCV.
-The clamps, the passes MR1 and MR2 and the bypass MBY share a Vb rail, and the release logic sits in
+The clamps, the passes MR1 and MR2 and the bypasses MBY and MBY2 share a Vb rail, MBY2 beside g2's
+end of Rb2, and the release logic sits in
 one row beside Rd and Cd.
 
 ![lna_bias](lna_bias.png)
