@@ -875,7 +875,37 @@ that cut parts out of the extracted netlist to see where the loss sits.
      - the devices' own junctions 0.25 dB; Cx's bottom plate (10.3 fF) 0.11 dB, x's wiring
        0.065 dB and rp's 0.06 dB
 
-The last drawing is the sign-off run's. The budget of 0.3 dB is missed by 0.17 dB after three
-drawings; S21 at ss_hot keeps 0.76 dB above its limit of 10 dB, and every mismatch sample at ss_hot
-and ss_cold stays above it. About 0.1 dB of what remains is the floor of any 30 um MIM's bottom
-plate behind x.
+The baseline of 11.22 dB came from another netlist, the third round's. The review bench step_cost
+(``signoff sim review/schwake_review.toml step_cost --corner ss_hot``) now measures the cost on the
+sign-off run's own netlists. It cuts the step's devices, found by model and net, out of a copy of
+the extracted core together with the wiring of every net that no device touches any more, and runs
+the sp deck on both. x's own run to Cx stays in both copies. With the MIM plate estimates, Lg at
+2.0 nH and the temperature-shaped reference in the SPICE levels, it gave 0.421 dB for the second
+redraw (11.143 against 11.564 dB), where the scratch cut of the fourth round had given 0.41 dB on
+the netlist without them. The fourth drawing worked on MF first:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fourth drawing, step by step
+     - S21 with the step, without it
+     - Cost
+   * - second redraw, as signed off
+     - 11.143, 11.564 dB
+     - 0.421 dB
+   * - Rp moved to g's side of MF
+     - 11.178, 11.571 dB
+     - 0.393 dB
+   * - MF 12 um in six fingers, Rp shortened to 0.5 um (about 25 ohm), Cx 26 um
+     - 11.257, 11.578 dB
+     - 0.321 dB
+   * - MF and MX contacted on the middle quarter of each strip
+     - 11.272, 11.578 dB
+     - 0.306 dB
+
+In the last drawing the feedback (MF and Rp) costs 0.134 dB, 0.107 dB of it MF alone, and the shunt
+(MX and Cx) 0.176 dB. In scratch edits of the extracted ss_hot netlist, 10 fF to ground costs
+0.009 dB at g against 0.093 dB at x, and 1 fF from x to g 0.032 dB. MX narrowed to 10 um would
+give about 0.297 dB, but the step at ss_hot would fall to 10.54 dB, too close to its 10 dB limit,
+so it was not taken. The budget of 0.3 dB stays missed by a few thousandths of a dB after four
+drawings, and signoff/pending keeps the figure of the merged amplifier.
