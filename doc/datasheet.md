@@ -9,7 +9,7 @@ whatever the sleep before it. For strong channels a low gain, asked for with gai
 less power. The README has its block diagram, and the design document explains how it works.
 
 The drawn blocks are lna_core (the inverter, the gain step's switches, the keeper and the header),
-lna_cas (the cascode and its output shunt) and lna_bias (the bias). The macro adds the coils Lin (1.0 nH), Lg (2.2 nH) and Lload (2.8 nH), the
+lna_cas (the cascode and its output shunt) and lna_bias (the bias). The macro adds the coils Lin (1.0 nH), Lg (2.0 nH) and Lload (2.8 nH), the
 coupling capacitors and the decaps around them.
 
 | Block | Size | Picture |
@@ -80,11 +80,12 @@ The chip's reference must meet the following, and en_b is its request:
 | Start-up, en_b high to within 5% of 50 uA | at most 30 ns |
 | Current while en_b is low | none needed; lna_bias clamps iref low and its leakage counts in the power-down current |
 
-The rise above 27 C buys back the gain that slow devices lose to headroom when hot: at ss_hot it
-adds about 0.6 dB of S21 at 4.8 GHz. Below 27 C the current must stay flat, because a current
-proportional to absolute temperature falls to 39 uA at -40 C and costs the slow cold corner more
-than 1 dB. A reference that is flat at 50 uA over temperature still meets every row of the
-specification, with less margin at ss_hot.
+The rise above 27 C buys back the gain that slow devices lose to headroom when hot. Below 27 C
+the current must stay flat, because a current proportional to absolute temperature falls to 39 uA
+at -40 C and costs the slow cold corner more than 1 dB. With a reference flat at 50 uA, S21 at
+ss_hot falls from 11.90 to 11.21 dB least in band and the gain step from 11.14 to 10.99 dB (a
+scratch copy of the sign-off sp deck at ss_hot). That still meets the specification's 10 dB, but
+not the 11.5 dB that the design keeps for mismatch at the slow corners.
 
 The stages are released at the second clock edge after en, so the bias gets as little as 26 ns
 when en arrives just before an edge. A review run woke the amplifier at that phase with a reference
