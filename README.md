@@ -29,7 +29,8 @@ nothing changes in sleep.
                         +-----------------------------------------------------------+  M3 (g2), M4 (vcas),
  iref -> lna_bias (drawn): mirror x10 -> MB0 (+ MBS) -> Vb -- MR1, Rb1 --> gn         Rf2/Cf2, Rd/Cd
                            Vb -- MR2, Rb2 --> g2                                      o -- Lload -- vdd
-                           clamps: Vb in sleep, gn until en_s1; MBY bypass, delay     o - Ro - MO - vdd (low gain)
+                           clamps: Vb in sleep, gn until en_s1; delay                 o - Ro - MO - vdd (low gain)
+                           release window: MBY Vb --> gn, MBY2 Vb --> g2
                                                                                       o -|Cout|- rfout
  wake_seq (40 MHz): en -> en_b at once; synchroniser -> en_s1, en_s2; ready while en is high
                     gain_low -> synchroniser -> step (loaded at the release, or two edges after a change)
@@ -37,7 +38,9 @@ nothing changes in sleep.
 
 The three drawn blocks are simulated from their layouts in every row. The coils, the coupling
 capacitors (Cin, Cgn, Cc2, Cout) and the decaps of spice/schwake.spice are kit devices outside every
-drawn block, to be drawn with the macro.
+drawn block, to be drawn with the macro, and until then each coupling capacitor carries an estimate
+of its bottom plate's capacitance to substrate. The chip's reference must rise 20% from 27 to 85 C
+(datasheet, "Integration").
 
 ## Results
 
