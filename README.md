@@ -77,11 +77,14 @@ From `signoff run signoff/schwake.toml` in .ci/run of commit 2422b7f (2026-12-24
 <!-- results: end -->
 
 Every row of signoff/schwake.toml is met at the five corners in both gain modes, with lna_core,
-lna_cas and lna_bias simulated from their layouts. signoff/pending holds one figure that no row
-judges: the step's devices cost 0.47 dB of high-gain S21 at ss_hot, against the 0.3 dB planned for
-them, after three drawings (design review, "The step's cost"). The stretch row on the model's
-low-gain IIP3 is missed at ss_cold and ss_hot (-2.88 and -2.11 dBm against the goal of 0 dBm) and
-gates nothing; the row itself (at least -3 dBm) is met. signoff still prints the rows of the
+lna_cas and lna_bias simulated from their layouts. With the worst of 30 mismatch samples at the
+slow corners held to 11.5 dB (s21_mismatch_slow), 1.5 dB stays for what the drawn macro adds. The
+wake-up holds its design limit of 100 ns at slow devices with a 1.32 V supply and -40 C too, and
+every stretch row on the wake-up (tone within 80 ns, ready at least 10 ns after it) and on S11 (at
+most -10 dB) is met. signoff/pending holds one figure that no row judges: the step's devices cost
+just over the 0.3 dB of high-gain S21 at ss_hot planned for them, after four drawings (design
+review, "The step's cost"). The stretch row on the model's low-gain IIP3 (goal 0 dBm) is missed at
+ss_cold and ss_hot (-1.99 and -0.85 dBm) and gates nothing; the row itself (at least -3 dBm) is met. signoff still prints the rows of the
 sleep, wake, rewake and gain benches as "met on the schematic": their netlists hold kit logic cells with
 no layout extracted, the sequencer on kit cells in the sleep bench and the kit buffers that drive the
 enables from the cosimulated sequencer in the wake benches. Every other device in those rows is
@@ -89,8 +92,8 @@ extracted, or is one of the coils, coupling capacitors and decaps of spice/schwa
 stay outside every drawn block until the macro is drawn.
 
 Four planted faults were caught in the same run, each a patch in tests/faults applied to a copy:
-Lg entered as 22 nH takes S21 to -7.20 dB at ss_hot (s21_band), stage 1's step input wired to vdd
-keeps the amplifier in low gain when high gain is asked for (S21 0.36 dB at ss_hot, s21_band), the
+Lg entered as 20 nH takes S21 to -5.91 dB at ss_hot (s21_band), stage 1's step input wired to vdd
+keeps the amplifier in low gain when high gain is asked for (S21 1.90 dB at ss_hot, s21_band), the
 clock gate enabled from the synchroniser alone fails 293666 checks of the sequencer bench, and the
 keeper's g2 hold wired to the x replica takes g2 401 mV off its replica at ss_cold (held_g2_sleep).
 A fifth, a wrong connection drawn in lna_core, fails its LVS in signoff/lna_core.toml.
