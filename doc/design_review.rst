@@ -5,8 +5,9 @@ Each design review worked concrete failing cases through the design before it wa
 range, stability and start-up at the worst corner, the sequencer's sequences and the CPU time of the
 longest runs. The table keeps each failing case with its fix and the run that covers it. The review
 configuration ``review/schwake_review.toml`` is kept outside signoff/, so CI does not run it, and
-adds three corner crossings: ss_cold_bcs (slow devices, fast passives), ff_hot_wcs (fast devices,
-slow passives) and ff_hot_low (fast and hot at 1.08 V).
+adds five corner crossings: ss_cold_bcs (slow devices, fast passives), ff_hot_wcs (fast devices,
+slow passives), ff_hot_low (fast and hot at 1.08 V), and ss_cold_high and ss_hot_high (slow devices
+at 1.32 V, cold and hot).
 
 Rows R1 to S2 keep the figures of the first circuit's sign-off run on the schematic (leaves from
 xschem, estimated wire loads, no extracted layout). Rows R4, R9 and R12 are superseded by later
@@ -545,10 +546,14 @@ it, and the logic fault 245345 failed checks in seq_bench.
 Corner crossings
 ----------------
 
-Every sign-off bench was run once at the three crossings with
-``signoff sim review/schwake_review.toml BENCH --corner C`` (sp without mismatch samples), with the
-drawn core extracted as in the sign-off run. Every figure is inside the specification's limits and
-the project's own rows.
+Every sign-off bench but the model and the logic was run once at five crossings with
+``signoff sim review/schwake_review.toml sp noise stages keep sleep wake --corner C --samples 0``,
+every block extracted as in the sign-off run, on commit 8ba483a (the circuits of the .ci/run that
+the datasheet names). ss_cold_bcs has slow devices with fast passives, ff_hot_wcs fast devices with
+slow passives, ff_hot_low fast devices at 85 C and 1.08 V, and ss_cold_high and ss_hot_high slow
+devices at 1.32 V, cold and hot, where the keeper's Vb replica sits furthest above Vb. Every figure is
+inside the specification's limits, the project's own rows and the wake-up goals (tone within 80 ns,
+ready at least 10 ns after it).
 
 .. list-table::
    :header-rows: 1
@@ -557,46 +562,78 @@ the project's own rows.
      - ss_cold_bcs
      - ff_hot_wcs
      - ff_hot_low
+     - ss_cold_high
+     - ss_hot_high
    * - S21, least in band
-     - 12.98 dB
-     - 15.40 dB
-     - 13.41 dB
+     - 12.41 dB
+     - 15.73 dB
+     - 13.66 dB
+     - 14.99 dB
+     - 14.23 dB
    * - S11, most in band
-     - -11.65 dB
-     - -10.19 dB
-     - -11.15 dB
-   * - Noise figure, most in band
-     - 2.67 dB
-     - 3.07 dB
-     - 3.53 dB
+     - -11.08 dB
+     - -10.63 dB
+     - -10.29 dB
+     - -12.05 dB
+     - -12.05 dB
+   * - Low gain: step, S21, S11
+     - 11.64, 1.79, -13.16 dB
+     - 13.31, 3.48, -10.09 dB
+     - 12.20, 2.50, -11.78 dB
+     - 13.34, 2.62, -11.31 dB
+     - 12.73, 2.62, -11.70 dB
+   * - Noise figure, most in band, high and low gain
+     - 2.75, 6.04 dB
+     - 3.06, 6.44 dB
+     - 3.51, 7.08 dB
+     - 2.27, 5.46 dB
+     - 3.30, 7.22 dB
    * - Stage 1 alone, least mu
-     - 1.167
-     - 1.179
-     - 1.168
+     - 1.185
+     - 1.212
+     - 1.207
+     - 1.176
+     - 1.214
    * - Keeper start-up (held g over vdd)
-     - 0.313
-     - 0.555
-     - 0.500
+     - 0.381
+     - 0.497
+     - 0.454
+     - 0.414
+     - 0.435
    * - Power-down current
-     - 1.55 uA
-     - 5.89 uA
-     - 4.53 uA
+     - 1.90 uA
+     - 7.37 uA
+     - 5.58 uA
+     - 2.82 uA
+     - 2.80 uA
    * - Tone within 1 dB after en, worse wake
+     - 77.5 ns
+     - 70 ns
      - 65 ns
-     - 62.5 ns
-     - 75 ns
-   * - ready after en
-     - 98.35 ns
-     - 98.31 ns
-     - 98.33 ns
+     - 70 ns
+     - 70 ns
+   * - ready after the settled tone
+     - 20.85 ns
+     - 28.31 ns
+     - 33.33 ns
+     - 28.33 ns
+     - 28.33 ns
    * - Tone gain after wake-up
-     - 13.91 dB
-     - 16.55 dB
-     - 14.35 dB
+     - 13.52 dB
+     - 17.04 dB
+     - 14.77 dB
+     - 16.27 dB
+     - 15.45 dB
    * - x, g and g2 held before release
-     - +62.8, +63.2, +39.2 mV
-     - +83.6, +81.5, +63.2 mV
-     - +102.2, +102.5, +40.2 mV
+     - +113.6, +113.7, +45.3 mV
+     - +35.5, +33.6, +40.1 mV
+     - +94.5, +94.6, +24.4 mV
+     - +41.5, +41.8, +111.2 mV
+     - +76.6, +76.8, +47.3 mV
+
+The crossing at slow devices, 1.32 V and -40 C is also a row of the sign-off run
+(t_settle_high_supply and ready_after_settle_high_supply), since it was the one where the wake-up
+nearly failed: before MBY2 the tone settled at 90 ns there with ready 8.33 ns after it.
 
 Keeper opened in low gain
 -------------------------
