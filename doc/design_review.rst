@@ -15,7 +15,9 @@ rows and say so. Rows R14 to R25 cover the second round, with the drawn core ext
 cascode and bias from their schematics. Rows R26 to R34 cover the third round, with every block
 drawn and extracted, and their figures come from the sign-off run of .ci/run named in the datasheet
 unless a row names another run. Rows R35 to R39 cover the fourth round, the gain step, on the same
-terms; the methods weighed for the step and the three drawings of it follow the table.
+terms; the methods weighed for the step and the drawings of it follow the table. Rows R40 to R43
+and R46 cover the fifth round, the margins at the slow corners with the MIM plates counted, and
+their figures come from the .ci/run that the datasheet names.
 
 .. list-table::
    :header-rows: 1
@@ -315,9 +317,9 @@ terms; the methods weighed for the step and the three drawings of it follow the 
      - medium
      - switches of 12 to 40 um, the one at x behind a 30 um MIM, the shunt at o behind 10 ohm, the
        mirror finger in lna_bias; every step device together at most 0.3 dB at ss_hot
-     - not met: an AC run at ss_hot with the switches off against the amplifier without the step
-       gives 0.47 dB (11.22 against 10.76 dB least in band); three drawings are recorded under "The
-       step's cost", and the row stays in signoff/pending
+     - not met: the review bench step_cost at ss_hot gives 0.305 dB on the signed-off netlists
+       (11.901 dB with the switches open, 12.206 dB with the step's devices cut out); four drawings
+       are recorded under "The step's cost", and the figure stays in signoff/pending
    * - R39
      - a gain synchroniser behind the clock gate sees a change made in sleep only once the gate
        opens, so step toggles after the release and ready rises in the wrong gain
@@ -329,6 +331,45 @@ terms; the methods weighed for the step and the three drawings of it follow the 
        release, awake and during sleep entry at every phase; gain: low-gain wake within 82.5 ns
        (ff_cold), both changes within 50 ns, ready down 23.4 ns after gain_low and back at least
        48.3 ns after the tone settled
+   * - R40
+     - S21 at ss_hot 10.76 dB, 10.51 dB on the worst of 30 samples; x at 0.322 V and M3's drain at
+       0.333 V starve M1 and M3
+     - high
+     - M4 doubled (M3's drain higher), and a chip reference that rises 20% from 27 to 85 C, flat
+       below; a wider M2 was weighed and lost gain (levers under "MIM plates and gain margin")
+     - s21_mismatch_slow at 11.5 dB: worst of 30 samples 11.70 dB at ss_hot and 12.23 dB at ss_cold;
+       s21_band 11.90 dB at ss_hot; p_active_budget 12.62 mW at tt (at most 13.5); nf_slow 3.75 dB
+       at ss_hot (at most 3.9)
+   * - R41
+     - cap_cmim has no plate parasitics, so no bench saw the MIMs' bottom plates
+     - high
+     - plate estimates on every coupling capacitor's bottom plate in the SPICE levels (Cgn on gn,
+       Cc2 on x, Cin and Cout on the 50 ohm side) and beside the drawn MIMs in the leaves (Cf2 now
+       with its bottom plate on f2); Lg retuned to 2.0 nH
+     - s11_goal (stretch, at most -10 dB): -10.50 dB at ss_hot; s11_goal_low: -11.18 dB at ff_cold
+   * - R42
+     - the lever figures did not add up, and a reference proportional to absolute temperature
+       starves ss_cold
+     - high
+     - levers run alone and together on the sign-off netlists; the reference's rise starts at 27 C
+       and is stated in the datasheet
+     - the lever table under "MIM plates and gain margin"; s21_mismatch_slow at both slow corners
+   * - R43
+     - the step's cost was taken against another netlist
+     - low
+     - the review bench step_cost cuts the step out of the sign-off run's own netlist; MF narrowed
+       and moved behind Rp on g's side
+     - ``signoff sim review/schwake_review.toml step_cost --corner ss_hot``: 0.305 dB, 0.3 dB still
+       missed (signoff/pending)
+   * - R46
+     - at slow devices, 1.32 V and -40 C the keeper holds g2 110 mV above Vb, the tone settles at
+       90 ns and ready leads it by 8.3 ns
+     - high
+     - MBY2 pins g2 to Vb over the release window, so Rb2 no longer has to remove the offset; the
+       crossings rerun, slow devices at 1.32 V cold and hot among them
+     - t_settle_high_supply and ready_after_settle_high_supply: 70 ns, ready 28.33 ns after it;
+       every wake bench within 80 ns with ready at least 18.35 ns after the tone (stretch rows);
+       crossings under "Corner crossings"
 
 Keeper opened
 -------------
