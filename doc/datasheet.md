@@ -2,10 +2,10 @@
 
 schwake is a duty-cycled low-noise amplifier for 3.1 to 4.8 GHz, a hard macro on IHP SG13G2 built
 from sg13_lv devices, for the first stage of an always-listening ultra-wideband receiver. Awake it
-gives at least 10.7 dB of gain across the band at every corner and takes 12.4 mW at tt. Asleep it
-draws 1.9 to 7.2 uA, and a tone is back within 1 dB at most 82.5 ns after the enable edge,
-whatever the sleep before it. For strong channels a low gain, asked for with gain_low, gives 11.3 to
-14.6 dB less gain at 4 GHz with an input intercept of at least -2.9 dBm (the model, ss_cold) and
+gives at least 11.9 dB of gain across the band at every corner and takes 12.6 mW at tt. Asleep it
+draws 1.9 to 7.4 uA, and a tone is back within 1 dB at most 77.5 ns after the enable edge,
+whatever the sleep before it. For strong channels a low gain, asked for with gain_low, gives 11.1 to
+13.9 dB less gain at 4 GHz with an input intercept of at least -2.0 dBm (the model, ss_cold) and
 less power. The README has its block diagram, and the design document explains how it works.
 
 The drawn blocks are lna_core (the inverter, the gain step's switches, the keeper and the header),
@@ -75,8 +75,8 @@ The chip's reference must meet the following, and en_b is its request:
 | Reference parameter | Requirement |
 |---|---|
 | Current while en_b is high | 50 uA into iref from -40 to 27 C, rising linearly from 27 C to 60 uA at 85 C (0.172 uA/K) |
-| iref pin voltage it must drive | 0.48 to 0.58 V (ff_cold to ss_hot, power testbench of the sign-off run) |
-| Compliance below vdd | at least 0.5 V at vdd = 1.08 V |
+| iref pin voltage it must drive | 0.48 to 0.61 V (ff_cold to ss_hot, `signoff sim signoff/schwake.toml power` at the five corners) |
+| Compliance below vdd | at least 0.47 V at vdd = 1.08 V |
 | Start-up, en_b high to within 5% of 50 uA | at most 30 ns |
 | Current while en_b is low | none needed; lna_bias clamps iref low and its leakage counts in the power-down current |
 
@@ -93,7 +93,8 @@ that takes 24 to 32.5 ns to come within 5% of its current (`signoff sim review/s
 wake_reference`): the tone settled 37.5 to 60 ns after en at the five corners, and ready rose at
 76.3 ns, at least 16.4 ns after it (ss_hot). The testbenches use a reference of kit devices, a PMOS
 mirror from a bench current of the same temperature shape, switched by en_b. In the power testbench of the sign-off run it
-delivers 49.0 to 50.4 uA into the pin over the five corners.
+delivers 49.1 to 60.2 uA into the pin over the five corners (58.3 uA of its 60 uA at ss_hot, where
+the pin sits highest).
 
 clk is the 40 MHz clock (the testbenches drive it through 50 ohm with 200 ps edges). rst_n and en
 are asynchronous: wake_seq synchronises en itself, and en_b follows en at once without the clock.
@@ -121,9 +122,10 @@ synchroniser has seen.
 Two testbenches run the amplifier with wake_seq in cosimulation at the worst phase, with a -40 dBm
 tone at 4 GHz at the input. Between them they wake it from every state that duty cycling leaves:
 after power-up, and after 250 ns awake followed by a sleep of one clock cycle, of 500 ns and of
-16 us (longer than the keeper takes to settle). At ss_hot, the slowest corner, the tone is within 1 dB 82.5 ns after the enable edge after
-power-up and after the 16 us sleep, 72.5 ns after the 500 ns sleep and 52.5 ns after the one-cycle
-sleep, and ready rises at 98.4 ns. At tt the same wakes take 60, 60, 62.5 and 50 ns. The figure shows the output tone's
+16 us (longer than the keeper takes to settle). At ss_cold, the slowest corner, the tone is within
+1 dB 77.5 ns after the enable edge after power-up and after the 16 us sleep, 75 ns after the 500 ns
+sleep and 52.5 ns after the one-cycle sleep, and ready rises at 98.4 ns. At tt the same wakes take
+67.5, 67.5, 67.5 and 50 ns. The figure shows the output tone's
 amplitude at tt, fitted in windows of 2.5 ns as the settling script does, with the controls of the
 first wake.
 
@@ -146,8 +148,8 @@ At the worst phase (gain_low 2 ns after a clock edge) step moves 48 ns after the
 rises again at 98 ns, as after a wake. The switches only cut or add parallel paths and none carries
 a DC current, so the gain change itself takes about 2 ns: the gain testbench finds the tone within
 1 dB of its new level 50 ns after gain_low, in both directions at every corner, and ready comes back
-at least 48 ns after that. A wake into the low gain brings the tone within 1 dB at most 82.5 ns after
-en (ff_cold).
+at least 48 ns after that. A wake into the low gain brings the tone within 1 dB at most 80 ns after
+en (ss_cold).
 
 The low gain's rows at each corner are under "Figures at each corner" (the project's own rows with
 low in their names, and step). The gain testbench's record at tt shows a wake into the low gain and
@@ -157,8 +159,8 @@ both changes:
 
 ## Power
 
-The active supply power at tt is 12.4 mW in high gain, with 30 mismatch samples at most 13.15 mW,
-and 11.7 mW in low gain (0.938 of the high gain's, row p_active_low). It counts vdd and the current
+The active supply power at tt is 12.6 mW in high gain, with 30 mismatch samples at most 13.54 mW,
+and 11.8 mW in low gain (0.938 of the high gain's, row p_active_low). It counts vdd and the current
 into iref at the supply voltage.
 
 The power-down current is the current into vdd, iref and vddd together, with en low and the clock
@@ -168,21 +170,21 @@ and ff_hot (design review, "Long sleep").
 
 | Corner | vdd | iref | vddd | Total |
 |---|---|---|---|---|
-| tt | 0.959 uA | 0.0004 uA | 1.724 uA | 2.684 uA |
-| ss_cold | 0.396 uA | 0.0000 uA | 1.501 uA | 1.897 uA |
-| ss_hot | 0.467 uA | 0.006 uA | 1.491 uA | 1.965 uA |
-| ff_cold | 1.915 uA | 0.0000 uA | 2.098 uA | 4.014 uA |
-| ff_hot | 4.579 uA | 0.008 uA | 2.587 uA | 7.174 uA |
+| tt | 0.961 uA | 0.0004 uA | 1.722 uA | 2.684 uA |
+| ss_cold | 0.396 uA | 0.0000 uA | 1.500 uA | 1.896 uA |
+| ss_hot | 0.470 uA | 0.019 uA | 1.492 uA | 1.981 uA |
+| ff_cold | 1.916 uA | 0.0000 uA | 2.100 uA | 4.016 uA |
+| ff_hot | 4.767 uA | 0.012 uA | 2.587 uA | 7.366 uA |
 
 These figures come from the sleep testbench's own printout (i_vdd_ua, i_iref_ua, i_vddd_ua) in the
 sign-off run under "Figures at each corner". In low gain step holds high through the sleep, and the
 testbench then wakes the amplifier for 150 ns with gain_low high before it averages, 1 us after the
-sleep entry: the total is 2.67 uA at tt and 7.06 uA at ff_hot (row i_sleep_low). The iref column is the leakage of the testbench's
+sleep entry: the total is 2.67 uA at tt and 7.29 uA at ff_hot (row i_sleep_low). The iref column is the leakage of the testbench's
 reference into the clamped pin.
 
 ## RF performance
 
-S21 is least at ss_hot and S11 is highest at ff_cold. The dashed lines mark the specification's
+S21 is least at ss_hot, and S11 is highest there too (ff_cold in low gain). The dashed lines mark the specification's
 limits (S21 of at least 10 dB, S11 of at most -6 dB), and the grey band is 3.1 to 4.8 GHz.
 
 ![S21 and S11 at the five corners, high gain](sparam.png)
@@ -375,7 +377,9 @@ its worst slacks, the derate it applied and the router's violations.
   keeper's start-up and g2 hold (at ss_cold and ff_hot), 30 samples each, and not on the wake-up,
   the power-down current or any row of the low gain.
 - The step's devices were planned to cost at most 0.3 dB of high-gain S21 at ss_hot. The drawn step
-  costs 0.47 dB (10.76 dB against 11.22 dB without the step, least in band), and the figure stands
-  in signoff/pending. The design review ("The step's cost") has the three drawings.
+  costs a few thousandths of a dB more, and the figure stands in signoff/pending. The design review
+  ("The step's cost") has the four drawings.
 - The crossings of the corners (slow devices with fast passives, fast with slow, fast and hot at
-  1.08 V) were run once outside the sign-off and are in the design review.
+  1.08 V, slow at 1.32 V cold and hot) were run once outside the sign-off and are in the design
+  review. Slow devices at 1.32 V and -40 C are also a row of the sign-off.
+- Each coupling capacitor's bottom plate is an estimate until the macro is drawn.
