@@ -191,10 +191,12 @@ although ready_block only ever changes while ready is already held low.
 
 Every bench feeds vdd through a bond wire and the chip's decap, and the RF ports through 50 ohm. The
 bench reference stands for the chip's reference. It is a PMOS mirror of 8 by 1 um devices from a
-50 uA bench current, switched off by a kit PMOS that pulls the mirror's gate to the supply while
-en_b is low, with a cap_cmim filter on that gate. It has finite output resistance: a DC sweep of
-the mirror alone in a scratch deck, not kept, moved its current 3% between 0.3 and 0.6 V at the slow
-corners, and in the power bench it delivers 49.0 to 50.4 uA over the five corners. With the default
+bench current of 50 uA up to 27 C that rises 20% to 85 C, as the datasheet asks of the chip,
+switched off by a kit PMOS that pulls the mirror's gate to the supply while en_b is low, with a
+cap_cmim filter on that gate. It has finite output resistance: a DC sweep of the mirror alone in a
+scratch deck, not kept, moved its current 3% between 0.3 and 0.6 V at the slow corners, and in the
+power bench it delivers 49.1 to 60.2 uA over the five corners (58.3 of 60 uA at ss_hot, where the
+iref pin sits at 0.61 V). With the default
 filter it came within 5% of its current 6.4 ns after en_b in a scratch copy of the review run
 wake_reference at ss_hot. The sleep and power benches measure the current into the iref pin itself, not the
 reference's own supply.
