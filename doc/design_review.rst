@@ -460,6 +460,60 @@ x at ss_cold (0.28 vdd) is below the start-up row's 0.3 vdd. After a one-cycle s
 turns off, and both give the same figure. The planted fault (Rh3 to the x replica in the schematic
 and the layout) is caught by held_g2_sleep in the sign-off run.
 
+Keeper opened with MBY2
+-----------------------
+
+With MBY2 pinning g2 to Vb over the release window, the wake bench was run once more at each corner
+with the keeper's three hold resistors taken out of a scratch copy of the extracted core and of the
+keeper's leaf netlists, on commit 99e6fe1 (``signoff sim signoff/schwake.toml wake --samples 0``);
+the keeper as designed is the .ci/run that the datasheet names. The rewake bench (one-cycle and
+16 us sleeps) was not run with the holds opened. Tone within 1 dB after the enable edge, at the
+worst phase:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wake after
+     - Holds
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - power-up
+     - as designed
+     - 67.5 ns
+     - 77.5 ns
+     - 75 ns
+     - 62.5 ns
+     - 62.5 ns
+   * - power-up
+     - opened
+     - 67.5 ns
+     - 95 ns
+     - 80 ns
+     - 62.5 ns
+     - 62.5 ns
+   * - 250 ns awake, 500 ns asleep
+     - as designed
+     - 67.5 ns
+     - 75 ns
+     - 72.5 ns
+     - 62.5 ns
+     - 62.5 ns
+   * - 250 ns awake, 500 ns asleep
+     - opened
+     - 67.5 ns
+     - 75 ns
+     - 72.5 ns
+     - 65 ns
+     - 62.5 ns
+
+MBY2 takes away most of what the g2 hold did, since g2 starts the window 38 to 310 mV below Vb after
+a power-up with the holds opened and still ends it at Vb. The keeper still sets the wake-up at the
+slow corners, where the opened g, x and gn side of Cgn sit 61 to 120 mV below their active levels
+after power-up: at ss_cold the tone then settles 17.5 ns later and ready leads it by only 3.35 ns.
+
 Long sleep
 ----------
 
