@@ -511,7 +511,7 @@ worst phase:
 
 MBY2 takes away most of what the g2 hold did, since g2 starts the window 38 to 310 mV below Vb after
 a power-up with the holds opened and still ends it at Vb. The keeper still sets the wake-up at the
-slow corners, where the opened g, x and gn side of Cgn sit 61 to 120 mV below their active levels
+slow corners, where the opened g and x sit 61 to 120 mV below their active levels
 after power-up: at ss_cold the tone then settles 17.5 ns later and ready leads it by only 3.35 ns.
 
 Long sleep
