@@ -56,12 +56,11 @@ tracking of M2's Vsg sets both the start-up level and the held x.
 
 The held levels sit above the active ones on purpose: x by 10 to 113 mV, so the held g stays above
 0.3 vdd at ss_cold, where the active x is only 0.28 vdd, and g2 by 5 to 97 mV, where an error costs
-the tone least. With the hold resistors opened, the nodes left by a power-up sit 84 to 399 mV below
-their active levels and the tone settles up to 47.5 ns later, past 100 ns at the slow corners. After
-an active period the opened nodes keep most of their charge for many microseconds, and the tone
-then settles up to 17.5 ns sooner than with the keeper, which has pulled them to its offset levels.
-The design review ("Keeper opened") gives the figures at every corner and for every sleep the
-benches cover.
+the tone least. With the hold resistors opened, the nodes left by a power-up sit far below their
+active levels, and even with MBY2 the tone then settles 17.5 ns later at ss_cold (95 ns), with
+ready only 3.35 ns after it. After an active period the opened nodes keep most of their charge for
+many microseconds. The design review ("Keeper opened" and "Keeper opened with MBY2") gives the
+figures at every corner.
 
 ## Gain step
 
