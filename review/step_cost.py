@@ -3,12 +3,11 @@ against copies of that netlist with some or all of the step's devices cut out of
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from schwake.measure import sparam
-from schwake.measure.common import MeasureError
+from schwake.measure.common import MeasureError, ngspice_failure
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "review" / "step_cost.sp"
@@ -137,14 +136,8 @@ def simulate(folder, netlist, environment):
                                             "mosvar.osdi")))
 
     log = folder / "run.log"
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
-    text = log.read_text(errors="replace")
-    failed = re.search(r"^\s*(error.*|.*simulation\(s\) aborted.*|.*timestep too small.*)$", text,
-                       re.IGNORECASE | re.MULTILINE)
-    if status != 0 or failed:
-        reason = failed.group(0).strip() if failed else f"ngspice exited with {status}"
+    reason = ngspice_failure("run.sp", folder, log)
+    if reason:
         raise CostError(f"{folder / 'run.sp'}: {reason}, see {log}")
     return sparam.measure(["--file", str(folder / "sp.s2p"), "--only", "s21"])["s21_min_db"]
 

@@ -3,6 +3,8 @@
 import argparse
 import math
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -17,6 +19,19 @@ EDGE_TOLERANCE = 1e-6
 
 class MeasureError(Exception):
     pass
+
+
+def ngspice_failure(deck, folder, log):
+    """Runs ngspice on deck in folder with its output in log; returns why it failed, or None."""
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
+    text = Path(log).read_text(errors="replace")
+    failed = re.search(r"^\s*(error.*|.*simulation\(s\) aborted.*|.*timestep too small.*)$", text,
+                       re.IGNORECASE | re.MULTILINE)
+    if status != 0 or failed:
+        return failed.group(0).strip() if failed else f"ngspice exited with {status}"
+    return None
 
 
 def parser(description):

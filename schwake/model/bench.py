@@ -1,8 +1,6 @@
 """The model bench: the blocks simulated at the sign-off corner, then cascaded."""
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,7 +8,7 @@ import numpy as np
 import skrf
 
 from schwake.measure import twotone
-from schwake.measure.common import BAND, MeasureError, read_table
+from schwake.measure.common import BAND, MeasureError, ngspice_failure, read_table
 from schwake.model import linearity, settling
 from schwake.model.twoport import ModelError, fit_correlation, from_s
 
@@ -98,14 +96,8 @@ class Simulator:
         deck.write_text("\n".join(lines) + "\n")
 
         log = self.folder / f"{name}{tag}.log"
-        with open(log, "w") as handle:
-            status = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
-        text = log.read_text(errors="replace")
-        failed = re.search(r"^\s*(error.*|.*simulation\(s\) aborted.*|.*timestep too small.*)$", text,
-                           re.IGNORECASE | re.MULTILINE)
-        if status != 0 or failed:
-            reason = failed.group(0).strip() if failed else f"ngspice exited with {status}"
+        reason = ngspice_failure(deck.name, self.folder, log)
+        if reason:
             raise ModelError(f"{deck}: {reason}, see {log}")
         return self.folder
 
