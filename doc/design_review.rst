@@ -16,8 +16,8 @@ cascode and bias from their schematics. Rows R26 to R34 cover the third round, w
 drawn and extracted, and their figures come from the sign-off run of .ci/run named in the datasheet
 unless a row names another run. Rows R35 to R39 cover the fourth round, the gain step, on the same
 terms; the methods weighed for the step and the drawings of it follow the table. Rows R40 to R43
-and R46 cover the fifth round, the margins at the slow corners with the MIM plates counted, and
-their figures come from the .ci/run that the datasheet names.
+and R46 cover the fifth round, the margins at the slow corners with the MIM plates counted, and S3
+the wait after power-up; their figures come from the .ci/run that the datasheet names.
 
 .. list-table::
    :header-rows: 1
@@ -370,6 +370,12 @@ their figures come from the .ci/run that the datasheet names.
      - t_settle_high_supply and ready_after_settle_high_supply: 70 ns, ready 28.33 ns after it;
        every wake bench within 80 ns with ready at least 18.35 ns after the tone (stretch rows);
        crossings under "Corner crossings"
+   * - S3
+     - the datasheet's 77.5 ns wake named no wait after power-up, while uncharged coupling
+       capacitors give 95 ns at ss_cold (keeper opened)
+     - low
+     - en low for 25 us after power-up, stated
+     - keep testbench: start-up at most 4.2 us (ss_hot)
 
 Keeper opened
 -------------
@@ -606,7 +612,7 @@ The model's S21 at 4 GHz stays within 0.25 dB of the whole amplifier simulated b
 noise figure within 0.01 dB of the noise bench. Two tones of -30 dBm at 3.9 and 4.1 GHz through the
 whole amplifier at tt (``make iip3``, 23 December 2026) gave an IIP3 of -5.93 dBm, against the
 model's -6.23 dBm. With every block drawn and extracted, ``make iip3`` on 24 December 2026 gave
--5.49 dBm against the model's -5.82 dBm in the sign-off run of .ci/run named in the datasheet. The
+-5.49 dBm against the model's -5.82 dBm in the sign-off run of .ci/run of 26d949c. The
 model's IIP3 misses the stretch row's -10 dBm at ss_cold, where both
 stages' intercepts are lowest (-6.45 and -8.71 dBm referred to the input). Its wake-up comes out
 0.5 to 14 ns earlier than the wake bench's, because it follows only gn and g2 and not the recovery

@@ -3,10 +3,11 @@
 schwake is a duty-cycled low-noise amplifier for 3.1 to 4.8 GHz, a hard macro on IHP SG13G2 built
 from sg13_lv devices, for the first stage of an always-listening ultra-wideband receiver. Awake it
 gives at least 11.9 dB of gain across the band at every corner and takes 12.6 mW at tt. Asleep it
-draws 1.9 to 7.4 uA, and a tone is back within 1 dB at most 77.5 ns after the enable edge,
-whatever the sleep before it. For strong channels a low gain, asked for with gain_low, gives 11.1 to
-13.9 dB less gain at 4 GHz with an input intercept of at least -2.0 dBm (the model, ss_cold) and
-less power. The README has its block diagram, and the design document explains how it works.
+draws 1.9 to 7.4 uA, and a tone is back within 1 dB at most 77.5 ns after the enable edge, whatever
+the sleep before it, once the keeper has settled after power-up. For strong channels a low gain,
+asked for with gain_low, gives 11.1 to 13.9 dB less gain at 4 GHz with an input intercept of at
+least -2.0 dBm (the model, ss_cold) and less power. The README has its block diagram, and the design
+document explains how it works.
 
 The drawn blocks are lna_core (the inverter, the gain step's switches, the keeper and the header),
 lna_cas (the cascode and its output shunt) and lna_bias (the bias). The macro adds the coils Lin (1.0 nH), Lg (2.0 nH) and Lload (2.8 nH), the
@@ -35,7 +36,7 @@ coupling capacitors and the decaps around them.
 | rst_n | input | wake_seq's reset, asynchronous, active low |
 | en | input | wake_seq's enable, asynchronous |
 | gain_low | input | wake_seq's gain request, asynchronous, high asks for the low gain |
-| ready | output | wake_seq, high while en is high and the amplifier has settled in the requested gain |
+| ready | output | wake_seq, high while en is high and the amplifier has settled in the requested gain, once the keeper has settled after power-up |
 | vddd | supply | wake_seq's supply, equal to vdd |
 
 wake_seq's outputs en_b, en_s1, en_s2 and step are wired to the amplifier's inputs of the same
@@ -121,13 +122,21 @@ synchroniser has seen.
 
 Two testbenches run the amplifier with wake_seq in cosimulation at the worst phase, with a -40 dBm
 tone at 4 GHz at the input. Between them they wake it from every state that duty cycling leaves:
-after power-up, and after 250 ns awake followed by a sleep of one clock cycle, of 500 ns and of
-16 us (longer than the keeper takes to settle). At ss_cold, the slowest corner, the tone is within
-1 dB 77.5 ns after the enable edge after power-up and after the 16 us sleep, 75 ns after the 500 ns
-sleep and 52.5 ns after the one-cycle sleep, and ready rises at 98.4 ns. At tt the same wakes take
-67.5, 67.5, 67.5 and 50 ns. The figure shows the output tone's
-amplitude at tt, fitted in windows of 2.5 ns as the settling script does, with the controls of the
-first wake.
+25 us after power-up, and after 250 ns awake followed by a sleep of one clock cycle, of 500 ns and
+of 16 us (longer than the keeper takes to settle). At ss_cold, the slowest corner, the tone is
+within 1 dB 77.5 ns after the enable edge 25 us after power-up and after the 16 us sleep, 75 ns
+after the 500 ns sleep and 52.5 ns after the one-cycle sleep, and ready rises at 98.4 ns. At tt the
+same wakes take 67.5, 67.5, 67.5 and 50 ns.
+
+After power-up, en must stay low for 25 us, the wait of every wake testbench, while the keeper
+charges the coupling capacitors. In the keep testbench of the sign-off run (vdd ramped from 0 over
+1 us, en low) the held g comes within 20 mV of its final level 2.5 to 4.2 us after the ramp starts
+(ff_cold to ss_hot), and g2 within 1.0 to 3.8 us. A wake sooner than the keeper's start-up begins
+much as with the keeper's holds opened: at ss_cold the tone then took 95 ns, and ready rose only
+3.35 ns after it instead of at least 20.85 ns (design review, "Keeper opened with MBY2").
+
+The figure shows the output tone's amplitude at tt, fitted in windows of 2.5 ns as the settling
+script does, with the controls of the first wake.
 
 ![Wake-up at tt](wake.png)
 
@@ -348,10 +357,9 @@ From the model bench in `signoff run signoff/schwake.toml` in .ci/run of commit 
 <!-- model: end -->
 
 Two tones at 3.9 and 4.1 GHz through the whole amplifier on transistors at tt (`make iip3`, outside
-CI, on the circuit of the run above) give an IIP3 of -5.12 dBm in high gain (-30 dBm tones) and
-+1.23 dBm in low gain (-20 dBm tones), against the model's -5.39 and +1.28 dBm at tt above.
-The model's wake-up leaves out the recovery of x and g and the rise of vcas after the release, so
-it comes out earlier than the wake testbench's figure.
+CI, on the circuit of the run above) give an IIP3 of -3.81 dBm in high gain (-30 dBm tones) and
++5.92 dBm in low gain (-20 dBm tones). The model at tt above is 0.36 dB lower in high gain and
+5.43 dB lower in low gain, so the row iip3_model_low judges a figure below the transistors' at tt.
 
 ### Sequencer after the stock flow
 
@@ -383,3 +391,4 @@ its worst slacks, the derate it applied and the router's violations.
   1.08 V, slow at 1.32 V cold and hot) were run once outside the sign-off and are in the design
   review. Slow devices at 1.32 V and -40 C are also a row of the sign-off.
 - Each coupling capacitor's bottom plate is an estimate until the macro is drawn.
+- A wake sooner than 25 us after power-up.

@@ -126,7 +126,7 @@ The ports are placed in this order:
 | en_b | output | bias request |
 | en_s1, en_s2 | output | stage enables |
 | step | output | gain mode to the amplifier's step switches, high selects the low gain |
-| ready | output | the amplifier has settled in the requested gain |
+| ready | output | the amplifier has settled in the requested gain (after power-up, once the datasheet's wait has passed) |
 
 gain_low passes its own synchroniser flop on the free clock, beside en's, and step is a flop of
 the gated clock loaded from that synchroniser. step is low in reset and holds its value while
